@@ -1,0 +1,35 @@
+* GAIN-OF-10 STAGE AROUND THE MACRO
+* Needs .param vin (input above VREF). Rg and Rf are the same rppd unit, Rf nine of them in series,
+* so the gain is 10 whatever the sheet resistance.
+
+* SUPPLIES
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvdda_bench vdda_bench 0 {vdd}
+Vref vref 0 1.0
+
+* REFERENCE CURRENT
+* A PMOS mirror on its own copy of VDDA feeds the IREF pin, so the pin sees real compliance and its
+* current is read apart from the macro's VDDA current.
+Iref_master ref_gate 0 10u
+XMref_diode ref_gate ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
+XMref_out iref_src ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
+Viref_pin iref_src iref 0
+
+* SOURCE AND FEEDBACK
+Vin_signal inp_src vref {vin}
+Rsource inp_src inp 1k
+XRg inn vref 0 rppd w=1u l=38.3u
+XRf1 out f1 0 rppd w=1u l=38.3u
+XRf2 f1 f2 0 rppd w=1u l=38.3u
+XRf3 f2 f3 0 rppd w=1u l=38.3u
+XRf4 f3 f4 0 rppd w=1u l=38.3u
+XRf5 f4 f5 0 rppd w=1u l=38.3u
+XRf6 f5 f6 0 rppd w=1u l=38.3u
+XRf7 f6 f7 0 rppd w=1u l=38.3u
+XRf8 f7 f8 0 rppd w=1u l=38.3u
+XRf9 f8 inn 0 rppd w=1u l=38.3u
+
+* RATED LOAD
+Rload out vref 10k
+Cload out vref 10p

@@ -1,0 +1,18 @@
+.subckt yerzo_analog INP INN OUT IREF SEQ_PH SEQ_PHR SEQ_PD SEQ_RANGE SEQ_READY READY VDDA VDDD VSS
+
+* SEQUENCER OUTPUT BUFFERS
+Xbuffer_ph PH SEQ_PH VDDD VSS sg13g2_buf_2
+Xbuffer_phr PHR SEQ_PHR VDDD VSS sg13g2_buf_2
+Xbuffer_pd PD SEQ_PD VDDD VSS sg13g2_buf_2
+Xbuffer_range RANGE SEQ_RANGE VDDD VSS sg13g2_buf_2
+Xbuffer_ready READY SEQ_READY VDDD VSS sg13g2_buf_2
+
+* BIAS AND CORE
+Xbias IREF RANGE_H RANGE_HB PD_H PD_HB VBP VBN VNR VDDA VSS yerzo_bias
+Xcore INP INN OUT PH PHR PD RANGE VBP VBN VNR PD_H PD_HB RANGE_H RANGE_HB VDDA VDDD VSS yerzo_core
+
+* WIRING
+XCw_vnr VNR VSS cparasitic c=40f
+XCw_vbp VBP VSS cparasitic c=40f
+XCw_vbn VBN VSS cparasitic c=30f
+.ends yerzo_analog
