@@ -16,5 +16,5 @@ XMup_reset NODE_RESET NODE_SET VDDA VDDA sg13_hv_pmos w=0.5u l=2u   ; mirror of 
 XMout_n OUT NODE_SET VSS VSS sg13_hv_nmos w=1u l=0.6u       ; rated length for the full VDDA swing
 XMout_p OUT NODE_SET VDDA VDDA sg13_hv_pmos w=2u l=0.5u     ; rated length, twice the NMOS width for even edges
 XMoutb_n OUT_B NODE_RESET VSS VSS sg13_hv_nmos w=1u l=0.6u  ; same as the OUT buffer
-XMoutb_p OUT_B NODE_RESET VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+XMoutb_p OUT_B NODE_RESET VDDA VDDA sg13_hv_pmos w=2u l=0.5u ; same as the OUT buffer
 .ends yerzo_level_shifter

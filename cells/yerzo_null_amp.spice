@@ -13,21 +13,22 @@ XMn2 FOLDR N2 NTAIL NTAIL sg13_hv_pmos w=26.4u l=2u ng=3               ; gm/ID 1
 XMnr FOLDL VNR NTAIL NTAIL sg13_hv_pmos w=26.4u l=2u ng=3              ; gm/ID 12.5, alpha2 0.3
 
 * FOLDING SINKS
-* Each sink is two L = 8 um devices in series. Their gm adds straight to the input-referred
-* offset, so they get a low gm/ID on a long channel rather than the VBN unit.
-XMsinkl_top FOLDL VSINK SINKL VSS sg13_hv_nmos w=32u l=8u ng=4          ; 4 x reference, 20 uA, gm/ID 4.5 as a stack
-XMsinkl_bot SINKL VSINK VSS VSS sg13_hv_nmos w=32u l=8u ng=4            ; 4 x reference, 20 uA, gm/ID 4.5 as a stack
-XMsinkr_top FOLDR VSINK SINKR VSS sg13_hv_nmos w=32u l=8u ng=4          ; 4 x reference, 20 uA, gm/ID 4.5 as a stack
-XMsinkr_bot SINKR VSINK VSS VSS sg13_hv_nmos w=32u l=8u ng=4            ; 4 x reference, 20 uA, gm/ID 4.5 as a stack
+* Each sink is two L = 8 um devices in series, mirrored from a local reference rather than VBN.
+* Sink gm adds straight to the input-referred offset, so the sinks take a low gm/ID on a long
+* channel. The stack halves the L = 8 um table density, which sets their width.
+XMsinkl_top FOLDL VSINK SINKL VSS sg13_hv_nmos w=32u l=8u ng=4          ; 4 x reference, 20 uA, gm/ID 4.5, 512 um2 a sink for offset
+XMsinkl_bot SINKL VSINK VSS VSS sg13_hv_nmos w=32u l=8u ng=4            ; 4 x reference, 20 uA, gm/ID 4.5, 512 um2 a sink for offset
+XMsinkr_top FOLDR VSINK SINKR VSS sg13_hv_nmos w=32u l=8u ng=4          ; 4 x reference, 20 uA, gm/ID 4.5, 512 um2 a sink for offset
+XMsinkr_bot SINKR VSINK VSS VSS sg13_hv_nmos w=32u l=8u ng=4            ; 4 x reference, 20 uA, gm/ID 4.5, 512 um2 a sink for offset
 
 * NMOS CASCODES
-XMcasl MIRROR VCN FOLDL VSS sg13_hv_nmos w=3u l=1u ng=2                ; gm/ID 8.5 at 7 uA, narrow for AOUT
+XMcasl MIRROR VCN FOLDL VSS sg13_hv_nmos w=3u l=1u ng=2                ; gm/ID 8.5 at 7 uA, same as the AOUT side
 XMcasr AOUT VCN FOLDR VSS sg13_hv_nmos w=3u l=1u ng=2                  ; gm/ID 8.5 at 7 uA, narrow for AOUT
 
 * CASCODED MIRROR
 XMmirl MIRL MIRROR VDDA VDDA sg13_hv_pmos w=18u l=8u ng=2              ; gm/ID 4 at 7 uA, 144 um2 for offset
 XMmirr MIRR MIRROR VDDA VDDA sg13_hv_pmos w=18u l=8u ng=2              ; gm/ID 4 at 7 uA, 144 um2 for offset
-XMpcasl MIRROR VCP MIRL VDDA sg13_hv_pmos w=2.6u l=0.5u ng=2           ; gm/ID 6.5 at 7 uA, narrow for AOUT
+XMpcasl MIRROR VCP MIRL VDDA sg13_hv_pmos w=2.6u l=0.5u ng=2           ; gm/ID 6.5 at 7 uA, same as the AOUT side
 XMpcasr AOUT VCP MIRR VDDA sg13_hv_pmos w=2.6u l=0.5u ng=2             ; gm/ID 6.5 at 7 uA, narrow for AOUT
 
 * SINK REFERENCE

@@ -2,6 +2,9 @@ Yerzo nulling amplifier, open-loop gain, transconductance and phase-A loop, both
 .include corner.inc
 .include cells.inc
 .option method=gear reltol=1e-4
+* The power-down copy leaves nodes held by leakage alone, which stops Newton at ss_cold. A
+* 1e15 ohm shunt on every node lets the operating point converge and adds only femtoamperes.
+.option rshunt=1e15
 .param ibias=5u
 
 * BIAS STAND-IN
@@ -26,7 +29,7 @@ VVNR vnr 0 1.2
 * OPEN-LOOP GAIN
 * The inductor closes a DC loop from AOUT to N2, so AOUT settles at VNR plus the systematic
 * offset over alpha2, and the capacitor grounds N2 at every test frequency.
-Xbias_gain vbp_g vbn_g vddg 0 bias_stand_in
+Xbias_gain vbp_g vbn_g vdda 0 bias_stand_in
 VAPG ap_g 0 1.0 ac 1
 Xgain ap_g cm n2_g vnr aout_g vbp_g vbn_g pd_h pd_hb vddg 0 yerzo_null_amp
 LFBG aout_g n2_g 1T
@@ -72,6 +75,7 @@ Xpd cm cm vnr vnr aout_p vddp 0 pd_on 0 vddp 0 yerzo_null_amp
 CLP aout_p 0 10p
 
 .control
+set noinit
 foreach range fast lp
   strcmp fast_range $range fast
   if $fast_range <> 0
@@ -88,8 +92,15 @@ foreach range fast lp
   echo "ipd_na_$range = $&ipd_na"
   echo "aout_v_$range = $&aout_v"
 
+  * NULL RANGE
+  dc VAPS 0.997 1.003 0.006
+  let n2_minus3_mv = (v(aout_s)[0] - 1.2)*1e3
+  let n2_plus3_mv = (v(aout_s)[1] - 1.2)*1e3
+  echo "null_n2_mv_minus3_$range = $&n2_minus3_mv"
+  echo "null_n2_mv_plus3_$range = $&n2_plus3_mv"
+
   * SMALL SIGNAL
-  ac dec 20 0.1 1g
+  ac dec 20 0.01 1g
   let gain = v(aout_g)/v(ap_g)
   let gain_db_vec = db(gain)
   let gm_vec = i(vholdm)
@@ -106,9 +117,9 @@ foreach range fast lp
   let c_aout_ff = -1
   let ugf = -1
   let phase_ugf = 1
-  meas ac gain_db find gain_db_vec at=1
+  meas ac gain_db find gain_db_vec at=0.1
   let gain_ph = 180/pi*cph(gain)
-  meas ac gain_deg find gain_ph at=1
+  meas ac gain_deg find gain_ph at=0.1
   let gm_re = real(gm_vec)*1e6
   meas ac gm_us find gm_re at=1k
   let alpha_re = real(alpha_vec)

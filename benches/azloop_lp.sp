@@ -1,0 +1,26 @@
+Yerzo nulling amplifier's own loop through N2 and CA, phase A frozen, low-power range
+.param vin=0 vddd=1.2 range_level=0 ph_level=1
+.include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/stage.inc
+
+* LOOP BROKEN AT THE NULL AMPLIFIER'S NULL INPUT
+Vshort_n1 n1_sw n1_amp 0
+Lbreak n2_sw n2_amp 1T
+Cinject inject n2_amp 1
+Vinject inject 0 DC 0 AC 1
+
+.control
+ac dec 40 1 1g
+let loop = -v(n2_sw) / v(n2_amp)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_deg at=$&f_unity
+meas ac gain_low find loop_db at=1
+let funity_khz = f_unity / 1e3
+let pm = 180 + phase_unity
+echo "pm_deg = $&pm"
+echo "f_unity_khz = $&funity_khz"
+echo "loop_gain_1hz_db = $&gain_low"
+.endc
+.end

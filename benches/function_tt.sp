@@ -1,0 +1,30 @@
+Yerzo whole circuit with the sequencer as transistors, fast range
+.param vin=0 clk_period=2u t_pd_fall=2.01u range_level=1 wake3=0 wake2=1 wake1=1 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/build/seq/yerzo_sequencer.spice
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/macro.inc
+
+* SEQUENCER AS THE KIT'S TRANSISTORS
+* The Yosys netlist of rtl/yerzo_sequencer.sv on sg13g2_stdcell, made by make.
+Xsequencer clk pd range wake3 wake2 wake1 wake0 seq_ph seq_phr seq_pd seq_range seq_ready vddd 0 yerzo_sequencer
+
+.control
+save out vref seq_phr ready
+tran 10n 62u
+meas tran t_release when v(seq_phr)=0.6 fall=1
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran out_raw avg v(out,vref) from=5.0u to=5.9u
+meas tran out_mean avg v(out,vref) from=22u to=62u
+let vos = out_mean / 10 * 1e6
+let vos_raw = out_raw / 10 * 1e6
+let release_us = (t_release - 2.01u) * 1e6
+let ready_us = (t_ready - 2.01u) * 1e6
+echo "vos_uv = $&vos"
+echo "vos_raw_uv = $&vos_raw"
+echo "t_release_us = $&release_us"
+echo "t_ready_us = $&ready_us"
+.endc
+.end

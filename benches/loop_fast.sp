@@ -1,0 +1,39 @@
+Yerzo loop gain in unity feedback, phase B frozen, fast range
+.param range_level=1 ph_level=0
+.include $ROOT/benches/include/frozen_leaves.inc
+
+* SUPPLIES AND REFERENCE
+Vvdda vdda 0 {vdd}
+Vvdda_bench vdda_bench 0 {vdd}
+Vref vref 0 1.0
+Iref_master ref_gate 0 10u
+XMref_diode ref_gate ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
+XMref_out iref ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
+
+* UNITY FEEDBACK, BROKEN AT INN
+* The inductor closes the loop at DC and opens it for AC; INN is a gate, so driving it with a
+* voltage leaves the loading unchanged.
+Vshort_n1 n1_sw n1_amp 0
+Vshort_n2 n2_sw n2_amp 0
+Rsource vref inp 1k
+Lbreak out inn 1T
+Cinject inject inn 1
+Vinject inject 0 DC 0 AC 1
+Rload out vref 10k
+Cload out vref 10p
+
+.control
+ac dec 40 10 1g
+let loop = -v(out) / v(inn)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_deg at=$&f_unity
+meas ac gain_low find loop_db at=10
+let gbw = f_unity / 1e6
+let pm = 180 + phase_unity
+echo "gbw_mhz = $&gbw"
+echo "pm_deg = $&pm"
+echo "loop_gain_10hz_db = $&gain_low"
+.endc
+.end

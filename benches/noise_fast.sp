@@ -1,0 +1,18 @@
+Yerzo input noise, .noise estimate with phase B frozen, fast range
+.param vin=0 vddd=1.2 range_level=1 ph_level=0
+.include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/stage.inc
+Vshort_n1 n1_sw n1_amp 0
+Vshort_n2 n2_sw n2_amp 0
+
+* ngspice has no periodic noise analysis, so the clocked circuit is frozen in phase B. Sampled and
+* folded noise of the switches and the null loop is left out.
+.control
+noise v(out,vref) vin_signal dec 10 10 1meg 1
+setplot noise1
+meas noise en_1k find inoise_spectrum at=1k
+let en = en_1k * 1e9
+echo "note: noise_fast is a .noise estimate with phase B frozen; sampled and folded noise is not included"
+echo "en_1khz_nv = $&en"
+.endc
+.end

@@ -1,0 +1,28 @@
+Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, low-power range
+.param vin=0 vddd=1.2 range_level=0 ph_level=0
+.include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/stage.inc
+
+* LOOP BROKEN AT THE MAIN NULL INPUT
+* N1 is held by CB on the switch side and drives only a gate on the amplifier side, so a voltage
+* drive there leaves the loading unchanged.
+Vshort_n2 n2_sw n2_amp 0
+Lbreak n1_sw n1_amp 1T
+Cinject inject n1_amp 1
+Vinject inject 0 DC 0 AC 1
+
+.control
+ac dec 40 1 1g
+let loop = -v(n1_sw) / v(n1_amp)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_deg at=$&f_unity
+meas ac gain_low find loop_db at=1
+let funity_khz = f_unity / 1e3
+let pm = 180 + phase_unity
+echo "pm_deg = $&pm"
+echo "f_unity_khz = $&funity_khz"
+echo "loop_gain_1hz_db = $&gain_low"
+.endc
+.end

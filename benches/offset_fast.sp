@@ -1,0 +1,22 @@
+Yerzo residual offset, fast range
+.param vin=0 clk_period=2u t_pd_fall=2.01u range_level=1 wake3=0 wake2=1 wake1=1 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/sequencer_rtl.inc
+.include $ROOT/benches/include/macro.inc
+
+* The null settles about 14 us after PD falls and READY rises near 20 us. The mean is taken over
+* the 20 clock periods from 22 us.
+.control
+save out vref seq_phr
+tran 10n 62u
+meas tran out_raw avg v(out,vref) from=5.0u to=5.9u
+meas tran out_mean avg v(out,vref) from=22u to=62u
+let vos = out_mean / 10 * 1e6
+let vos_raw = out_raw / 10 * 1e6
+echo "vos_uv = $&vos"
+echo "vos_raw_uv = $&vos_raw"
+.endc
+.end

@@ -1,0 +1,22 @@
+Yerzo residual offset, low-power range
+.param vin=0 clk_period=10u t_pd_fall=10.01u range_level=0 wake3=0 wake2=1 wake1=0 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/sequencer_rtl.inc
+.include $ROOT/benches/include/macro.inc
+
+* The null settles about 60 us after PD falls and READY rises near 80 us. The mean is taken over
+* the 20 clock periods from 100 us.
+.control
+save out vref seq_phr
+tran 20n 300u
+meas tran out_raw avg v(out,vref) from=25u to=29.5u
+meas tran out_mean avg v(out,vref) from=100u to=300u
+let vos = out_mean / 10 * 1e6
+let vos_raw = out_raw / 10 * 1e6
+echo "vos_uv = $&vos"
+echo "vos_raw_uv = $&vos_raw"
+.endc
+.end

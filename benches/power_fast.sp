@@ -1,0 +1,23 @@
+Yerzo supply current, fast range
+.param vin=20m clk_period=2u t_pd_fall=2.01u range_level=1 wake3=0 wake2=1 wake1=1 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/sequencer_rtl.inc
+.include $ROOT/benches/include/macro.inc
+
+* VDDA current plus the IREF pin's, which the product draws from VDDA too, averaged over the 20
+* clock periods after READY. The load and feedback currents come from the output stage and count.
+.control
+save vvdda#branch viref_pin#branch ready
+tran 10n 62u
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran i_vdda avg vvdda#branch from=22u to=62u
+meas tran i_iref avg viref_pin#branch from=22u to=62u
+let idd = (-i_vdda + i_iref) * 1e3
+let iref_ua = i_iref * 1e6
+echo "idd_ma = $&idd"
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,26 @@
+Yerzo wake-up from power-down, low-power range
+.param vin=20m clk_period=10u t_pd_fall=10.01u range_level=0 wake3=0 wake2=1 wake1=0 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/sequencer_rtl.inc
+.include $ROOT/benches/include/macro.inc
+
+* PD falls 10 ns after a rising CLK edge, the latest that READY can come. measure/wake.py reads
+* wake.txt for the settling and READY times.
+.control
+save out ready pd seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
+tran 20n 140u
+meas tran t_release when v(seq_phr)=0.6 fall=1
+meas tran n1_at_release find v(xmacro.xcore.n1,xmacro.vnr) at=$&t_release
+meas tran n2_at_release find v(xmacro.xcore.n2,xmacro.vnr) at=$&t_release
+let n1_mv = n1_at_release * 1e3
+let n2_mv = n2_at_release * 1e3
+let release_us = (t_release - 10.01u) * 1e6
+echo "n1_vnr_release_mv = $&n1_mv"
+echo "n2_vnr_release_mv = $&n2_mv"
+echo "t_release_us = $&release_us"
+wrdata wake.txt out ready pd
+.endc
+.end
