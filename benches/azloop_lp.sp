@@ -1,13 +1,18 @@
 Yerzo nulling amplifier's own loop through N2 and CA, phase A frozen, low-power range
 .param vin=0 vddd=1.2 range_level=0 ph_level=1
 .include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/nodeset_phase_a.inc
 .include $ROOT/benches/include/stage.inc
 
-* LOOP BROKEN AT THE NULL AMPLIFIER'S NULL INPUT
+* INJECTION AT THE NULL AMPLIFIER'S NULL INPUT
+* A series source between the switch side, held by CA, and the null pair's gate.
 Vshort_n1 n1_sw n1_amp 0
-Lbreak n2_sw n2_amp 1T
-Cinject inject n2_amp 1
-Vinject inject 0 DC 0 AC 1
+Vinject n2_amp n2_sw DC 0 AC 1
+
+* HELD NULL NODE
+* N1 holds only the charge of the last phase B. The bench gives it that level through 1 Mohm from
+* VNR. The held node is outside the loop that the bench measures.
+Rhold_n1 n1_sw vnr 1meg
 
 .control
 ac dec 40 1 1g

@@ -1,6 +1,7 @@
 Yerzo loop gain in unity feedback, phase B frozen, fast range
 .param range_level=1 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/nodeset_phase_b.inc
 
 * SUPPLIES AND REFERENCE
 Vvdda vdda 0 {vdd}
@@ -10,17 +11,20 @@ Iref_master ref_gate 0 10u
 XMref_diode ref_gate ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
 XMref_out iref ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
 
-* UNITY FEEDBACK, BROKEN AT INN
-* The inductor closes the loop at DC and opens it for AC; INN is a gate, so driving it with a
-* voltage leaves the loading unchanged.
+* UNITY FEEDBACK, INJECTION AT INN
+* A series source between OUT and INN (Middlebrook's voltage injection). INN is a gate, so the
+* impedance ratio makes the injected loop gain the true one.
 Vshort_n1 n1_sw n1_amp 0
 Vshort_n2 n2_sw n2_amp 0
 Rsource vref inp 1k
-Lbreak out inn 1T
-Cinject inject inn 1
-Vinject inject 0 DC 0 AC 1
+Vinject inn out DC 0 AC 1
 Rload out vref 10k
 Cload out vref 10p
+
+* HELD NULL NODE
+* N2 holds only the charge of the last phase A. The bench gives it that level through 1 Mohm from
+* VNR. The held node is outside the loop that the bench measures.
+Rhold_n2 n2_sw vnr 1meg
 
 .control
 ac dec 40 10 1g

@@ -1,12 +1,18 @@
 Yerzo input noise, .noise estimate with phase B frozen, fast range
 .param vin=0 vddd=1.2 range_level=1 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/nodeset_phase_b.inc
 .include $ROOT/benches/include/stage.inc
 Vshort_n1 n1_sw n1_amp 0
 Vshort_n2 n2_sw n2_amp 0
 
 * ngspice has no periodic noise analysis, so the clocked circuit is frozen in phase B. Sampled and
 * folded noise of the switches and the null loop is left out.
+* HELD NULL NODE
+* N2 holds only the charge of the last phase A. The bench gives it that level through 1 Mohm from
+* VNR. The held node is outside the loop that the bench measures.
+Rhold_n2 n2_sw vnr 1meg
+
 .control
 noise v(out,vref) vin_signal dec 10 10 1meg 1
 setplot noise1

@@ -1,15 +1,19 @@
 Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, low-power range
 .param vin=0 vddd=1.2 range_level=0 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
+.include $ROOT/benches/include/nodeset_phase_b.inc
 .include $ROOT/benches/include/stage.inc
 
-* LOOP BROKEN AT THE MAIN NULL INPUT
-* N1 is held by CB on the switch side and drives only a gate on the amplifier side, so a voltage
-* drive there leaves the loading unchanged.
+* INJECTION AT THE MAIN NULL INPUT
+* A series source between the switch side, held by CB, and the null pair's gate. The gate's
+* impedance is about a hundred times CB's, so the injected loop gain is the true one.
 Vshort_n2 n2_sw n2_amp 0
-Lbreak n1_sw n1_amp 1T
-Cinject inject n1_amp 1
-Vinject inject 0 DC 0 AC 1
+Vinject n1_amp n1_sw DC 0 AC 1
+
+* HELD NULL NODE
+* N2 holds only the charge of the last phase A. The bench gives it that level through 1 Mohm from
+* VNR. The held node is outside the loop that the bench measures.
+Rhold_n2 n2_sw vnr 1meg
 
 .control
 ac dec 40 1 1g
