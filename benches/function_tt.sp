@@ -13,13 +13,14 @@ Xsequencer clk pd range wake3 wake2 wake1 wake0 seq_ph seq_phr seq_pd seq_range 
 
 .control
 save out vref seq_phr ready
-tran 10n 62u
+tran 10n 62u uic
 meas tran t_release when v(seq_phr)=0.6 fall=1
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran out_raw avg v(out,vref) from=5.0u to=5.9u
-meas tran out_mean avg v(out,vref) from=22u to=62u
-let vos = out_mean / 10 * 1e6
-let vos_raw = out_raw / 10 * 1e6
+meas tran out_raw avg v(out) from=5.0u to=5.9u
+meas tran out_mean avg v(out) from=22u to=62u
+meas tran ref_mean avg v(vref) from=22u to=62u
+let vos = (out_mean - ref_mean) / 10 * 1e6
+let vos_raw = (out_raw - ref_mean) / 10 * 1e6
 let release_us = (t_release - 2.01u) * 1e6
 let ready_us = (t_ready - 2.01u) * 1e6
 echo "vos_uv = $&vos"

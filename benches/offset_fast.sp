@@ -11,11 +11,12 @@ Yerzo residual offset, fast range
 * the 20 clock periods from 22 us.
 .control
 save out vref seq_phr
-tran 10n 62u
-meas tran out_raw avg v(out,vref) from=5.0u to=5.9u
-meas tran out_mean avg v(out,vref) from=22u to=62u
-let vos = out_mean / 10 * 1e6
-let vos_raw = out_raw / 10 * 1e6
+tran 10n 62u uic
+meas tran out_raw avg v(out) from=5.0u to=5.9u
+meas tran out_mean avg v(out) from=22u to=62u
+meas tran ref_mean avg v(vref) from=22u to=62u
+let vos = (out_mean - ref_mean) / 10 * 1e6
+let vos_raw = (out_raw - ref_mean) / 10 * 1e6
 echo "vos_uv = $&vos"
 echo "vos_raw_uv = $&vos_raw"
 .endc

@@ -11,11 +11,12 @@ Yerzo residual offset, low-power range
 * the 20 clock periods from 100 us.
 .control
 save out vref seq_phr
-tran 20n 300u
-meas tran out_raw avg v(out,vref) from=25u to=29.5u
-meas tran out_mean avg v(out,vref) from=100u to=300u
-let vos = out_mean / 10 * 1e6
-let vos_raw = out_raw / 10 * 1e6
+tran 20n 300u uic
+meas tran out_raw avg v(out) from=25u to=29.5u
+meas tran out_mean avg v(out) from=100u to=300u
+meas tran ref_mean avg v(vref) from=100u to=300u
+let vos = (out_mean - ref_mean) / 10 * 1e6
+let vos_raw = (out_raw - ref_mean) / 10 * 1e6
 echo "vos_uv = $&vos"
 echo "vos_raw_uv = $&vos_raw"
 .endc

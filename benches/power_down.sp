@@ -11,7 +11,7 @@ Yerzo power-down current
 * The IREF pin's current is read apart as well.
 .control
 save vvdda#branch viref_pin#branch
-tran 10n 24u
+tran 10n 24u uic
 meas tran i_vdda avg vvdda#branch from=4u to=24u
 meas tran i_iref avg viref_pin#branch from=4u to=24u
 let idd = (-i_vdda + i_iref) * 1e6

@@ -11,7 +11,7 @@ Yerzo supply current, fast range
 * clock periods after READY. The load and feedback currents come from the output stage and count.
 .control
 save vvdda#branch viref_pin#branch ready
-tran 10n 62u
+tran 10n 62u uic
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran i_vdda avg vvdda#branch from=22u to=62u
 meas tran i_iref avg viref_pin#branch from=22u to=62u

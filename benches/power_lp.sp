@@ -11,7 +11,7 @@ Yerzo supply current, low-power range
 * clock periods after READY. The load and feedback currents come from the output stage and count.
 .control
 save vvdda#branch viref_pin#branch ready
-tran 20n 300u
+tran 20n 300u uic
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran i_vdda avg vvdda#branch from=100u to=300u
 meas tran i_iref avg viref_pin#branch from=100u to=300u

@@ -11,12 +11,13 @@ Yerzo wake-up from power-down, low-power range
 * wake.txt for the settling and READY times.
 .control
 save out ready pd seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
-tran 20n 140u
+tran 20n 140u uic
 meas tran t_release when v(seq_phr)=0.6 fall=1
-meas tran n1_at_release find v(xmacro.xcore.n1,xmacro.vnr) at=$&t_release
-meas tran n2_at_release find v(xmacro.xcore.n2,xmacro.vnr) at=$&t_release
-let n1_mv = n1_at_release * 1e3
-let n2_mv = n2_at_release * 1e3
+meas tran n1_at_release find v(xmacro.xcore.n1) at=$&t_release
+meas tran n2_at_release find v(xmacro.xcore.n2) at=$&t_release
+meas tran vnr_at_release find v(xmacro.vnr) at=$&t_release
+let n1_mv = (n1_at_release - vnr_at_release) * 1e3
+let n2_mv = (n2_at_release - vnr_at_release) * 1e3
 let release_us = (t_release - 10.01u) * 1e6
 echo "n1_vnr_release_mv = $&n1_mv"
 echo "n2_vnr_release_mv = $&n2_mv"
