@@ -51,7 +51,7 @@ block-crossings:
 	$(PYTHON) design/crossings/blocks.py
 
 range-step: sequencer
-	signoff sim signoff/yerzo.toml range_step --corner tt
+	$(PYTHON) design/blockrun.py --system benches/range_step.sp --out build/range_step
 
 reltol-check: sequencer
 	$(PYTHON) design/reltol_check.py

@@ -3,9 +3,14 @@ Yerzo whole circuit with the sequencer as transistors, fast range
 .include $ROOT/cells/yerzo_core.spice
 .include $ROOT/cells/yerzo_analog.spice
 .include $ROOT/build/seq/yerzo_sequencer.spice
+.include $ROOT/benches/include/supplies_ramp.inc
 .include $ROOT/benches/include/stage.inc
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/macro.inc
+
+* The main amplifier's offset before PHR releases the null (vos_raw_uv) shows how much the run
+* had to null. On the nominal models it is only the systematic part, so a row of the project's
+* own repeats this run on a fixed-seed mismatch sample and asks for at least 1 mV there.
 
 * SEQUENCER AS THE KIT'S TRANSISTORS
 * The Yosys netlist of rtl/yerzo_sequencer.sv on sg13g2_stdcell, made by make.
@@ -21,10 +26,12 @@ meas tran out_mean avg v(out) from=22u to=62u
 meas tran ref_mean avg v(vref) from=22u to=62u
 let vos = (out_mean - ref_mean) / 10 * 1e6
 let vos_raw = (out_raw - ref_mean) / 10 * 1e6
+let vos_raw_abs = abs(vos_raw)
 let release_us = (t_release - 2.01u) * 1e6
 let ready_us = (t_ready - 2.01u) * 1e6
 echo "vos_uv = $&vos"
 echo "vos_raw_uv = $&vos_raw"
+echo "vos_raw_abs_uv = $&vos_raw_abs"
 echo "t_release_us = $&release_us"
 echo "t_ready_us = $&ready_us"
 .endc

@@ -2,6 +2,7 @@ Yerzo supply current, fast range
 .param vin=20m clk_period=2u t_pd_fall=2.01u range_level=1 wake3=0 wake2=1 wake1=1 wake0=1
 .include $ROOT/cells/yerzo_core.spice
 .include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/supplies_ramp.inc
 .include $ROOT/benches/include/stage.inc
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/sequencer_rtl.inc

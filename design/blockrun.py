@@ -29,6 +29,18 @@ def corner_lines(args):
     return "\n".join(lines) + "\n"
 
 
+def inline(text):
+    """Expand .include lines under $ROOT and fill in $ROOT, as signoff does for a deck."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            lines.append(inline((ROOT / fields[1][len("$ROOT/"):]).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", help="deck that includes corner.inc and cells.inc")
@@ -40,19 +52,29 @@ def main():
     parser.add_argument("--cap", default="typ", choices=["typ", "bcs", "wcs"])
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed")
     parser.add_argument("--out", help="run folder (default build/blockrun/BENCH)")
+    parser.add_argument("--system", action="store_true",
+                        help="a whole-circuit deck written for signoff: prepend the corner and cells, fill in $ROOT")
     args = parser.parse_args()
 
     bench = Path(args.bench).resolve()
     if not bench.exists():
         sys.exit(f"no bench {bench}")
-    run = Path(args.out) if args.out else ROOT / "build" / "blockrun" / bench.stem
+    run = Path(args.out).resolve() if args.out else ROOT / "build" / "blockrun" / bench.stem
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(Path(SPICEINIT).read_text())
     (run / "corner.inc").write_text(corner_lines(args))
     cells = sorted((ROOT / "cells").glob("*.spice"))
     (run / "cells.inc").write_text("".join(f".include {cell}\n" for cell in cells))
+    deck = bench
+    if args.system:
+        text = inline(bench.read_text())
+        title, _, body = text.partition("\n")
+        kit_cells = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        deck = run / "run.sp"
+        deck.write_text(f"{title}\n.include corner.inc\n.option method=gear reltol=1e-4\n"
+                        f".include {kit_cells}\n.include cells.inc\n{body}")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, ROOT=str(ROOT))
-    result = subprocess.run(["ngspice", "-b", str(bench)], cwd=run, env=env,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)

@@ -1,14 +1,7 @@
 * GAIN-OF-10 STAGE AROUND THE MACRO
-* Needs .param vin (input above VREF). Rg and Rf are the same rppd unit, Rf nine of them in series,
-* so the gain is 10 whatever the sheet resistance.
-
-* SUPPLIES
-* The supplies ramp up in 0.5 us with PD already high, and transients start from zero (uic),
-* because an operating point of the whole macro with its latches does not converge.
-Vvdda vdda 0 PWL(0 0 0.5u {vdd})
-Vvddd vddd 0 PWL(0 0 0.5u {vddd})
-Vvdda_bench vdda_bench 0 PWL(0 0 0.5u {vdd})
-Vref vref 0 PWL(0 0 0.5u 1.0)
+* Needs .param vin (input above VREF) and the supplies of supplies_dc.inc or supplies_ramp.inc.
+* Rg and Rf are the same rppd unit, Rf nine of them in series, so the gain is 10 whatever the
+* sheet resistance.
 
 * REFERENCE CURRENT
 * A PMOS mirror on its own copy of VDDA feeds the IREF pin, so the pin sees real compliance and its
@@ -19,7 +12,7 @@ XMref_out iref_src ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
 Viref_pin iref_src iref 0
 
 * SOURCE AND FEEDBACK
-Vin_signal inp_src vref {vin}
+Vin_signal inp_src vref DC {vin} AC 1
 Rsource inp_src inp 1k
 XRg inn vref 0 rppd w=1u l=38.3u
 XRf1 out f1 0 rppd w=1u l=38.3u

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Run each block testbench at the crossings of process, supply, temperature and passives."""
 import re
 import subprocess
 import sys
@@ -275,7 +274,7 @@ def write_table(results):
     text += grid(header, crossing_rows)
     text += [
         "",
-        "Limits are those of the block testbenches. We hold the unit currents of the bias block",
+        "Each figure is held to the limit of its block. We hold the unit currents of the bias block",
         "within 10% of 5 uA (fast) and 1.25 uA (low power), which is our own tolerance and not a",
         "limit of the specification, and its power-down current to the macro's 1 uA. Figures",
         "without a limit are reported for comparison with the CI corners.",
@@ -293,8 +292,8 @@ def write_table(results):
         text += [f"- {fault}" for fault in faults]
     gbw = lowest_gbw(results)
     if gbw is not None:
-        text += ["", f"The lowest fast-range GBW of A1 is {gbw[0]:.2f} MHz (main_amp_ac, crossing "
-                 f"{gbw[1]}, {gbw[2]}) against the 5 MHz limit."]
+        text += ["", f"The lowest fast-range GBW of A1 is {gbw[0]:.2f} MHz (main_amp_ac at crossing {gbw[1]},",
+                 f"{gbw[2]}), against the 5 MHz limit."]
 
     for bench in BENCHES:
         title = bench.title

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was read against it later.
+Each finding below has the run that covers it at this stage and that run's result. Figures come from
+the schematic, with the sequencer from its RTL in d_cosim except in function_tt.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Charge shared between A2's output node and CA or CB when raw offsets are large (8 mV, alpha 0.1) reaches about 80 uV input-referred.
+     - high
+     - alpha2 near 3 alpha1 (0.30 against 0.10), input pairs of 200 and 176 um2, AOUT node about 10 fF (A2 3.4 fF, switches 2.2 fF, wiring 4 fF) against the 20 fF allowed.
+     - offset_fast at every corner with 5 seeds (signoff run); ``make skew`` runs offset_fast at tt with both input pairs skewed by 8 mV in the same sense (tests/cases/input_skew_8mv.patch on a copy). Result: SKEW_RESULT.
+   * - R2
+     - Power-down empties CA and CB, and a weak VNR could not refill them before PHR is released.
+     - high
+     - VNR from an NMOS follower (56/1 um, 10 uA, 262 uS at tt) with unlimited pull-up.
+     - wake_fast and wake_lp print N1 and N2 less VNR at PHR release. Result: R2_RESULT.
+   * - R3
+     - The reference current kept flowing in power-down.
+     - high
+     - A PMOS series switch opened by PD opens the IREF leg, and the mirror gates are clamped.
+     - power_down at ff_hot with IREF fed from a PMOS mirror on VDDA, printing the IREF pin current. Result: R3_RESULT.
+   * - R4
+     - PH kept toggling in power-down.
+     - medium
+     - PH is CLK gated by PHR in the sequencer.
+     - power_down at ff_hot with CLK running at 500 kHz. Result: the same run as R3.
+   * - R5
+     - WAKE = 8 reached the 20 us limit.
+     - high
+     - READY counts WAKE periods from PHR release; WAKE = 7 in the fast range and 5 in the low-power range.
+     - wake_fast and wake_lp with PD falling 10 ns after a rising CLK edge. Result: R5_RESULT.
+   * - R6
+     - Level shifters not sized for sf, -40 C, VDDD 1.08 V, VDDA 3.6 V; full-swing gates above the 3.3 V rating.
+     - high
+     - Pull-down W/L 32 times the pull-up's (4.2 times the current at that crossing); full-swing gates at 0.6 um (NMOS) and 0.5 um (PMOS).
+     - ``make level-shifter-crossings`` (doc/level_shifter_crossings.rst): every crossing of sf, fs, ss and ff, -40 and 85 C, VDDD 1.08 and 1.32 V, VDDA 3.0 and 3.6 V flips, worst delay 3.89 ns. The stress listing of gate-source voltages above 3.3 V at ff_hot has not been run yet.
+   * - R7
+     - A RANGE change moved VNR under the stored nulls.
+     - high
+     - VNR is fed from a leg that RANGE does not switch.
+     - ``make range-step``: RANGE falls at 30 us on a settled loop at tt. Result: R7_RESULT.
+   * - R8
+     - The CPU budget covered one run, not the whole sign-off.
+     - medium
+     - Per-run limits of 2 minutes for an offset or power run, 1 minute for a wake run and 10 minutes for function_tt.
+     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: R8_RESULT.
+
+Cases read against the plan later
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Case
+     - Status
+   * - 1
+     - function_tt runs without mismatch, so its row passes whether the null loop works or not.
+     - CASE1_RESULT
+   * - 2
+     - The model's wake comparison need not exercise the null loop if neither side has a raw offset.
+     - Not built yet. The model and model_wake are pending. Its rule: the transistor wake-up runs on a fixed-seed mismatch sample with raw offsets of a few millivolts, the offsets measured in the block benches are passed to the model, and settling must end after PHR release.
+   * - 3
+     - The CI corners hide the worst case for speed (ff at 85 C with large capacitors).
+     - ``make block-crossings`` runs the block benches of A1, A2, the switches and the bias at six crossings, among them ff, 85 C, 3.0 V with slow passives (doc/block_crossings.rst). Nothing missed. The lowest fast-range GBW of A1 is 5.59 MHz at that crossing, against 5 MHz.

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each entry gives the symptom, its cause, the fix and the run that showed it.
+
+Sequencer flop lost its data at transistor level
+-------------------------------------------------
+
+- Symptom: in a standalone ngspice run of the synthesised sequencer on the kit's transistors, PHR never
+  fell. The second synchroniser stage (an sg13g2_dfrbpq_1) kept Q low although its D was high at the
+  clock edge.
+- Cause: with ngspice's default reltol of 1e-3 and trapezoidal integration, the step across the
+  clock edge let the slave overwrite the master. The same cell passed alone, and the Verilog
+  netlist passed in Icarus.
+- Fix: every signoff run uses method=gear and reltol=1e-4 (spice.options in signoff/yerzo.toml),
+  with which the same deck released PHR at 6.0 us and raised READY at 20.0 us as the RTL does.
+- Run: a scratch deck of build/seq/yerzo_sequencer.spice with the bench's logic pins, at tt.
+
+Operating point of the frozen-phase AC benches
+----------------------------------------------
+
+- Symptom: loop_fast, loop_lp, nullloop and azloop stopped with "Transient op failed, timestep too
+  small", or ngspice fell back to a transient operating point that left OUT and N1 at a rail.
+- Cause: Newton's method did not resolve the switch block's non-overlap logic together with the
+  null loop's DC gain near 140 dB. The fallback transient operating point then treated the 1 TH
+  loop-breaking inductor as an open loop. A held null node tied to VNR through 1 Tohm also left it
+  at the mercy of switch leakage.
+- Fix: the benches start from the switch logic's levels for their phase (.nodeset in
+  benches/include/nodeset_phase_a.inc and nodeset_phase_b.inc), inject the loop's test signal with
+  a series source (Middlebrook's voltage injection) instead of the inductor, and tie the held node
+  to VNR through 1 Mohm outside the measured loop.
+- Run: signoff sim of each AC bench at tt.
+
+Operating point of the whole macro in power-down
+------------------------------------------------
+
+- Symptom: offset_fast and wake_fast stopped before the transient with "Transient op failed".
+- Cause: the same logic and latch structure, now with the level shifters, the sequencer's bridges
+  and the power-down clamps.
+- Fix: the transient benches ramp VDDA, VDDD and VREF up over 0.5 us with PD already high and start
+  from zero (tran ... uic), which is a power-on rather than an operating point.
+- Run: signoff sim of offset_fast and wake_fast at tt.
+
+Main amplifier's offset at short input length
+---------------------------------------------
+
+- Symptom: the first cut of the main amplifier's input pair (W = 200 um, L = 0.5 um) gave 1.29 mV
+  sigma over ten seeds, above the 1 mV allowed.
+- Cause: the kit's mismatch model adds a 3 nm absolute length error to each device, which dominates
+  at short length.
+- Fix: L = 1 um at the same area (200 um2 each). Ten seeds then gave 0.63 mV sigma.
+- Run: benches/blocks/main_amp_offset.sp with seeds 1 to 10 at tt.
+
+Nulling amplifier's folding sinks from VBN
+------------------------------------------
+
+- Symptom: sized from the VBN unit (gm/ID about 6 at L = 2 um), the folding sinks would add about
+  2.6 mV of input offset.
+- Fix: the sinks are mirrored 4:1 from a local reference fed by one VBP unit, each two L = 8 um
+  devices in series (512 um2). VBN now feeds only the PMOS cascode bias.
+- Run: benches/blocks/null_amp_offset.sp with seeds 1 to 10 at tt.
+
+Systematic residual offset from the null switches
+-------------------------------------------------
+
+- Symptom: offset_fast read -40 uV at tt on the nominal models and -36 to -44 uV over every corner
+  and seed, although the main amplifier's raw offset ranged from -1.5 to +1.6 mV and the result
+  hardly moved with it. A 40 uV systematic term takes most of the 100 uV allowed.
+- Cause: A2's output is a high-impedance node of a few femtofarads, so the channel and overlap
+  charge of SA2 and SB2 lands almost wholly on CA and CB instead of splitting in half. A record of
+  the nodes showed N1 stepping by +0.3 mV and N2 by +0.09 mV at each opening, which the half-size
+  dummies on both devices did not cancel.
+- Fix: SA2 and SB2 keep only their half-size PMOS dummy. At tt, offset_fast read -55 uV with
+  full-size dummies, -40 uV with both half-size ones, -28 uV with none, -67 uV with the NMOS dummy
+  alone and -0.9 uV with the PMOS dummy alone; with it, offset_fast at ff_hot read +14.5 uV and
+  offset_lp at tt +24 uV.
+- Run: offset_fast with a record of OUT, INP, INN, N1, N2, AOUT and AP at tt, then offset_fast for
+  each dummy choice (signoff sim, nominal models).
