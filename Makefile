@@ -26,8 +26,8 @@ $(SEQ)/yerzo_sequencer.v: rtl/yerzo_sequencer.sv
 	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
 	  write_verilog -noattr -noexpr $@"
 
-$(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py
-	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@
+$(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py signoff/yerzo.toml
+	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@ signoff/yerzo.toml
 
 # WHOLE CIRCUIT AT TT
 summary: sequencer

@@ -2,6 +2,7 @@ Yerzo nulling amplifier's own loop through N2 and CA, phase A frozen, fast range
 .param vin=0 vddd=1.2 range_level=1 ph_level=1
 .include $ROOT/benches/include/frozen_leaves.inc
 .include $ROOT/benches/include/nodeset_phase_a.inc
+.include $ROOT/benches/include/nodeset_analog.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
 

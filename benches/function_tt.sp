@@ -10,7 +10,7 @@ Yerzo whole circuit with the sequencer as transistors, fast range
 
 * The main amplifier's offset before PHR releases the null (vos_raw_uv) shows how much the run
 * had to null. On the nominal models it is only the systematic part, so a row of the project's
-* own repeats this run on a fixed-seed mismatch sample and asks for at least 1 mV there.
+* own repeats this run on two fixed-seed mismatch samples and asks for at least 1 mV there.
 
 * SEQUENCER AS THE KIT'S TRANSISTORS
 * The Yosys netlist of rtl/yerzo_sequencer.sv on sg13g2_stdcell, made by make.

@@ -2,6 +2,7 @@ Yerzo loop gain in unity feedback, phase B frozen, fast range
 .param range_level=1 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
 .include $ROOT/benches/include/nodeset_phase_b.inc
+.include $ROOT/benches/include/nodeset_analog.inc
 
 * SUPPLIES AND REFERENCE
 Vvdda vdda 0 {vdd}

@@ -2,6 +2,7 @@ Yerzo input noise, .noise estimate with phase B frozen, fast range
 .param vin=0 vddd=1.2 range_level=1 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
 .include $ROOT/benches/include/nodeset_phase_b.inc
+.include $ROOT/benches/include/nodeset_analog.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
 Vshort_n1 n1_sw n1_amp 0
@@ -15,6 +16,7 @@ Vshort_n2 n2_sw n2_amp 0
 Rhold_n2 n2_sw vnr 1meg
 
 .control
+alter @vin_signal[acmag] = 1
 noise v(out,vref) vin_signal dec 10 10 1meg
 setplot noise1
 * ten points a decade from 10 Hz put 1 kHz at index 20

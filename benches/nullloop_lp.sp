@@ -2,6 +2,7 @@ Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, low-p
 .param vin=0 vddd=1.2 range_level=0 ph_level=0
 .include $ROOT/benches/include/frozen_leaves.inc
 .include $ROOT/benches/include/nodeset_phase_b.inc
+.include $ROOT/benches/include/nodeset_analog.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
 

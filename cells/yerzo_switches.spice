@@ -93,14 +93,14 @@ XMsb1_dn AP B_B AP VSS sg13_hv_nmos w=0.5u l=0.6u          ; half-size dummy
 XMsb1_dp AP B_T AP VDDA sg13_hv_pmos w=1u l=0.5u           ; half-size dummy
 
 * SA2 AND SB2, DUMMIES ON N2 AND N1
-* Kept near minimum because their drains load AOUT, which must stay below 0.2% of CB. AOUT is a
-* high-impedance node, so nearly all the switch charge lands on CA or CB and only a half-size PMOS
-* dummy is kept: with both dummies offset_fast read -40 uV at tt, with the PMOS one alone -0.9 uV.
+* Kept near minimum because their drains load AOUT, which must stay below 0.2% of CB.
 XMsa2_n AOUT A_T N2 VSS sg13_hv_nmos w=0.6u l=0.6u         ; near minimum, 10 pF through a few kohm settles in 1 us
 XMsa2_p AOUT A_B N2 VDDA sg13_hv_pmos w=1.8u l=0.5u        ; three times the NMOS, so its hole charge at 1.2 V cancels the NMOS electron charge
+XMsa2_dn N2 A_B N2 VSS sg13_hv_nmos w=0.3u l=0.6u          ; half-size dummy
 XMsa2_dp N2 A_T N2 VDDA sg13_hv_pmos w=0.9u l=0.5u         ; half-size dummy
 XMsb2_n AOUT B_T N1 VSS sg13_hv_nmos w=0.6u l=0.6u         ; same as SA2
 XMsb2_p AOUT B_B N1 VDDA sg13_hv_pmos w=1.8u l=0.5u        ; same as SA2
+XMsb2_dn N1 B_B N1 VSS sg13_hv_nmos w=0.3u l=0.6u          ; half-size dummy
 XMsb2_dp N1 B_T N1 VDDA sg13_hv_pmos w=0.9u l=0.5u         ; half-size dummy
 
 * SRA AND SRB, DUMMIES ON N2 AND N1

@@ -63,16 +63,32 @@ Nulling amplifier's folding sinks from VBN
 Systematic residual offset from the null switches
 -------------------------------------------------
 
-- Symptom: offset_fast read -40 uV at tt on the nominal models and -36 to -44 uV over every corner
-  and seed, although the main amplifier's raw offset ranged from -1.5 to +1.6 mV and the result
-  hardly moved with it. A 40 uV systematic term takes most of the 100 uV allowed.
+- Symptom: offset_fast reads -36 to -44 uV over every corner and seed, and offset_lp -10 to -12 uV,
+  although the main amplifier's raw offset ranges from -1.5 to +1.6 mV and the result hardly moves
+  with it. The systematic part takes 44 uV of the 100 uV allowed and misses the 20 uV stretch goal.
 - Cause: A2's output is a high-impedance node of a few femtofarads, so the channel and overlap
   charge of SA2 and SB2 lands almost wholly on CA and CB instead of splitting in half. A record of
-  the nodes showed N1 stepping by +0.3 mV and N2 by +0.09 mV at each opening, which the half-size
-  dummies on both devices did not cancel.
-- Fix: SA2 and SB2 keep only their half-size PMOS dummy. At tt, offset_fast read -55 uV with
-  full-size dummies, -40 uV with both half-size ones, -28 uV with none, -67 uV with the NMOS dummy
-  alone and -0.9 uV with the PMOS dummy alone; with it, offset_fast at ff_hot read +14.5 uV and
-  offset_lp at tt +24 uV.
-- Run: offset_fast with a record of OUT, INP, INN, N1, N2, AOUT and AP at tt, then offset_fast for
-  each dummy choice (signoff sim, nominal models).
+  the nodes at tt showed N1 stepping by +0.3 mV and N2 by +0.09 mV at each opening. The switch
+  block's own testbench drives AOUT from a low-impedance source, so it reads under 10 uV there.
+- Tried: at tt the fast range read -55 uV with full-size dummies on SA2 and SB2, -28 uV with none,
+  -67 uV with the NMOS dummy alone and -0.9 uV with the PMOS dummy alone. With the PMOS dummy
+  alone a whole signoff run gave -14 to +17 uV in the fast range but +12 to +41 uV in the
+  low-power range, and the switch testbench then read up to 185 uV of injection on CA and CB at
+  the block crossings. The half-size dummies on both devices were kept.
+- Still open: the split of the switch charge at A2's real output impedance, and a switch
+  testbench that loads AOUT as A2 does.
+- Run: offset_fast with a record of OUT, INP, INN, N1, N2, AOUT and AP at tt; offset_fast for each
+  dummy choice (signoff sim, nominal models); one whole signoff run with the PMOS dummy alone.
+
+Bench supplies and the AC benches
+---------------------------------
+
+- Symptom: after the transient benches moved to ramped supplies, every azloop and nullloop run
+  read a loop gain near -40 dB at 1 Hz, and noise_fast stopped.
+- Cause: the ramp sat in the include shared by all benches, so the AC benches' operating point
+  had VDDA at 0 V. An AC source then put on the input for .noise also drove the loop-gain benches.
+- Fix: benches/include/supplies_dc.inc and supplies_ramp.inc are separate. noise_fast sets the
+  input's AC magnitude itself (alter), and every AC bench starts from the settled analog levels
+  (nodeset_analog.inc) with 300 DC iterations (itl1 in spice.options), after azloop_lp at tt alone
+  failed to converge without them.
+- Run: every AC bench at tt, ss_cold and ff_hot (signoff sim).

@@ -99,12 +99,22 @@ def to_spice(verilog_text, orders, vdd="VDD", vss="VSS"):
     return "\n".join(lines) + "\n", used
 
 
+def unlisted(used, config_text):
+    """Kit cells that the netlist uses but the signoff configuration does not list."""
+    listed = set(re.findall(r'"(sg13g2_\w+)"', config_text))
+    return [cell for cell in used if cell not in listed]
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice OUT.spice")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice OUT.spice [CONFIG.toml]")
     spice, used = to_spice(Path(sys.argv[1]).read_text(), kit_pin_orders(sys.argv[2]))
-    Path(sys.argv[3]).write_text(spice)
     print("cells used: " + " ".join(used))
+    if len(sys.argv) == 5:
+        missing = unlisted(used, Path(sys.argv[4]).read_text())
+        if missing:
+            sys.exit(f"cells used but not listed in {sys.argv[4]}: {' '.join(missing)}")
+    Path(sys.argv[3]).write_text(spice)
 
 
 if __name__ == "__main__":

@@ -58,3 +58,9 @@ def test_no_subcircuits_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError):
         netlist_spice.kit_pin_orders(empty)
+
+
+def test_unlisted_cells_are_named():
+    config = 'cells = ["yerzo_bias", "sg13g2_inv_1",\n  "sg13g2_buf_1"]'
+    assert netlist_spice.unlisted(["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1"], config) == ["sg13g2_nand2_1"]
+    assert netlist_spice.unlisted(["sg13g2_inv_1"], config) == []

@@ -12,7 +12,7 @@ XMref_out iref_src ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
 Viref_pin iref_src iref 0
 
 * SOURCE AND FEEDBACK
-Vin_signal inp_src vref DC {vin} AC 1
+Vin_signal inp_src vref {vin}
 Rsource inp_src inp 1k
 XRg inn vref 0 rppd w=1u l=38.3u
 XRf1 out f1 0 rppd w=1u l=38.3u
