@@ -92,3 +92,17 @@ Bench supplies and the AC benches
   (nodeset_analog.inc) with 300 DC iterations (itl1 in spice.options), after azloop_lp at tt alone
   failed to converge without them.
 - Run: every AC bench at tt, ss_cold and ff_hot (signoff sim).
+
+Range at wake-up in the transistor-level sequencer
+--------------------------------------------------
+
+- Symptom: function_tt on the nominal models read a main-amplifier offset of 625 uV before PHR
+  release, where offset_fast read 6.6 uV. A record showed RANGE_Q low from PD falling until the
+  next clock edge, then a range step while the bias settled.
+- Cause: RANGE_Q followed the two-stage range synchroniser as soon as PD fell. After the supply ramp
+  the synchroniser had seen one clock edge in power-down, so it still held the reset value. The RTL
+  in d_cosim samples the edge at 0 s and hid it. READY also fell one period after RANGE_Q changed.
+- Fix: RANGE_Q follows the RANGE pin while PHR is high and counted_range after release, which
+  changes on the same edge that clears READY.
+- Run: function_tt at tt with a record of OUT, RANGE_Q, PD, VNR, N1, INN and INP (signoff sim),
+  and an Icarus run of the RTL with a RANGE change.

@@ -44,8 +44,10 @@ module yerzo_sequencer (
         range_sync <= range_meta;
     end
 
-    // In power-down the pin sets the range directly, so the bias wakes in the range asked for.
-    assign RANGE_Q = PD ? RANGE : range_sync;
+    // While the null is held in reset the pin sets the range directly, so the bias wakes in the
+    // range asked for even when the synchroniser saw no clock edge in power-down. After release
+    // the range follows counted_range, which changes on the same edge that clears READY.
+    assign RANGE_Q = PHR ? RANGE : counted_range;
 
     // READY COUNTER
     always_ff @(posedge CLK or posedge PD) begin
