@@ -29,10 +29,15 @@ let vos_raw = (out_raw - ref_mean) / 10 * 1e6
 let vos_raw_abs = abs(vos_raw)
 let release_us = (t_release - 2.01u) * 1e6
 let ready_us = (t_ready - 2.01u) * 1e6
-echo "vos_uv = $&vos"
-echo "vos_raw_uv = $&vos_raw"
-echo "vos_raw_abs_uv = $&vos_raw_abs"
-echo "t_release_us = $&release_us"
-echo "t_ready_us = $&ready_us"
+let t_last = time[length(time) - 1]
+if t_last < 62u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 62u"
+else
+  echo "vos_uv = $&vos"
+  echo "vos_raw_uv = $&vos_raw"
+  echo "vos_raw_abs_uv = $&vos_raw_abs"
+  echo "t_release_us = $&release_us"
+  echo "t_ready_us = $&ready_us"
+end
 .endc
 .end

@@ -18,7 +18,12 @@ meas tran out_mean avg v(out) from=100u to=300u
 meas tran ref_mean avg v(vref) from=100u to=300u
 let vos = (out_mean - ref_mean) / 10 * 1e6
 let vos_raw = (out_raw - ref_mean) / 10 * 1e6
-echo "vos_uv = $&vos"
-echo "vos_raw_uv = $&vos_raw"
+let t_last = time[length(time) - 1]
+if t_last < 300u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 300u"
+else
+  echo "vos_uv = $&vos"
+  echo "vos_raw_uv = $&vos_raw"
+end
 .endc
 .end

@@ -18,8 +18,13 @@ meas tran i_iref avg viref_pin#branch from=4u to=24u
 let idd = (-i_vdda + i_iref) * 1e6
 let iref_na = i_iref * 1e9
 let vdda_na = -i_vdda * 1e9
-echo "idd_ua = $&idd"
-echo "iref_pin_na = $&iref_na"
-echo "vdda_na = $&vdda_na"
+let t_last = time[length(time) - 1]
+if t_last < 24u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 24u"
+else
+  echo "idd_ua = $&idd"
+  echo "iref_pin_na = $&iref_na"
+  echo "vdda_na = $&vdda_na"
+end
 .endc
 .end

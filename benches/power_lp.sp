@@ -18,7 +18,12 @@ meas tran i_vdda avg vvdda#branch from=100u to=300u
 meas tran i_iref avg viref_pin#branch from=100u to=300u
 let idd = (-i_vdda + i_iref) * 1e3
 let iref_ua = i_iref * 1e6
-echo "idd_ma = $&idd"
-echo "iref_ua = $&iref_ua"
+let t_last = time[length(time) - 1]
+if t_last < 300u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 300u"
+else
+  echo "idd_ma = $&idd"
+  echo "iref_ua = $&iref_ua"
+end
 .endc
 .end

@@ -30,8 +30,13 @@ meas tran out_min min v(out) from=30u to=60u
 let vnr_step_mv = (vnr_after - vnr_before) * 1e3
 let out_up_mv = (out_max - out_before) * 1e3
 let out_down_mv = (out_before - out_min) * 1e3
-echo "vnr_step_mv = $&vnr_step_mv"
-echo "out_excursion_up_mv = $&out_up_mv"
-echo "out_excursion_down_mv = $&out_down_mv"
+let t_last = time[length(time) - 1]
+if t_last < 60u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 60u"
+else
+  echo "vnr_step_mv = $&vnr_step_mv"
+  echo "out_excursion_up_mv = $&out_up_mv"
+  echo "out_excursion_down_mv = $&out_down_mv"
+end
 .endc
 .end

@@ -20,9 +20,14 @@ meas tran vnr_at_release find v(xmacro.vnr) at=$&t_release
 let n1_mv = (n1_at_release - vnr_at_release) * 1e3
 let n2_mv = (n2_at_release - vnr_at_release) * 1e3
 let release_us = (t_release - 10.01u) * 1e6
-echo "n1_vnr_release_mv = $&n1_mv"
-echo "n2_vnr_release_mv = $&n2_mv"
-echo "t_release_us = $&release_us"
-wrdata wake.txt out ready pd
+let t_last = time[length(time) - 1]
+if t_last < 140u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 140u"
+else
+  echo "n1_vnr_release_mv = $&n1_mv"
+  echo "n2_vnr_release_mv = $&n2_mv"
+  echo "t_release_us = $&release_us"
+  wrdata wake.txt out ready pd
+end
 .endc
 .end

@@ -21,17 +21,17 @@ Findings of the plan review
      - Charge shared between A2's output node and CA or CB when raw offsets are large (8 mV, alpha 0.1) reaches about 80 uV input-referred.
      - high
      - alpha2 near 3 alpha1 (0.30 against 0.10), input pairs of 200 and 176 um2, AOUT node about 10 fF (A2 3.4 fF, switches 2.2 fF, wiring 4 fF) against the 20 fF allowed.
-     - offset_fast at every corner with 5 seeds (signoff run); ``make skew`` runs offset_fast at tt with both input pairs skewed by 8 mV in the same sense (tests/cases/input_skew_8mv.patch on a copy). Result: SKEW_RESULT.
+     - offset_fast at every corner with 5 seeds (signoff run); ``make skew`` runs offset_fast at tt with both input pairs skewed by 8 mV in the same sense (tests/cases/input_skew_8mv.patch on a copy). Result: the main amplifier's offset before release read 7.99 mV and the residual offset -28.7 uV, against 100 uV.
    * - R2
      - Power-down empties CA and CB, and a weak VNR could not refill them before PHR is released.
      - high
      - VNR from an NMOS follower (56/1 um, 10 uA, 262 uS at tt) with unlimited pull-up.
-     - wake_fast and wake_lp print N1 and N2 less VNR at PHR release. Result: R2_RESULT.
+     - wake_fast and wake_lp print N1 and N2 less VNR at PHR release. Result: N1 and N2 less VNR printed as 0 mV in all 18 runs (tt, ss_cold and ff_hot, three seeds, both ranges), against 1 mV.
    * - R3
      - The reference current kept flowing in power-down.
      - high
      - A PMOS series switch opened by PD opens the IREF leg, and the mirror gates are clamped.
-     - power_down at ff_hot with IREF fed from a PMOS mirror on VDDA, printing the IREF pin current. Result: R3_RESULT.
+     - power_down at ff_hot with IREF fed from a PMOS mirror on VDDA, printing the IREF pin current. Result: 2.45 nA in all, of which 0.009 nA through the IREF pin, against 1 uA.
    * - R4
      - PH kept toggling in power-down.
      - medium
@@ -41,7 +41,7 @@ Findings of the plan review
      - WAKE = 8 reached the 20 us limit.
      - high
      - READY counts WAKE periods from PHR release; WAKE = 7 in the fast range and 5 in the low-power range.
-     - wake_fast and wake_lp with PD falling 10 ns after a rising CLK edge. Result: R5_RESULT.
+     - wake_fast and wake_lp with PD falling 10 ns after a rising CLK edge. Result: in the fast range READY rose 17.99 us after PD in all nine runs and the output settled within 5.7 to 9.4 us; in the low-power range (WAKE = 5) READY rose at 69.99 us with at least 41.2 us after settling.
    * - R6
      - Level shifters not sized for sf, -40 C, VDDD 1.08 V, VDDA 3.6 V; full-swing gates above the 3.3 V rating.
      - high
@@ -51,12 +51,12 @@ Findings of the plan review
      - A RANGE change moved VNR under the stored nulls.
      - high
      - VNR is fed from a leg that RANGE does not switch.
-     - ``make range-step``: RANGE falls at 30 us on a settled loop at tt. Result: R7_RESULT.
+     - ``make range-step``: RANGE falls at 30 us on a settled loop at tt. Result: VNR moved by 0.000 mV (mean over 26 to 30 us against 50 to 60 us). OUT dipped by 66.5 mV and rose by 0.8 mV after the change, while READY was low again; the dip is the amplifiers' own bias transient at the range change and stays open for the next step.
    * - R8
      - The CPU budget covered one run, not the whole sign-off.
      - medium
      - Per-run limits of 2 minutes for an offset or power run, 1 minute for a wake run and 10 minutes for function_tt.
-     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: R8_RESULT.
+     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 7417 s (124 core-minutes) and the spec check 1258 s of wall time, inside the 150 core-minutes. The longest offset runs took 170 and 173 s and the wake runs up to 99 s, over the 2 minutes and 1 minute allowed a run; function_tt took 450 s, inside its 10 minutes.
 
 Cases read against the plan later
 ---------------------------------
@@ -70,7 +70,7 @@ Cases read against the plan later
      - Status
    * - 1
      - function_tt runs without mismatch, so its row passes whether the null loop works or not.
-     - CASE1_RESULT
+     - Signoff gives mismatch models only to rows with two or more samples, so the locked row stays on the nominal models. Two rows of the project's own (function_tt_seeded and function_tt_raw) repeat function_tt on mismatch samples 1 and 2 and print the main amplifier's offset before PHR release. Sample 1 starts from 642 uV, under the 1 mV asked for, and ends at -40.1 uV; that row is a listed miss in signoff/pending. A2's raw offset is not visible at OUT and is not printed yet
    * - 2
      - The model's wake comparison need not exercise the null loop if neither side has a raw offset.
      - Not built yet. The model and model_wake are pending. Its rule: the transistor wake-up runs on a fixed-seed mismatch sample with raw offsets of a few millivolts, the offsets measured in the block benches are passed to the model, and settling must end after PHR release.

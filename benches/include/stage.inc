@@ -5,10 +5,12 @@
 
 * REFERENCE CURRENT
 * A PMOS mirror on its own copy of VDDA feeds the IREF pin, so the pin sees real compliance and its
-* current is read apart from the macro's VDDA current.
+* current is read apart from the macro's VDDA current. The gate capacitor stands for the
+* mirror's wiring and keeps its gate from jumping when the IREF switch closes at wake-up.
 Iref_master ref_gate 0 10u
 XMref_diode ref_gate ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
 XMref_out iref_src ref_gate vdda_bench vdda_bench sg13_hv_pmos w=20u l=2u
+Cref_gate ref_gate vdda_bench 1p
 Viref_pin iref_src iref 0
 
 * SOURCE AND FEEDBACK
