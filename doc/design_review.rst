@@ -70,7 +70,7 @@ Cases read against the plan later
      - Status
    * - 1
      - function_tt runs without mismatch, so its row passes whether the null loop works or not.
-     - Signoff gives mismatch models only to rows with two or more samples, so the locked row stays on the nominal models. Two rows of the project's own (function_tt_seeded and function_tt_raw) repeat function_tt on mismatch samples 1 and 2 and print the main amplifier's offset before PHR release. Sample 1 starts from 642 uV, under the 1 mV asked for, and ends at -40.1 uV; that row is a listed miss in signoff/pending. A2's raw offset is not visible at OUT and is not printed yet
+     - Signoff gives mismatch models only to rows with two or more samples, so the locked row stays on the nominal models. Two rows of the project's own (function_tt_seeded and function_tt_raw) repeat function_tt on mismatch samples 1 and 2 and print the main amplifier's offset before PHR release. Sample 1 starts from 642 uV, under the 1 mV asked for, and ends at -40.1 uV; that row is a listed miss in signoff/pending. A2's raw offset is not visible at OUT and is not printed yet.
    * - 2
      - The model's wake comparison need not exercise the null loop if neither side has a raw offset.
      - Not built yet. The model and model_wake are pending. Its rule: the transistor wake-up runs on a fixed-seed mismatch sample with raw offsets of a few millivolts, the offsets measured in the block benches are passed to the model, and settling must end after PHR release.

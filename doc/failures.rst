@@ -106,3 +106,16 @@ Range at wake-up in the transistor-level sequencer
   changes on the same edge that clears READY.
 - Run: function_tt at tt with a record of OUT, RANGE_Q, PD, VNR, N1, INN and INP (signoff sim),
   and an Icarus run of the RTL with a RANGE change.
+
+Time step at a clock edge on a mismatch sample
+----------------------------------------------
+
+- Symptom: function_tt on mismatch sample 2 stopped at 18.0 us, a clock edge, with 'timestep too
+  small' at INP. With a 5 ns largest step it stopped earlier, at 13.0 us, at CLK. Seed 3 ran through.
+- Cause: not found beyond the node and the time. INP had only the 30 fF wiring load behind the
+  1 kohm source, so the switches' charge at each phase edge moved it in well under a nanosecond.
+  The run stopped in the solver; no figure of the circuit was seen to be wrong.
+- Fix: the bench's gain-of-10 stage puts 1 pF on each input pin (benches/include/stage.inc), for
+  the routing to the sense network and the chip's other pins. The macro is unchanged.
+- Run: function_tt on seed 2 (design/blockrun.py --system --seed 2) without and with the 1 pF:
+  stopped at 18.0 us, then ran through with a raw offset of -1.24 mV and a residual of -43.5 uV.

@@ -16,6 +16,11 @@ Viref_pin iref_src iref 0
 * SOURCE AND FEEDBACK
 Vin_signal inp_src vref {vin}
 Rsource inp_src inp 1k
+* Each input pin carries 1 pF, for the routing to the sense network and the next pins on the
+* chip. Without it, with 30 fF of wiring alone, function_tt on mismatch sample 2 stopped at a
+* clock edge with 'timestep too small' at INP (doc/failures.rst).
+Cpin_p inp 0 1p
+Cpin_n inn 0 1p
 XRg inn vref 0 rppd w=1u l=38.3u
 XRf1 out f1 0 rppd w=1u l=38.3u
 XRf2 f1 f2 0 rppd w=1u l=38.3u
