@@ -8,6 +8,11 @@ Yerzo whole circuit with the sequencer as transistors, fast range
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/macro.inc
 
+* A shunt of 1 Tohm on every node, with the pin loads of logic_pins.inc, carries the kit's logic
+* transistors through the CLK edges, where runs on some samples stopped with 'timestep too small'
+* (doc/failures.rst). It leaks 1.2 pA from N1 onto CB over a 1 us hold, about 0.01 uV at the input.
+.option rshunt=1e12
+
 * The main amplifier's offset before PHR releases the null (vos_raw_uv) shows how much the run
 * had to null. On the nominal models it is only the systematic part, so a row of the project's
 * own repeats this run on two fixed-seed mismatch samples and asks for at least 1 mV there.

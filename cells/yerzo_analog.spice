@@ -15,4 +15,8 @@ Xcore INP INN OUT PH PHR PD RANGE VBP VBN VNR PD_H PD_HB RANGE_H RANGE_HB VDDA V
 XCw_vnr VNR VSS cparasitic c=40f
 XCw_vbp VBP VSS cparasitic c=40f
 XCw_vbn VBN VSS cparasitic c=30f
+XCw_ph PH VSS cparasitic c=10f        ; buffered phases cross from the logic edge to the level shifters, about 100 um
+XCw_phr PHR VSS cparasitic c=10f      ; as above
+XCw_pd PD VSS cparasitic c=10f        ; as above
+XCw_range RANGE VSS cparasitic c=10f  ; as above
 .ends yerzo_analog

@@ -107,15 +107,23 @@ Range at wake-up in the transistor-level sequencer
 - Run: function_tt at tt with a record of OUT, RANGE_Q, PD, VNR, N1, INN and INP (signoff sim),
   and an Icarus run of the RTL with a RANGE change.
 
-Time step at a clock edge on a mismatch sample
-----------------------------------------------
+Time step at a clock edge in function_tt
+----------------------------------------
 
-- Symptom: function_tt on mismatch sample 2 stopped at 18.0 us, a clock edge, with 'timestep too
-  small' at INP. With a 5 ns largest step it stopped earlier, at 13.0 us, at CLK. Seed 3 ran through.
-- Cause: not found beyond the node and the time. INP had only the 30 fF wiring load behind the
-  1 kohm source, so the switches' charge at each phase edge moved it in well under a nanosecond.
-  The run stopped in the solver; no figure of the circuit was seen to be wrong.
-- Fix: the bench's gain-of-10 stage puts 1 pF on each input pin (benches/include/stage.inc), for
-  the routing to the sense network and the chip's other pins. The macro is unchanged.
-- Run: function_tt on seed 2 (design/blockrun.py --system --seed 2) without and with the 1 pF:
-  stopped at 18.0 us, then ran through with a raw offset of -1.24 mV and a residual of -43.5 uV.
+- Symptom: function_tt, the one bench whose sequencer is the kit's transistors, stopped with
+  'timestep too small' at a CLK edge on some runs and not on others: on mismatch sample 2 at
+  18.0 us (node INP named), and on the nominal models at the same edge once 1 pF was on the inputs.
+  With estimated wire loads on the logic nets, sample 1 stopped at 4.0 us (node CLK); with a 1 Tohm
+  shunt on every node as well, sample 2 stopped at 13.0 us (node CLK). A record to the stop showed
+  CLK at 0.29 V, 0.5 ns into its edge, with nothing in the analog part moving.
+- Cause: Newton's iteration failed at every step size from the first point of the edge down to
+  1e-20 s. The device behind it, among the kit's logic transistors on CLK, was not found. Trapezoidal
+  integration (stopped at 2.0 us), a tighter gmin, the sparse solver and a looser abstol did not help.
+- Fix: the bench gives CLK, PD and RANGE 50 fF each for their routes from the chip's logic
+  (benches/include/logic_pins.inc), and the inputs 1 pF each (benches/include/stage.inc). The
+  sequencer's netlist now carries an estimated 2 fF wire load on every net (rtl/netlist_spice.py),
+  and yerzo_analog 10 fF on the buffered phases, as the schematics should have had from the start.
+  function_tt keeps the 1 Tohm shunt, which moves N1 by about 0.01 uV at the input over a hold.
+- Run: function_tt by design/blockrun.py --system on the nominal models and seeds 1 to 4, each run
+  to its end: residual offsets -40.9, -41.2, -43.3, -38.7 and -40.0 uV from raw offsets of 0.007,
+  0.64, -1.24, 1.47 and 1.28 mV.

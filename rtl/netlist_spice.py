@@ -4,12 +4,15 @@
 Pin order comes from the kit's own .subckt lines, never from the netlist, so every cell instance
 matches the transistor netlist that ngspice simulates. An output port that is a plain wire to
 another port gets an sg13g2_buf_1, because a SPICE subcircuit cannot join two ports by a wire.
+Every net but the supplies gets an estimated wire load, the kit's cparasitic, until the block is
+routed: 2 fF, about 20 um of local metal in a block of some sixty cells.
 """
 import re
 import sys
 from pathlib import Path
 
 SUPPLY = ("VDD", "VSS")
+WIRE_LOAD = "2f"
 
 
 def kit_pin_orders(spice_path):
@@ -94,6 +97,12 @@ def to_spice(verilog_text, orders, vdd="VDD", vss="VSS"):
         lines.append(f"X{re.sub(r'[^A-Za-z0-9_]', '_', instance)} {' '.join(nets)} {cell}")
     for index, (source, target) in enumerate(buffers):
         lines.append(f"Xport_buffer{index} {target} {resolve(source)} {vdd} {vss} sg13g2_buf_1")
+    nets = []
+    for line in lines[2:]:
+        for net in line.split()[1:-1]:
+            if net not in (vdd, vss) and net not in nets:
+                nets.append(net)
+    lines += [f"XCw_{net} {net} {vss} cparasitic c={WIRE_LOAD}" for net in nets]
     lines.append(f".ends {name}")
     used = sorted({cell for cell, _, _ in cells} | ({"sg13g2_buf_1"} if buffers else set()))
     return "\n".join(lines) + "\n", used

@@ -29,6 +29,16 @@ def test_port_to_port_wires_become_buffers():
     assert "Xport_buffer1 Q Y VDD VSS sg13g2_buf_1" in spice
 
 
+def test_every_net_but_the_supplies_gets_one_wire_load():
+    spice, _ = convert((CASES / "netlist_small.v").read_text())
+    loads = [line.split() for line in spice.splitlines() if line.startswith("XCw_")]
+    nets = [fields[1] for fields in loads]
+    assert sorted(nets) == sorted(set(nets))
+    assert {"A", "B1", "_0_", "Y", "Z", "Q"} <= set(nets)
+    assert "VDD" not in nets and "VSS" not in nets
+    assert all(fields[2] == "VSS" and fields[3] == "cparasitic" and fields[4] == "c=2f" for fields in loads)
+
+
 def test_unknown_cell_fails():
     text = (CASES / "netlist_small.v").read_text().replace("sg13g2_inv_1", "sg13g2_nokit_1")
     with pytest.raises(ValueError, match="not in the kit"):

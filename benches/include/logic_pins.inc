@@ -7,6 +7,12 @@ Vpd_src pd_src 0 PWL(0 {vddd} {t_pd_fall} {vddd} {t_pd_fall+2n} 0)
 Rpd pd_src pd 1k
 Vrange_src range_src 0 {range_level*vddd}
 Rrange range_src range 1k
+* Each of these pins carries 50 fF for its route from the chip's logic. Without it, function_tt,
+* whose sequencer is the kit's transistors, stopped at a CLK edge with 'timestep too small' on some
+* samples (doc/failures.rst).
+Cclk_route clk 0 50f
+Cpd_route pd 0 50f
+Crange_route range 0 50f
 Vwake3 wake3 0 {wake3*vddd}
 Vwake2 wake2 0 {wake2*vddd}
 Vwake1 wake1 0 {wake1*vddd}

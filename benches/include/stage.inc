@@ -17,8 +17,8 @@ Viref_pin iref_src iref 0
 Vin_signal inp_src vref {vin}
 Rsource inp_src inp 1k
 * Each input pin carries 1 pF, for the routing to the sense network and the next pins on the
-* chip. Without it, with 30 fF of wiring alone, function_tt on mismatch sample 2 stopped at a
-* clock edge with 'timestep too small' at INP (doc/failures.rst).
+* chip. With 30 fF of wiring alone, function_tt on mismatch sample 2 stopped at a clock edge with
+* 'timestep too small' at INP (doc/failures.rst).
 Cpin_p inp 0 1p
 Cpin_n inn 0 1p
 XRg inn vref 0 rppd w=1u l=38.3u
