@@ -21,7 +21,7 @@ Findings of the plan review
      - Charge shared between A2's output node and CA or CB when raw offsets are large (8 mV, alpha 0.1) reaches about 80 uV input-referred.
      - high
      - alpha2 near 3 alpha1 (0.30 against 0.10), input pairs of 200 and 176 um2, AOUT node about 10 fF (A2 3.4 fF, switches 2.2 fF, wiring 4 fF) against the 20 fF allowed.
-     - offset_fast at every corner with 5 seeds (signoff run); ``make skew`` runs offset_fast at tt with both input pairs skewed by 8 mV in the same sense (tests/cases/input_skew_8mv.patch on a copy). Result: the main amplifier's offset before release read 7.99 mV and the residual offset -28.7 uV, against 100 uV.
+     - offset_fast at every corner with 5 seeds (signoff run); ``make skew`` runs offset_fast at tt with both input pairs skewed by 8 mV in the same sense (tests/cases/input_skew_8mv.patch on a copy). Result: the main amplifier's offset before release read 7.99 mV and the residual offset -30.2 uV, against 100 uV.
    * - R2
      - Power-down empties CA and CB, and a weak VNR could not refill them before PHR is released.
      - high
@@ -51,12 +51,12 @@ Findings of the plan review
      - A RANGE change moved VNR under the stored nulls.
      - high
      - VNR is fed from a leg that RANGE does not switch.
-     - ``make range-step``: RANGE falls at 30 us on a settled loop at tt. Result: VNR moved by 0.000 mV (mean over 26 to 30 us against 50 to 60 us). OUT dipped by 66.5 mV and rose by 0.8 mV after the change, while READY was low again; the dip is the amplifiers' own bias transient at the range change and stays open for the next step.
+     - ``make range-step``: RANGE falls at 30 us on a settled loop at tt. Result: VNR moved by 0.000 mV (mean over 26 to 30 us against 50 to 60 us). OUT dipped by 68.8 mV and rose by 0.8 mV after the change, while READY was low again; the dip is the amplifiers' own bias transient at the range change and stays open for the next step.
    * - R8
      - The CPU budget covered one run, not the whole sign-off.
      - medium
      - Per-run limits of 2 minutes for an offset or power run, 1 minute for a wake run and 10 minutes for function_tt.
-     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 7417 s (124 core-minutes) and the spec check 1258 s of wall time, inside the 150 core-minutes. The longest offset runs took 170 and 173 s and the wake runs up to 99 s, over the 2 minutes and 1 minute allowed a run; function_tt took 450 s, inside its 10 minutes.
+     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 6218 s (104 core-minutes) and the spec check 983 s of wall time, inside the 150 core-minutes. The longest offset_lp run took 154 s and the wake runs up to 69 s, over the 2 minutes and 1 minute allowed a run; function_tt took up to 389 s, inside its 10 minutes.
 
 Cases read against the plan later
 ---------------------------------
@@ -70,7 +70,7 @@ Cases read against the plan later
      - Status
    * - 1
      - function_tt runs without mismatch, so its row passes whether the null loop works or not.
-     - Signoff gives mismatch models only to rows with two or more samples, so the locked row stays on the nominal models. Two rows of the project's own (function_tt_seeded and function_tt_raw) repeat function_tt on mismatch samples 1 and 2 and print the main amplifier's offset before PHR release. Sample 1 starts from 642 uV, under the 1 mV asked for, and ends at -40.1 uV; that row is a listed miss in signoff/pending. A2's raw offset is not visible at OUT and is not printed yet.
+     - Signoff gives mismatch models only to rows with two or more samples, so the locked row stays on the nominal models. Two rows of the project's own (function_tt_seeded and function_tt_raw) repeat function_tt on mismatch samples 1 and 2 and print the main amplifier's offset before PHR release. Sample 1 starts from 642 uV, under the 1 mV asked for, and ends at -41.2 uV; sample 2 starts from -1.24 mV and ends at -43.3 uV; that row is a listed miss in signoff/pending. A2's raw offset is not visible at OUT and is not printed yet.
    * - 2
      - The model's wake comparison need not exercise the null loop if neither side has a raw offset.
      - Not built yet. The model and model_wake are pending. Its rule: the transistor wake-up runs on a fixed-seed mismatch sample with raw offsets of a few millivolts, the offsets measured in the block benches are passed to the model, and settling must end after PHR release.

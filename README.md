@@ -38,20 +38,22 @@ figure comes from it.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| offset_fast, residual offset, fast range | within 100 uV | -44.0 uV (-43.99 to -35.6) | ff_hot sample 2; tt, ss_cold, ff_hot, 5 seeds each |
-| offset_lp, residual offset, low-power range | within 100 uV | -11.7 uV (-11.71 to -9.89) | tt sample 2; same 15 runs |
-| offset stretch goal | within 20 uV | missed in the fast range (-44.0 uV), met in the low-power range | as above |
-| function_tt, sequencer as transistors | within 100 uV | -39.5 uV | tt, nominal models |
-| wake_fast_settle, PD to 0.1% | at most 20 us | 9.44 us (5.70 to 9.44) | ff_hot sample 2; 3 corners, 3 seeds |
+| offset_fast, residual offset, fast range | within 100 uV | -44.9 uV (-44.86 to -37.64) | ff_hot sample 2; tt, ss_cold, ff_hot, 5 seeds each |
+| offset_lp, residual offset, low-power range | within 100 uV | -11.9 uV (-11.91 to -9.98) | tt sample 2; same 15 runs |
+| offset stretch goal | within 20 uV | missed in the fast range (-44.9 uV), met in the low-power range | as above |
+| function_tt, sequencer as transistors | within 100 uV | -40.9 uV | tt, nominal models |
+| function_tt_seeded (own row), the same on mismatch samples | within 100 uV | -43.3 uV (-41.2 and -43.3) | tt samples 1 and 2 |
+| function_tt_raw (own row), main amplifier's offset before PHR release | at least 1 mV | 0.642 mV, missed and pending; 1.240 mV on sample 2 | tt samples 1 and 2 |
+| wake_fast_settle, PD to 0.1% | at most 20 us | 9.42 us (5.68 to 9.42) | ff_hot sample 2; 3 corners, 3 seeds |
 | wake_fast_ready, PD to READY | at most 20 us | 17.99 us | every run |
-| ready_after_settle_fast | at least 0 us | 8.56 us | ff_hot sample 2 |
+| ready_after_settle_fast | at least 0 us | 8.57 us | ff_hot sample 2 |
 | ready_after_settle_lp | at least 0 us | 41.2 us | ff_hot sample 2 |
 | wake_lp_ready (stretch) | at most 80 us | 69.99 us | every run |
 | gbw_fast | at least 5 MHz | 6.53 MHz (6.53 to 7.60) | ff_hot |
 | pm_fast | at least 55 deg | 71.2 deg | ff_hot |
 | pm_lp | at least 55 deg | 69.8 deg | ff_hot |
 | null_amp_pm_fast, null_amp_pm_lp | at least 55 deg | 85.9 deg, 87.1 deg | ff_hot |
-| null_loop_pm_fast, null_loop_pm_lp | at least 55 deg | 73.2 deg, 67.6 deg | ff_hot |
+| null_loop_pm_fast, null_loop_pm_lp | at least 55 deg | 73.1 deg, 67.5 deg | ff_hot |
 | idd_fast, VDDA and IREF current | at most 0.5 mA | 0.312 mA | tt |
 | idd_lp | at most 0.12 mA | 0.0935 mA | tt |
 | idd_pd, power-down current | at most 1 uA | 0.0025 uA | ff_hot |
@@ -67,16 +69,16 @@ being written to its log's last write, by design/run_times.py):
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_tt | 3 | 450 s | 908 s |
-| offset_fast | 15 | 170 s | 2275 s |
-| offset_lp | 15 | 173 s | 2384 s |
-| wake_fast | 9 | 99 s | 759 s |
-| wake_lp | 9 | 88 s | 723 s |
-| power_fast, power_lp, power_down | 3 | 161 s | 318 s |
-| AC and noise benches | 21 | 5 s | 51 s |
-| all | 75 | | 7417 s (124 core-minutes) |
+| function_tt | 3 | 389 s | 1076 s |
+| offset_fast | 15 | 124 s | 1686 s |
+| offset_lp | 15 | 154 s | 2062 s |
+| wake_fast | 9 | 69 s | 555 s |
+| wake_lp | 9 | 61 s | 526 s |
+| power_fast, power_lp, power_down | 3 | 144 s | 281 s |
+| AC and noise benches | 21 | 3 s | 33 s |
+| all | 75 | | 6218 s (104 core-minutes) |
 
-The whole spec check took 1258 s on 8 cores. The longest offset runs exceed the 2 minutes and the
+The whole spec check took 983 s on 8 cores. The longest offset runs exceed the 2 minutes and the
 wake runs the 1 minute that the plan allows a run, while the total stays within its 150
 core-minutes.
 
