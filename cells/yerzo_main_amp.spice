@@ -29,6 +29,8 @@ XMclamp X1 PD_H VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1                    ; full-
 XMvbp_off VBP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-swing gate, rated length
 
 * WIRING
+* Estimated route loads on the internal nodes until the amplifier is drawn, 10 to 20 fF
+* for the 20 to 100 um between the pairs, the mirror and the tail devices.
 XCw_x1 X1 VSS cparasitic c=20f
 XCw_mir MIR VSS cparasitic c=20f
 XCw_tail TAIL VSS cparasitic c=20f

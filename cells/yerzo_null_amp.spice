@@ -53,6 +53,8 @@ XMoff_cp VCP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-s
 XMoff_mir MIRROR PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1          ; full-swing gate, rated length
 
 * WIRING
+* Estimated route loads on the internal nodes until the amplifier is drawn, 10 to 20 fF
+* for the 20 to 100 um between the pairs, the folding nodes and the tail devices.
 XCw_tail TAIL VSS cparasitic c=20f
 XCw_ntail NTAIL VSS cparasitic c=10f
 XCw_foldl FOLDL VSS cparasitic c=20f
