@@ -6,9 +6,11 @@ XMinp X1 INP TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10                    ; gm/ID
 XMinn MIR INN TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10                   ; gm/ID 17, 200 um2 for offset
 
 * NULL PAIR
-XMntail NTAIL VBP VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1                  ; 1 unit, 5 uA
-XMn1 X1 N1 NTAIL NTAIL sg13_hv_pmos w=20u l=2u ng=2                      ; gm/ID 12, alpha1 near 0.1
-XMnr MIR VNR NTAIL NTAIL sg13_hv_pmos w=20u l=2u ng=2                    ; gm/ID 12, alpha1 near 0.1
+* One input-pair finger on a tenth of the input tail, so the null pair sits at the input pair's
+* current density and alpha1 stays at 0.1 in both ranges.
+XMntail NTAIL VBP VDDA VDDA sg13_hv_pmos w=3.5u l=2u ng=1                ; 0.7 unit, 3.5 uA
+XMn1 X1 N1 NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=1                      ; one input finger, gm/ID 17, alpha1 0.1
+XMnr MIR VNR NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=1                    ; one input finger, gm/ID 17, alpha1 0.1
 
 * MIRROR LOAD
 XMmir MIR MIR VSS VSS sg13_hv_nmos w=30u l=4u ng=2                       ; gm/ID 7.6, 120 um2 for offset
