@@ -1,0 +1,273 @@
+"""Kit PCells from KLayout's IHP library, and the wired device units that the blocks are drawn from."""
+import os
+import sys
+
+import gdstk
+
+KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+
+# LAYERS (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+MIM = (36, 0)
+SUBSTRATE = (40, 0)
+THICKGATEOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2),
+       TOPMETAL1: (126, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
+        TOPMETAL1: (126, 25)}
+
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+
+_library = None
+_cache = {}
+
+
+def _kit_library():
+    global _library
+    if _library is None:
+        sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
+                        os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        _library = db
+    return _library
+
+
+def pcell(name, **params):
+    """One kit PCell as a gdstk cell, made by KLayout's IHP library, cached by its parameters."""
+    key = name + "".join(f"_{k}{v}" for k, v in sorted(params.items()))
+    key = key.replace(".", "p").replace("-", "m")
+    if key in _cache:
+        return _cache[key]
+    db = _kit_library()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    made = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    cell = gdstk.Cell(key)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = made.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            trans = shapes.dtrans()
+            if shape.is_text():
+                # the kit's own labels would name nets in LVS, so they stay out
+                pass
+            elif (info.layer, info.datatype) == NBULAY:
+                # a well tie needs no buried layer, and its 1 um minimum width breaks small taps
+                pass
+            elif shape.dpolygon is not None:
+                polygon = shape.dpolygon.transformed(trans)
+                points = [(p.x, p.y) for p in polygon.each_point_hull()]
+                cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+            shapes.next()
+    _cache[key] = cell
+    return cell
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, x, y, bottom, top, nx=1, ny=1):
+    """A via stack from metal index bottom to top (1 = Metal1), centred on (x, y), nx by ny cuts."""
+    pitch = VIA_SIZE + VIA_SPACE
+    width = nx * VIA_SIZE + (nx - 1) * VIA_SPACE
+    height = ny * VIA_SIZE + (ny - 1) * VIA_SPACE
+    for level in range(bottom, top):
+        for i in range(nx):
+            for j in range(ny):
+                cx = x - width / 2 + VIA_SIZE / 2 + i * pitch
+                cy = y - height / 2 + VIA_SIZE / 2 + j * pitch
+                rect(cell, VIAS[level - 1], cx - VIA_SIZE / 2, cy - VIA_SIZE / 2,
+                     cx + VIA_SIZE / 2, cy + VIA_SIZE / 2)
+    # pads of 0.4 um meet the minimum areas of Metal1 (0.09 um2) and Metal2 to 5 (0.144 um2)
+    half_x = max(width / 2 + 0.05, 0.2)
+    half_y = max(height / 2 + 0.05, 0.2)
+    for level in range(bottom, top + 1):
+        rect(cell, METALS[level - 1], x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan path on one metal; ends are extended by half the width so joints overlap."""
+    path = gdstk.FlexPath(points, width, ends="extended", layer=layer[0], datatype=layer[1])
+    for polygon in path.to_polygons():
+        cell.add(polygon)
+
+
+def label(cell, layer, text, x, y, size=0.5):
+    """A port: a small pin rectangle and its text on the metal's pin and text layers."""
+    rect(cell, PIN[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    pin = PIN[layer]
+    cell.add(gdstk.Label(text, (x, y), layer=pin[0], texttype=pin[1]))
+    txt = TEXT[layer]
+    cell.add(gdstk.Label(text, (x, y), layer=txt[0], texttype=txt[1]))
+
+
+class Mos:
+    """A kit HV MOS with its gate fingers strapped by a poly bar on top and its source and drain
+    strips lifted to Metal2. Source strips (even) run down to a Metal3 bus below the device and
+    drain strips (odd) up to a Metal3 bus above it. Origin at the lower left corner of Activ."""
+
+    STRIP = 0.21     # Metal1 and Metal2 over each contact column, wide enough for a Via1
+    BUS = 0.3        # Metal3 source and drain buses
+    GATE_BAR = 0.3   # poly strap over the fingers' top ends
+
+    def __init__(self, kind, w, l, ng=1, name=None):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        finger = w / ng
+        self.device = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        strips, gates = [], []
+        for polygon in self.device.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if (polygon.layer, polygon.datatype) == METAL1:
+                strips.append((x0 + x1) / 2)
+            elif (polygon.layer, polygon.datatype) == GATPOLY:
+                gates.append((x0, x1))
+        self.strips = sorted(set(round(x, 4) for x in strips))
+        self.gates = sorted(set((round(a, 4), round(b, 4)) for a, b in gates))
+        assert len(self.strips) == ng + 1 and len(self.gates) == ng, (kind, w, l, ng)
+        self.finger = finger
+        cell_name = name or f"{kind}mos_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+        self.cell = gdstk.Cell(cell_name)
+        self.cell.add(gdstk.Reference(self.device))
+        self._draw(finger)
+
+    def _draw(self, h):
+        c = self.cell
+        half = self.STRIP / 2
+        left = self.strips[0] - half
+        right = self.strips[-1] + half
+
+        # GATE STRAP
+        bar0 = h + 0.30
+        bar1 = bar0 + self.GATE_BAR
+        for x0, x1 in self.gates:
+            rect(c, GATPOLY, x0, h + 0.1, x1, bar0 + 0.01)
+        gate_left = self.gates[0][0]
+        gate_right = self.gates[-1][1]
+        rect(c, GATPOLY, gate_left, bar0, gate_right, bar1)
+        y_cont = (bar0 + bar1) / 2
+        xs = []
+        x = gate_left + 0.07 + 0.08
+        while x + 0.08 + 0.07 <= gate_right + 1e-9:
+            xs.append(x)
+            x += 0.36
+        for x in xs:
+            rect(c, CONT, x - 0.08, y_cont - 0.08, x + 0.08, y_cont + 0.08)
+        rect(c, METAL1, gate_left + 0.02, y_cont - 0.13, max(gate_right - 0.02, gate_left + 0.40), y_cont + 0.13)
+        self.gate_y = y_cont
+        self.gate_x = (gate_left + 0.02, max(gate_right - 0.02, gate_left + 0.40))
+
+        # SOURCE AND DRAIN STRIPS
+        self.source_y = -0.95
+        self.drain_y = bar1 + 0.75
+        for index, x in enumerate(self.strips):
+            rect(c, METAL1, x - half, 0, x + half, h)
+            n_via = max(1, int((h - 0.1) // 0.41))
+            if h < 0.4:
+                n_via = 1
+            for k in range(n_via):
+                y = 0.05 + 0.095 + k * 0.41 if n_via > 1 else h / 2
+                rect(c, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            top_y = self.drain_y if index % 2 else h
+            bottom_y = 0 if index % 2 else self.source_y
+            rect(c, METAL2, x - half, bottom_y - (0 if index % 2 else self.BUS / 2),
+                 x + half, top_y + (self.BUS / 2 if index % 2 else 0))
+            bus_y = self.drain_y if index % 2 else self.source_y
+            rect(c, VIA2, x - 0.095, bus_y - 0.095, x + 0.095, bus_y + 0.095)
+        sources = self.strips[0::2]
+        drains = self.strips[1::2]
+        rect(c, METAL3, sources[0] - half - 0.05, self.source_y - self.BUS / 2,
+             sources[-1] + half + 0.05, self.source_y + self.BUS / 2)
+        rect(c, METAL3, drains[0] - half - 0.05, self.drain_y - self.BUS / 2,
+             drains[-1] + half + 0.05, self.drain_y + self.BUS / 2)
+        self.source_x = (sources[0], sources[-1])
+        self.drain_x = (drains[0], drains[-1])
+        self.width = right - left
+        self.left, self.right = left, right
+
+    # TERMINALS
+    def source(self, x0, y0):
+        """Metal3 source bus in the parent: its y and x span, for a device placed at (x0, y0)."""
+        return y0 + self.source_y, x0 + self.source_x[0], x0 + self.source_x[1]
+
+    def drain(self, x0, y0):
+        return y0 + self.drain_y, x0 + self.drain_x[0], x0 + self.drain_x[1]
+
+    def gate_stack(self, parent, x0, y0, top=3):
+        """Lift the gate bar to a Metal(top) pad above the first source strip; returns its centre."""
+        x = x0 + self.strips[0]
+        y = y0 + self.gate_y
+        rect(parent, METAL1, x - 0.145, y - 0.13, x0 + self.gate_x[0] + 0.3, y + 0.13)
+        via(parent, x, y, 1, top)
+        return x, y
+
+
+class Placed:
+    """A device unit placed in a block at (x, y), upright or mirrored about its own x axis."""
+
+    def __init__(self, parent, unit, x, y, flip=False):
+        self.unit, self.x, self.y, self.flip = unit, x, y, flip
+        parent.add(gdstk.Reference(unit.cell, (x, y), x_reflection=flip))
+
+    def _y(self, y):
+        return self.y - y if self.flip else self.y + y
+
+    def strip_x(self, index):
+        return self.x + self.unit.strips[index]
+
+    @property
+    def source_y(self):
+        return self._y(self.unit.source_y)
+
+    @property
+    def drain_y(self):
+        return self._y(self.unit.drain_y)
+
+    @property
+    def gate_y(self):
+        return self._y(self.unit.gate_y)
+
+    def gate_pad(self, parent, top=3, x=None):
+        """Lift the gate bar to a pad on Metal(top), above the first source strip unless x is given
+        (the bar's Metal1 is then run out to x)."""
+        x = self.strip_x(0) if x is None else x
+        y = self.gate_y
+        x_bar = self.x + self.unit.gate_x[0] + 0.3
+        rect(parent, METAL1, min(x, x_bar) - 0.2, y - 0.13, max(x, x_bar), y + 0.13)
+        via(parent, x, y, 1, top)
+        return x, y
+
+
+def drop(cell, x, y0, y1, bottom=3, top=4, width=0.3):
+    """A vertical Metal(top) line from a Metal(bottom) shape at y0 to one at y1, with via stacks."""
+    via(cell, x, y0, bottom, top)
+    via(cell, x, y1, bottom, top)
+    rect(cell, METALS[top - 1], x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
+
+
+def hbar(cell, layer, y, x0, x1, width=0.3):
+    rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
