@@ -9,8 +9,8 @@ XMinn MIR INN TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10                   ; gm/ID
 * One input-pair finger on a tenth of the input tail, so the null pair sits at the input pair's
 * current density and alpha1 stays at 0.1 in both ranges.
 XMntail NTAIL VBP VDDA VDDA sg13_hv_pmos w=3.5u l=2u ng=1                ; 0.7 unit, 3.5 uA
-XMn1 X1 N1 NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=1                      ; one input finger, gm/ID 17, alpha1 0.1
-XMnr MIR VNR NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=1                    ; one input finger, gm/ID 17, alpha1 0.1
+XMn1 X1 N1 NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=2                      ; one input finger in two halves to interdigitate, gm/ID 17, alpha1 0.1
+XMnr MIR VNR NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=2                    ; one input finger in two halves to interdigitate, gm/ID 17, alpha1 0.1
 
 * MIRROR LOAD
 XMmir MIR MIR VSS VSS sg13_hv_nmos w=30u l=4u ng=2                       ; gm/ID 7.6, 120 um2 for offset
@@ -30,12 +30,4 @@ XCc ZC OUT cap_cmim w=63u l=63u                                          ; 6 pF,
 XMclamp X1 PD_H VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1                    ; full-swing gate, rated length
 XMvbp_off VBP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-swing gate, rated length
 
-* WIRING
-* Estimated route loads on the internal nodes until the amplifier is drawn, 10 to 20 fF
-* for the 20 to 100 um between the pairs, the mirror and the tail devices.
-XCw_x1 X1 VSS cparasitic c=20f
-XCw_mir MIR VSS cparasitic c=20f
-XCw_tail TAIL VSS cparasitic c=20f
-XCw_ntail NTAIL VSS cparasitic c=10f
-XCw_zc ZC VSS cparasitic c=10f
 .ends yerzo_main_amp

@@ -271,3 +271,34 @@ def drop(cell, x, y0, y1, bottom=3, top=4, width=0.3):
 
 def hbar(cell, layer, y, x0, x1, width=0.3):
     rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def tap(cell, kind, x0, y0, x1, y1, lift=3, step=4.0):
+    """A substrate tie (kind 'p') or well tie ('n') filling the box, lifted to Metal(lift) by via
+    stacks every step um along its length; returns the stack centres."""
+    w, h = x1 - x0, y1 - y0
+    made = pcell("ptap1" if kind == "p" else "ntap1", w=f"{w:g}u", l=f"{h:g}u")
+    cell.add(gdstk.Reference(made, (x0, y0)))
+    stacks = []
+    if lift > 1:
+        along_x = w >= h
+        length = w if along_x else h
+        count = max(1, int(length // step) + 1)
+        for i in range(count):
+            t = (i + 0.5) * length / count
+            x, y = (x0 + t, (y0 + y1) / 2) if along_x else ((x0 + x1) / 2, y0 + t)
+            via(cell, x, y, 1, lift)
+            stacks.append((x, y))
+    return stacks
+
+
+def ring(cell, kind, x0, y0, x1, y1, width=0.78, lift=1):
+    """A closed tie ring whose outer edge is the box; Metal1 all round, with the tie's own contacts."""
+    tap(cell, kind, x0, y0, x1, y0 + width, lift=lift)
+    tap(cell, kind, x0, y1 - width, x1, y1, lift=lift)
+    tap(cell, kind, x0, y0 + width, x0 + width, y1 - width, lift=lift)
+    tap(cell, kind, x1 - width, y0 + width, x1, y1 - width, lift=lift)
+    # Metal1 over the whole ring, so the corners where the ties meet leave no notch
+    for box in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1),
+                (x1 - width, y0, x1, y1)]:
+        rect(cell, METAL1, *box)
