@@ -52,15 +52,4 @@ XMoff_cn VCN PD_H VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1                 ; full-s
 XMoff_cp VCP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-swing gate, rated length
 XMoff_mir MIRROR PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1          ; full-swing gate, rated length
 
-* WIRING
-* Estimated route loads on the internal nodes until the amplifier is drawn, 10 to 20 fF
-* for the 20 to 100 um between the pairs, the folding nodes and the tail devices.
-XCw_tail TAIL VSS cparasitic c=20f
-XCw_ntail NTAIL VSS cparasitic c=10f
-XCw_foldl FOLDL VSS cparasitic c=20f
-XCw_foldr FOLDR VSS cparasitic c=20f
-XCw_mirror MIRROR VSS cparasitic c=20f
-XCw_vsink VSINK VSS cparasitic c=20f
-XCw_vcn VCN VSS cparasitic c=10f
-XCw_vcp VCP VSS cparasitic c=10f
 .ends yerzo_null_amp

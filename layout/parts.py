@@ -302,3 +302,62 @@ def ring(cell, kind, x0, y0, x1, y1, width=0.78, lift=1):
     for box in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1),
                 (x1 - width, y0, x1, y1)]:
         rect(cell, METAL1, *box)
+
+
+class Row:
+    """Devices side by side on one baseline, each given as (unit, source, gate, drain) nets.
+    Drains and gates reach Metal3 tracks in the channel on the drain side through Metal4 drops;
+    sources on a net of `shared` are joined by their own bus, any other source drops to the
+    channel too. Track heights are chosen by the block; the row only records where each net
+    landed, so the block can draw each track from its first drop to its last."""
+
+    def __init__(self, cell, x, y, items, tracks, flip=False, gap=1.0, shared=()):
+        self.cell, self.tracks, self.flip = cell, tracks, flip
+        self.devices = []
+        self.landed = {}
+        for item in items:
+            unit, source, gate, drain = item[:4]
+            options = item[4] if len(item) > 4 else {}
+            x += options.get("before", 0.0)
+            placed = Placed(cell, unit, x - unit.left, y, flip=flip)
+            placed.nets = (source, gate, drain)
+            self.devices.append(placed)
+            x += unit.width + gap
+        self.right = x - gap
+        shared_spans = {}
+        for placed in self.devices:
+            source, gate, drain = placed.nets
+            unit = placed.unit
+            last = len(unit.strips) - 1
+            ng = unit.ng
+            if source in shared and gate == source and drain == source:
+                # a dummy: gate and drain straight down to its own source bus
+                gx, gy = placed.gate_pad(cell)
+                drop(cell, gx, gy, placed.source_y)
+                drop(cell, placed.strip_x(1), placed.drain_y, placed.source_y)
+                shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(1)])
+                continue
+            if ng == 1 and source not in shared:
+                # the gate pad moves off the device to the left, to leave strip 0 to the source
+                gx, gy = placed.gate_pad(cell, x=placed.strip_x(0) - 0.75)
+            else:
+                gx, gy = placed.gate_pad(cell)
+            self._land(gate, gx, gy)
+            self._land(drain, placed.strip_x(1), placed.drain_y)
+            if source in shared:
+                shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(last if ng % 2 == 0 else last - 1)])
+            else:
+                sx = placed.strip_x(2) if ng >= 2 else placed.strip_x(0)
+                self._land(source, sx, placed.source_y)
+        self.source_y = self.devices[0].source_y
+        for net, xs in shared_spans.items():
+            hbar(cell, METAL3, self.source_y, min(xs), max(xs))
+
+    def _land(self, net, x, y):
+        if net not in self.tracks:
+            raise KeyError(f"no track for net {net}")
+        drop(self.cell, x, y, self.tracks[net])
+        self.landed.setdefault(net, []).append(x)
+
+    def span(self, net):
+        return min(self.landed[net]), max(self.landed[net])
