@@ -38,24 +38,8 @@ def null_amp():
     x0 = 3.0
     tracks = {}
 
-    # ROW 1: BOTTOM SINKS AND THE BIAS LEGS' LOWER DEVICES, SOURCES ON VSS
-    y1 = 3.0
-    ch1 = channel(y1 + 16 + 2.0, ["VSINK", "SINKL", "SINKR", "SREF", "CNREF", "VBN", "VCP", "PD_H", "VCN"])
-    row1 = Row(cell, x0, y1, [
-        (sink_half, "VSS", "VSINK", "SINKL"),
-        (sink_half, "VSS", "VSINK", "SINKR"),
-        (sink_half, "VSS", "VSINK", "SINKR"),
-        (sink_half, "VSS", "VSINK", "SINKL"),
-        (sref, "VSS", "VSINK", "SREF"),
-        (cn_bot, "VSS", "CNREF", "CNREF"),
-        (cp_sink, "VSS", "VBN", "VCP"),
-        (clamp_n, "VSS", "PD_H", "VSINK"),
-        (clamp_n, "VSS", "PD_H", "VCN"),
-    ], ch1, gap=1.5, shared=("VSS",))
-    tracks[1] = (ch1, row1)
-
-    # ROW 2: TOP SINKS, CASCODES AND THE CASCODE-BIAS PMOS, WITH AOUT BETWEEN THE TWO CASCODES
-    y2 = max(ch1.values()) + 3.0
+    # ROW 2: TOP SINKS, CASCODES AND THE CASCODE-BIAS PMOS, AT THE BOTTOM SO AOUT LEAVES DOWNWARDS
+    y2 = 3.0
     ch2 = channel(y2 + 8 + 2.0, ["VSINK", "SINKL", "SINKR", "SREF", "CNREF", "VCN", "FOLDL", "FOLDR",
                                  "MIRROR", "AOUT", "VCP", "MIRL", "MIRR", "VCPREF"])
     row2 = Row(cell, x0, y2, [
@@ -73,8 +57,22 @@ def null_amp():
     ], ch2, gap=1.5)
     tracks[2] = (ch2, row2)
     p_left = row2.devices[8].x + cascode_p.left - 0.62
-    rect(cell, NWELL, p_left - 0.3, y2 - 2.5, max(row.right for _, row in tracks.values()) + 1.9, y2 + 3.3)
-    tap(cell, "n", p_left + 0.3, y2 - 2.2, max(row.right for _, row in tracks.values()) + 1.6, y2 - 1.4, lift=1)
+    # ROW 1: BOTTOM SINKS AND THE BIAS LEGS' LOWER DEVICES, SOURCES ON VSS
+    y1 = max(ch2.values()) + 3.6
+    ch1 = channel(y1 + 16 + 2.0, ["VSINK", "SINKL", "SINKR", "SREF", "CNREF", "VBN", "VCP", "PD_H", "VCN"])
+    row1 = Row(cell, x0, y1, [
+        (sink_half, "VSS", "VSINK", "SINKL"),
+        (sink_half, "VSS", "VSINK", "SINKR"),
+        (sink_half, "VSS", "VSINK", "SINKR"),
+        (sink_half, "VSS", "VSINK", "SINKL"),
+        (sref, "VSS", "VSINK", "SREF"),
+        (cn_bot, "VSS", "CNREF", "CNREF"),
+        (cp_sink, "VSS", "VBN", "VCP"),
+        (clamp_n, "VSS", "PD_H", "VSINK"),
+        (clamp_n, "VSS", "PD_H", "VCN"),
+    ], ch1, gap=1.5, shared=("VSS",))
+    tracks[1] = (ch1, row1)
+
     # substrate tie under the NMOS of row 2, joined to VSS along the left edge
     tap(cell, "p", x0, y2 - 2.4, p_left - 1.5, y2 - 1.6, lift=1)
     via(cell, x0 + 0.4, y2 - 2.0, 1, 3)
@@ -83,7 +81,7 @@ def null_amp():
     hbar(cell, METAL3, row1.source_y, x0 - 1.0, row1.devices[0].strip_x(0))
 
     # ROWS 3 AND 4: INPUT PAIR AS A B / B A IN THE TAIL WELL, NULL PAIR IN THE NTAIL WELL
-    y3 = max(ch2.values()) + 4.0
+    y3 = max(ch1.values()) + 4.0
     ch3 = channel(y3 + 8.8 + 2.0, ["AP", "AN", "FOLDL", "FOLDR", "N2", "VNR"])
     row3 = Row(cell, x0 + 2.0, y3, [
         (finger, "TAIL", "TAIL", "TAIL"),
@@ -150,6 +148,8 @@ def null_amp():
         drop(cell, x, y5 - 2.2, row5.source_y, bottom=3, top=3)
     # TAIL and NTAIL down to the wells' source buses, VDDA down to the cascode well in row 2
     right = max(row.right for _, row in tracks.values()) + 2.0
+    rect(cell, NWELL, p_left - 0.3, y2 - 2.5, right - 0.1, y2 + 3.3)
+    tap(cell, "n", p_left + 0.3, y2 - 2.2, right - 0.4, y2 - 1.4, lift=1)
     tail_x = x0 + 1.0
     drop(cell, tail_x, ch5["TAIL"], row4.source_y)
     hbar(cell, METAL3, row4.source_y, tail_x, row4.devices[0].strip_x(0))
@@ -196,7 +196,11 @@ def null_amp():
     # PORTS
     label(cell, METAL4, "AP", link_x["AP"], ch3["AP"], size=0.3)
     label(cell, METAL4, "AN", link_x["AN"], ch3["AN"], size=0.3)
-    label(cell, METAL3, "AOUT", sum(row2.span("AOUT")) / 2, ch2["AOUT"], size=0.3)
+    # AOUT leaves straight down between the two cascodes, to the output switches below the block
+    x_aout = (row2.devices[7].x + cascode_n.right + row2.devices[8].x + cascode_p.left) / 2
+    drop(cell, x_aout, ch2["AOUT"], 0.0)
+    hbar(cell, METAL3, ch2["AOUT"], x_aout, row2.span("AOUT")[1])
+    label(cell, METAL4, "AOUT", x_aout, 0.2, size=0.3)
     label(cell, METAL3, "N2", row3.span("N2")[1], ch3["N2"], size=0.3)
     label(cell, METAL3, "VNR", row3.span("VNR")[1], ch3["VNR"], size=0.3)
     label(cell, METAL3, "VBP", row5.span("VBP")[0], ch5["VBP"], size=0.3)
