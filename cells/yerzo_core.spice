@@ -13,13 +13,4 @@ Xnull AP INN N2 VNR AOUT VBP VBN PD_H PD_HB VDDA VSS yerzo_null_amp
 * SWITCHES, CA AND CB
 Xswitches PH_H PHR_H INP INN AP AOUT N1 N2 VNR VDDA VSS yerzo_switches
 
-* WIRING
-* Estimated route loads until the core is drawn. The null nodes cross from the switch block to
-* the amplifiers, and the inputs branch to both amplifiers and the switches.
-XCw_inp INP VSS cparasitic c=30f
-XCw_inn INN VSS cparasitic c=40f
-XCw_n1 N1 VSS cparasitic c=25f
-XCw_n2 N2 VSS cparasitic c=15f
-XCw_aout AOUT VSS cparasitic c=4f
-XCw_out OUT VSS cparasitic c=60f
 .ends yerzo_core

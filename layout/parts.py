@@ -263,9 +263,11 @@ class Placed:
 
 
 def drop(cell, x, y0, y1, bottom=3, top=4, width=0.3):
-    """A vertical Metal(top) line from a Metal(bottom) shape at y0 to one at y1, with via stacks."""
-    via(cell, x, y0, bottom, top)
-    via(cell, x, y1, bottom, top)
+    """A vertical Metal(top) line from a Metal(bottom) shape at y0 to one at y1, with via stacks
+    (top may also lie below bottom)."""
+    low, high = min(bottom, top), max(bottom, top)
+    via(cell, x, y0, low, high)
+    via(cell, x, y1, low, high)
     rect(cell, METALS[top - 1], x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
 
 
@@ -311,8 +313,10 @@ class Row:
     channel too. Track heights are chosen by the block; the row only records where each net
     landed, so the block can draw each track from its first drop to its last."""
 
-    def __init__(self, cell, x, y, items, tracks, flip=False, gap=1.0, shared=()):
+    def __init__(self, cell, x, y, items, tracks, flip=False, gap=1.0, shared=(), drop_metal=4,
+                 source_metal=4):
         self.cell, self.tracks, self.flip = cell, tracks, flip
+        self.drop_metal, self.source_metal = drop_metal, source_metal
         self.devices = []
         self.landed = {}
         for item in items:
@@ -333,8 +337,8 @@ class Row:
             if source in shared and gate == source and drain == source:
                 # a dummy: gate and drain straight down to its own source bus
                 gx, gy = placed.gate_pad(cell)
-                drop(cell, gx, gy, placed.source_y)
-                drop(cell, placed.strip_x(1), placed.drain_y, placed.source_y)
+                drop(cell, gx, gy, placed.source_y, top=self.source_metal)
+                drop(cell, placed.strip_x(1), placed.drain_y, placed.source_y, top=self.source_metal)
                 shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(1)])
                 continue
             if ng == 1 and source not in shared:
@@ -348,15 +352,15 @@ class Row:
                 shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(last if ng % 2 == 0 else last - 1)])
             else:
                 sx = placed.strip_x(2) if ng >= 2 else placed.strip_x(0)
-                self._land(source, sx, placed.source_y)
+                self._land(source, sx, placed.source_y, self.source_metal)
         self.source_y = self.devices[0].source_y
         for net, xs in shared_spans.items():
             hbar(cell, METAL3, self.source_y, min(xs), max(xs))
 
-    def _land(self, net, x, y):
+    def _land(self, net, x, y, metal=None):
         if net not in self.tracks:
             raise KeyError(f"no track for net {net}")
-        drop(self.cell, x, y, self.tracks[net])
+        drop(self.cell, x, y, self.tracks[net], top=metal or self.drop_metal)
         self.landed.setdefault(net, []).append(x)
 
     def span(self, net):
