@@ -9,9 +9,9 @@ Yerzo wake-up from power-down, fast range
 .include $ROOT/benches/include/macro.inc
 
 * PD falls 10 ns after a rising CLK edge, the latest that READY can come. measure/wake.py reads
-* wake.txt for the settling and READY times.
+* wake.txt for the settling and READY times, and takes the clock periods from its CLK column.
 .control
-save out ready pd seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
+save out vref ready pd clk seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
 tran 5n 34u uic
 meas tran t_release when v(seq_phr)=0.6 fall=1
 meas tran n1_at_release find v(xmacro.xcore.n1) at=$&t_release
@@ -27,7 +27,7 @@ else
   echo "n1_vnr_release_mv = $&n1_mv"
   echo "n2_vnr_release_mv = $&n2_mv"
   echo "t_release_us = $&release_us"
-  wrdata wake.txt out ready pd
+  wrdata wake.txt out vref ready pd clk
 end
 .endc
 .end
