@@ -32,13 +32,22 @@ ac dec 40 10 1g
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+* A failed measure leaves f_unity at 0, and then no margin is printed
+let f_unity = 0
 meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg at=$&f_unity
 meas ac gain_low find loop_db at=10
-let gbw = f_unity / 1e6
-let pm = 180 + phase_unity
-echo "gbw_mhz = $&gbw"
-echo "pm_deg = $&pm"
 echo "loop_gain_10hz_db = $&gain_low"
+* A1 inverts from INN to OUT, so in negative feedback -v(out)/v(inn) is positive at 10 Hz
+let re_lf = real(loop[0])
+echo "loop_re_lf = $&re_lf"
+if f_unity > 0
+  meas ac phase_unity find loop_deg at=$&f_unity
+  let gbw = f_unity / 1e6
+  let pm = 180 + phase_unity
+  echo "gbw_mhz = $&gbw"
+  echo "pm_deg = $&pm"
+else
+  echo "error: the loop gain never falls through 0 dB"
+end
 .endc
 .end

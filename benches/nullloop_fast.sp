@@ -22,13 +22,22 @@ ac dec 40 1 1g
 let loop = -v(n1_sw) / v(n1_amp)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+* A failed measure leaves f_unity at 0, and then no margin is printed
+let f_unity = 0
 meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg at=$&f_unity
 meas ac gain_low find loop_db at=1
-let funity_khz = f_unity / 1e3
-let pm = 180 + phase_unity
-echo "pm_deg = $&pm"
-echo "f_unity_khz = $&funity_khz"
 echo "loop_gain_1hz_db = $&gain_low"
+* N1 raises OUT and A2 inverts INN, so in negative feedback -v(n1_sw)/v(n1_amp) is positive at 1 Hz
+let re_lf = real(loop[0])
+echo "loop_re_lf = $&re_lf"
+if f_unity > 0
+  meas ac phase_unity find loop_deg at=$&f_unity
+  let funity_khz = f_unity / 1e3
+  let pm = 180 + phase_unity
+  echo "pm_deg = $&pm"
+  echo "f_unity_khz = $&funity_khz"
+else
+  echo "error: the loop gain never falls through 0 dB"
+end
 .endc
 .end
