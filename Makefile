@@ -50,8 +50,9 @@ level-shifter-crossings:
 block-crossings:
 	$(PYTHON) design/crossings/blocks.py
 
+# Mismatch sample 2 starts with -1.24 mV of A1 offset, so a wrong null after the change shows.
 range-step: sequencer
-	$(PYTHON) design/blockrun.py --system benches/range_step.sp --out build/range_step
+	$(PYTHON) design/blockrun.py --system benches/range_step.sp --seed 2 --out build/range_step
 
 reltol-check: sequencer
 	$(PYTHON) design/reltol_check.py
