@@ -185,7 +185,9 @@ class Mos:
         self.source_y = -0.95
         self.drain_y = bar1 + 0.75
         for index, x in enumerate(self.strips):
-            rect(c, METAL1, x - half, 0, x + half, h)
+            # a strip on a narrow finger is lengthened to meet the 0.09 um2 minimum Metal1 area
+            m1_half = max(h / 2, 0.225)
+            rect(c, METAL1, x - half, h / 2 - m1_half, x + half, h / 2 + m1_half)
             n_via = max(1, int((h - 0.1) // 0.41))
             if h < 0.4:
                 n_via = 1
@@ -314,15 +316,20 @@ class Row:
     landed, so the block can draw each track from its first drop to its last."""
 
     def __init__(self, cell, x, y, items, tracks, flip=False, gap=1.0, shared=(), drop_metal=4,
-                 source_metal=4):
+                 source_metal=4, bus_offset=0.0):
         self.cell, self.tracks, self.flip = cell, tracks, flip
         self.drop_metal, self.source_metal = drop_metal, source_metal
+        self.bus_offset = bus_offset
         self.devices = []
         self.landed = {}
         for item in items:
             unit, source, gate, drain = item[:4]
             options = item[4] if len(item) > 4 else {}
             x += options.get("before", 0.0)
+            if "at" in options:
+                if options["at"] < x:
+                    raise ValueError(f"device placed at {options['at']} overlaps the one before, which ends at {x}")
+                x = options["at"]
             placed = Placed(cell, unit, x - unit.left, y, flip=flip)
             placed.nets = (source, gate, drain)
             self.devices.append(placed)
@@ -354,8 +361,17 @@ class Row:
                 sx = placed.strip_x(2) if ng >= 2 else placed.strip_x(0)
                 self._land(source, sx, placed.source_y, self.source_metal)
         self.source_y = self.devices[0].source_y
+        # with an offset, the shared bus runs clear of the other devices' own source buses, and
+        # each shared source reaches it by a short Metal3 stub
+        self.bus_y = self.source_y + (self.bus_offset if flip else -self.bus_offset)
         for net, xs in shared_spans.items():
-            hbar(cell, METAL3, self.source_y, min(xs), max(xs))
+            hbar(cell, METAL3, self.bus_y, min(xs), max(xs))
+        if self.bus_offset:
+            for placed in self.devices:
+                if placed.nets[0] in shared:
+                    x = placed.strip_x(0)
+                    rect(cell, METAL3, x - 0.15, min(self.source_y, self.bus_y), x + 0.15,
+                         max(self.source_y, self.bus_y))
 
     def _land(self, net, x, y, metal=None):
         if net not in self.tracks:

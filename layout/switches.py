@@ -120,9 +120,8 @@ DEVICES = [
 ]
 
 # extra room in the NMOS row where AOUT comes down from the null amplifier
-AOUT_GAP_BEFORE = "sa2_n"
-SHIELDED = ["VSS_LOW", "N2", "VSS_MID", "N1", "VSS_HIGH"]
-ANALOG = ["AOUT", "VNR", "AP", "INN", "INP"]
+AOUT_GAP_BEFORE = {"n": "sa2_n", "p": "sa2_p"}
+AOUT_AT = 126.0
 
 
 def switches():
@@ -136,26 +135,40 @@ def switches():
         return units[key]
 
     # CA AND CB, BOTTOM PLATES ON VSS
-    cap = pcell("cmim", w="82u", l="82u")
+    # each in two halves, since one MIM device may not exceed 5625 um2
+    cap = pcell("cmim", w="82u", l="41u")
     ca_x, cb_x, cap_y = 0.6, 86.0, 0.6
-    cell.add(gdstk.Reference(cap, (ca_x, cap_y)))
-    cell.add(gdstk.Reference(cap, (cb_x, cap_y)))
+    for x in (ca_x, cb_x):
+        for y in (cap_y, cap_y + 42.2):
+            cell.add(gdstk.Reference(cap, (x, y)))
+        rect(cell, TOPMETAL1, x + 10.0, cap_y + 40.0, x + 72.0, cap_y + 43.2)
     rect(cell, METAL5, ca_x + 82.0, 0.0, cb_x, 1.0)
-    cap_top = cap_y + 82.6
+    cap_top = cap_y + 42.2 + 41.6
 
-    # CHANNEL
-    nets = []
-    for device in DEVICES:
-        for net in device[4:7]:
-            if net not in nets and net not in ("VSS", "VDDA") + tuple(SHIELDED) + tuple(ANALOG):
-                nets.append(net)
-    y_n = cap_top + 5.4
+    # CHANNELS, ONE ABOVE EACH ROW; AOUT TOPS BOTH, SO NO OTHER DROP PASSES IT
+    def nets_of(kind, supply):
+        found = []
+        for device in DEVICES:
+            if device[1] == kind:
+                for net in device[4:7]:
+                    if net not in found and net != supply:
+                        found.append(net)
+        return found
+
+    n_nets = nets_of("n", "VSS")
+    p_nets = nets_of("p", "VDDA")
+    special = ["N2", "N1", "VNR", "AP", "INN", "INP"]
     h_n = max(d[2] for d in DEVICES if d[1] == "n")
     h_p = max(d[2] for d in DEVICES if d[1] == "p")
-    order = SHIELDED + ANALOG + nets
-    y_channel = y_n + h_n + 2.0
-    tracks = {net: y_channel + i * PITCH for i, net in enumerate(order)}
-    y_top = max(tracks.values()) + 0.55 + h_p + 1.35 + 0.2
+
+    def order(found):
+        return ([n for n in special if n in found] + [n for n in found if n not in special + ["AOUT"]]
+                + ["AOUT"])
+
+    y_n = cap_top + 5.4
+    ch_n = {net: y_n + h_n + 2.0 + i * PITCH for i, net in enumerate(order(n_nets))}
+    y_p = max(ch_n.values()) + 3.4
+    ch_p = {net: y_p + h_p + 2.0 + i * PITCH for i, net in enumerate(order(p_nets))}
 
     # ROWS
     def items(kind):
@@ -163,75 +176,79 @@ def switches():
         for name, k, w, l, source, gate, drain in DEVICES:
             if k != kind:
                 continue
-            options = {"before": 2.5} if name == AOUT_GAP_BEFORE else {}
+            options = {"at": AOUT_AT} if name == AOUT_GAP_BEFORE[kind] else {}
             out.append((unit(k, w, l), source, gate, drain, options))
         return out
 
-    nrow = Row(cell, 1.0, y_n, items("n"), tracks, gap=1.5, shared=("VSS",))
-    prow = Row(cell, 1.0, y_top, items("p"), tracks, flip=True, gap=1.5, shared=("VDDA",),
-               drop_metal=2, source_metal=5)
-    right = max(nrow.right, prow.right) + 1.0
-    for net, y in tracks.items():
-        xs = nrow.landed.get(net, []) + prow.landed.get(net, [])
-        if xs:
+    nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
+    prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9)
+    right = max(nrow.right, prow.right) + 2.0
+    links = [net for net in order(n_nets) if net in p_nets and net != "AOUT"]
+    link_x = {net: right + i * PITCH for i, net in enumerate(links)}
+    for chan, row in ((ch_n, nrow), (ch_p, prow)):
+        for net, y in chan.items():
+            xs = list(row.landed.get(net, []))
+            if net in link_x:
+                xs.append(link_x[net])
+                via(cell, link_x[net], y, 3, 4)
             hbar(cell, METAL3, y, min(xs), max(xs))
+    for net, x in link_x.items():
+        rect(cell, METAL4, x - 0.15, ch_n[net] - 0.2, x + 0.15, ch_p[net] + 0.2)
+    edge = right + len(links) * PITCH + 0.5
 
-    # AOUT FROM ABOVE, BETWEEN TWO NMOS DEVICES
-    index = [d[0] for d in DEVICES if d[1] == "n"].index(AOUT_GAP_BEFORE)
-    after = nrow.devices[index]
-    x_aout = after.x + after.unit.left - 1.25 - 0.75
-    top_edge = y_top + 3.2
-    drop(cell, x_aout, tracks["AOUT"], top_edge)
-    hbar(cell, METAL3, tracks["AOUT"], x_aout, max(nrow.landed["AOUT"] + prow.landed["AOUT"]))
+    # AOUT FROM ABOVE, THROUGH GAPS LEFT IN BOTH ROWS
+    def gap_x(row, kind):
+        index = [d[0] for d in DEVICES if d[1] == kind].index(AOUT_GAP_BEFORE[kind])
+        after = row.devices[index]
+        return AOUT_AT - 2.0
+    x_aout = gap_x(nrow, "n")
+    top_edge = max(ch_p.values()) + 1.5
+    drop(cell, x_aout, ch_n["AOUT"], top_edge)
+    via(cell, x_aout, ch_p["AOUT"], 3, 4)
+    for chan, row in ((ch_n, nrow), (ch_p, prow)):
+        xs = row.landed["AOUT"] + [x_aout]
+        hbar(cell, METAL3, chan["AOUT"], min(xs), max(xs))
     label(cell, METAL4, "AOUT", x_aout, top_edge - 0.2, size=0.3)
 
-    # SHIELDS, N2 AND N1 TO THE CAPACITORS' TOP PLATES
-    x_n2, x_n1 = right + 1.0, right + 2.2
-    x_low = min(nrow.landed["N2"] + nrow.landed["N1"] + prow.landed["N2"] + prow.landed["N1"])
-    for name in ("VSS_LOW", "VSS_MID", "VSS_HIGH"):
-        hbar(cell, METAL3, tracks[name], x_low - 1.0, right + 3.4)
-    drop(cell, right + 3.4, tracks["VSS_LOW"], tracks["VSS_HIGH"], top=4)
-    drop(cell, right + 3.4, nrow.source_y, tracks["VSS_LOW"], top=4)
-    hbar(cell, METAL3, nrow.source_y, nrow.devices[-1].strip_x(0), right + 3.4)
-    for net, x, y_strap, cap_x in (("N2", x_n2, cap_top + 1.9, ca_x), ("N1", x_n1, cap_top + 0.9, cb_x)):
-        hbar(cell, METAL3, tracks[net], max(nrow.landed[net] + prow.landed[net]), x)
-        via(cell, x, tracks[net], 3, 5)
-        rect(cell, METAL5, x - 0.2, y_strap - 0.3, x + 0.2, top_edge)
+    # N2 AND N1: TO THE CAPACITORS' TOP PLATES BELOW, AND UP THE RIGHT EDGE TO THE AMPLIFIERS
+    for net, y_strap, cap_x, x_edge in (("N2", cap_top + 2.3, ca_x, edge + 0.5), ("N1", cap_top + 1.1, cb_x, edge + 1.7)):
+        x = link_x[net]
+        via(cell, x, ch_n[net], 4, 5)
+        hbar(cell, METAL5, ch_n[net], x, x_edge, width=0.4)
+        rect(cell, METAL5, x_edge - 0.2, y_strap - 0.35, x_edge + 0.2, ch_n[net])
+        rect(cell, METAL4, x - 0.15, ch_p[net], x + 0.15, top_edge)
         x_via = cap_x + 70.0 if net == "N2" else cb_x + 60.0
-        rect(cell, METAL5, min(x, x_via) - 0.5, y_strap - 0.3, max(x, x_via) + 0.5, y_strap + 0.3)
+        rect(cell, METAL5, min(x_edge, x_via) - 0.5, y_strap - 0.35, max(x_edge, x_via) + 0.5, y_strap + 0.35)
         rect(cell, TOPVIA1, x_via - 0.21, y_strap - 0.21, x_via + 0.21, y_strap + 0.21)
         rect(cell, TOPMETAL1, x_via - 0.82, cap_top - 1.5, x_via + 0.82, y_strap + 0.63)
-        label(cell, METAL5, net, x, top_edge - 0.2, size=0.3)
+        label(cell, METAL4, net, x, top_edge - 0.2, size=0.3)
 
     # VSS TO THE BOTTOM PLATES ALONG THE LEFT EDGE
     rect(cell, METAL5, -1.8, 0.0, ca_x, 2.0)
-    rect(cell, METAL5, -1.8, 0.0, -1.2, nrow.source_y + 0.2)
-    hbar(cell, METAL3, nrow.source_y, -1.5, nrow.devices[0].strip_x(0))
-    via(cell, -1.5, nrow.source_y, 3, 5)
+    rect(cell, METAL5, -1.8, 0.0, -1.2, nrow.bus_y + 0.2)
+    hbar(cell, METAL3, nrow.bus_y, -1.5, nrow.devices[0].strip_x(0))
+    via(cell, -1.5, nrow.bus_y, 3, 5)
 
     # TIES AND WELL
-    tap(cell, "p", 0.5, y_n - 3.0, right, y_n - 2.2, lift=1)
-    for x in range(4, int(right), 20):
-        via(cell, x, y_n - 2.6, 1, 3)
-        drop(cell, x, y_n - 2.6, nrow.source_y, bottom=3, top=3)
-    rect(cell, NWELL, 0.2, y_top - h_p - 1.0, right + 0.2, y_top + 2.9)
-    tap(cell, "n", 0.5, y_top + 1.6, right - 0.3, y_top + 2.4, lift=1)
-    hbar(cell, METAL3, prow.source_y, prow.devices[0].strip_x(0), right - 0.5)
-    for x in range(4, int(right), 20):
-        via(cell, x, y_top + 2.0, 1, 3)
-        drop(cell, x, y_top + 2.0, prow.source_y, bottom=3, top=3)
+    tap(cell, "p", 0.5, y_n - 3.6, right, y_n - 2.8, lift=1)
+    for device in [d for d in nrow.devices if d.nets[0] == "VSS"][::8]:
+        x = device.strip_x(0)
+        via(cell, x, y_n - 3.2, 1, 3)
+        rect(cell, METAL3, x - 0.15, y_n - 3.2, x + 0.15, nrow.bus_y)
+    rect(cell, NWELL, 0.2, y_p - 3.7, right + 0.2, y_p + h_p + 1.0)
+    tap(cell, "n", 0.5, y_p - 3.4, right - 0.3, y_p - 2.6, lift=1)
+    for device in [d for d in prow.devices if d.nets[0] == "VDDA"][::8]:
+        x = device.strip_x(0)
+        via(cell, x, y_p - 3.0, 1, 3)
+        rect(cell, METAL3, x - 0.15, y_p - 3.0, x + 0.15, prow.bus_y)
     rect(cell, THICKGATEOX, 0.3, y_n - 0.62, right, y_n + h_n + 0.62)
-    rect(cell, THICKGATEOX, 0.3, y_top - h_p - 0.62, right, y_top + 0.62)
+    rect(cell, THICKGATEOX, 0.3, y_p - 0.62, right, y_p + h_p + 0.62)
 
     # PORTS
-    for net in ("VNR", "AP", "INN", "INP"):
-        xs = nrow.landed[net] + prow.landed[net]
-        label(cell, METAL3, net, max(xs), tracks[net], size=0.3)
-    for net in ("PH_H", "PHR_H"):
-        xs = nrow.landed[net] + prow.landed[net]
-        label(cell, METAL3, net, min(xs), tracks[net], size=0.3)
-    label(cell, METAL3, "VSS", nrow.devices[0].strip_x(0), nrow.source_y, size=0.3)
-    label(cell, METAL3, "VDDA", prow.devices[0].strip_x(0), prow.source_y, size=0.3)
+    for net in ("VNR", "AP", "INN", "INP", "PH_H", "PHR_H"):
+        label(cell, METAL4, net, link_x[net], ch_p[net], size=0.3)
+    label(cell, METAL3, "VSS", nrow.devices[0].strip_x(0), nrow.bus_y, size=0.3)
+    label(cell, METAL3, "VDDA", prow.devices[0].strip_x(0), prow.bus_y, size=0.3)
     return cell
 
 
