@@ -88,7 +88,7 @@ def main_amp():
     for dummy in (row_a[0], row_a[3]):
         drop(cell, dummy.strip_x(1), tail_a, tail_b)
     for net in channel:
-        hbar(cell, METAL3, channel[net], xs[1], 27.7 if net in ("X1", "MIR") else xs[3] + 1.0)
+        hbar(cell, METAL3, channel[net], xs[1], 27.7 if net in ("X1", "MIR") else xs[3] + 2.4)
 
     # TAIL WELL WITH ITS TIE RING
     ring(cell, "n", 1.0, y_a - 3.0, 25.8, y_b + 2.8)
@@ -192,8 +192,8 @@ def main_amp():
     rect(cell, PSD, 2.8, y_top - 5.4, src[1].x + source_half.right + 0.2, y_top + 0.4)
 
     # PORTS
-    label(cell, METAL3, "INP", xs[3] + 0.5, channel["INP"], size=0.3)
-    label(cell, METAL3, "INN", xs[3] + 0.5, channel["INN"], size=0.3)
+    label(cell, METAL3, "INP", xs[3] + 2.3, channel["INP"], size=0.3)
+    label(cell, METAL3, "INN", xs[3] + 2.3, channel["INN"], size=0.3)
     label(cell, METAL3, "N1", xn[5] + 2.5, gate_track["N1"], size=0.3)
     label(cell, METAL3, "VNR", xn[5] + 2.5, gate_track["VNR"], size=0.3)
     label(cell, METAL3, "OUT", 60.0, out_track, size=0.3)

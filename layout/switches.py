@@ -245,8 +245,13 @@ def switches():
     rect(cell, THICKGATEOX, 0.3, y_p - 0.62, right, y_p + h_p + 0.62)
 
     # PORTS
-    for net in ("VNR", "AP", "INN", "INP", "PH_H", "PHR_H"):
-        label(cell, METAL4, net, link_x[net], ch_p[net], size=0.3)
+    # VNR and the inputs leave upwards along their links, the phases at the left end of their tracks
+    for net in ("VNR", "AP", "INN", "INP"):
+        rect(cell, METAL4, link_x[net] - 0.15, ch_p[net], link_x[net] + 0.15, top_edge)
+        label(cell, METAL4, net, link_x[net], top_edge - 0.2, size=0.3)
+    for net, x in (("PH_H", -0.8), ("PHR_H", -0.1)):
+        hbar(cell, METAL3, ch_n[net], x, min(nrow.landed[net]))
+        label(cell, METAL3, net, x, ch_n[net], size=0.3)
     label(cell, METAL3, "VSS", nrow.devices[0].strip_x(0), nrow.bus_y, size=0.3)
     label(cell, METAL3, "VDDA", prow.devices[0].strip_x(0), prow.bus_y, size=0.3)
     return cell
