@@ -40,8 +40,9 @@ def null_amp():
 
     # ROW 2: TOP SINKS, CASCODES AND THE CASCODE-BIAS PMOS, AT THE BOTTOM SO AOUT LEAVES DOWNWARDS
     y2 = 3.0
-    ch2 = channel(y2 + 8 + 2.0, ["VSINK", "SINKL", "SINKR", "SREF", "CNREF", "VCN", "FOLDL", "FOLDR",
-                                 "MIRROR", "AOUT", "VCP", "MIRL", "MIRR", "VCPREF"])
+    # AOUT on the lowest track, so its way down crosses no other net
+    ch2 = channel(y2 + 8 + 2.0, ["AOUT", "VSINK", "SINKL", "SINKR", "SREF", "CNREF", "VCN", "FOLDL",
+                                 "FOLDR", "MIRROR", "VCP", "MIRL", "MIRR", "VCPREF"])
     row2 = Row(cell, x0, y2, [
         (sink_half, "SINKL", "VSINK", "FOLDL"),
         (sink_half, "SINKR", "VSINK", "FOLDR"),

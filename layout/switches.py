@@ -4,7 +4,7 @@ Metal4, PMOS drops on Metal2, PMOS sources off VDDA on Metal5). The analog switc
 right end, with N2 and N1 on the lowest tracks between VSS shields."""
 import gdstk
 
-from parts import (METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPVIA1, Mos, Row, drop,
+from parts import (Placed, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPVIA1, Mos, Row, drop,
                    hbar, label, pcell, rect, tap, via)
 
 PITCH = 0.7
@@ -119,9 +119,12 @@ DEVICES = [
     ("srb_dp", "p", 1, 0.5, "N1", "R_T", "N1"),
 ]
 
-# extra room in the NMOS row where AOUT comes down from the null amplifier
-AOUT_GAP_BEFORE = {"n": "sa2_n", "p": "sa2_p"}
-AOUT_AT = 126.0
+# SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
+OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
+X_AOUT = 124.0
+LINK_X0 = 148.0
+# substrate and well ties of the output switches, which the core joins to its supply trunks
+TAPS = {}
 
 
 def switches():
@@ -145,11 +148,11 @@ def switches():
     rect(cell, METAL5, ca_x + 82.0, 0.0, cb_x, 1.0)
     cap_top = cap_y + 42.2 + 41.6
 
-    # CHANNELS, ONE ABOVE EACH ROW; AOUT TOPS BOTH, SO NO OTHER DROP PASSES IT
+    # CHANNELS, ONE ABOVE EACH ROW
     def nets_of(kind, supply):
         found = []
         for device in DEVICES:
-            if device[1] == kind:
+            if device[1] == kind and device[0] not in OUTPUT_SWITCHES:
                 for net in device[4:7]:
                     if net not in found and net != supply:
                         found.append(net)
@@ -162,8 +165,7 @@ def switches():
     h_p = max(d[2] for d in DEVICES if d[1] == "p")
 
     def order(found):
-        return ([n for n in special if n in found] + [n for n in found if n not in special + ["AOUT"]]
-                + ["AOUT"])
+        return [n for n in special if n in found] + [n for n in found if n not in special]
 
     y_n = cap_top + 5.4
     ch_n = {net: y_n + h_n + 2.0 + i * PITCH for i, net in enumerate(order(n_nets))}
@@ -174,16 +176,18 @@ def switches():
     def items(kind):
         out = []
         for name, k, w, l, source, gate, drain in DEVICES:
-            if k != kind:
+            if k != kind or name in OUTPUT_SWITCHES:
                 continue
-            options = {"at": AOUT_AT} if name == AOUT_GAP_BEFORE[kind] else {}
-            out.append((unit(k, w, l), source, gate, drain, options))
+            out.append((unit(k, w, l), source, gate, drain))
         return out
 
     nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
     prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9)
-    right = max(nrow.right, prow.right) + 2.0
-    links = [net for net in order(n_nets) if net in p_nets and net != "AOUT"]
+    # the links start at a fixed x, in the core's gap between A2 and A1
+    right = LINK_X0
+    if max(nrow.right, prow.right) + 2.0 > right:
+        raise ValueError("the rows run into the links")
+    links = [net for net in order(n_nets) if net in p_nets]
     link_x = {net: right + i * PITCH for i, net in enumerate(links)}
     for chan, row in ((ch_n, nrow), (ch_p, prow)):
         for net, y in chan.items():
@@ -196,19 +200,44 @@ def switches():
         rect(cell, METAL4, x - 0.15, ch_n[net] - 0.2, x + 0.15, ch_p[net] + 0.2)
     edge = right + len(links) * PITCH + 0.5
 
-    # AOUT FROM ABOVE, THROUGH GAPS LEFT IN BOTH ROWS
-    def gap_x(row, kind):
-        index = [d[0] for d in DEVICES if d[1] == kind].index(AOUT_GAP_BEFORE[kind])
-        after = row.devices[index]
-        return AOUT_AT - 2.0
-    x_aout = gap_x(nrow, "n")
-    top_edge = max(ch_p.values()) + 1.5
-    drop(cell, x_aout, ch_n["AOUT"], top_edge)
-    via(cell, x_aout, ch_p["AOUT"], 3, 4)
-    for chan, row in ((ch_n, nrow), (ch_p, prow)):
-        xs = row.landed["AOUT"] + [x_aout]
-        hbar(cell, METAL3, chan["AOUT"], min(xs), max(xs))
-    label(cell, METAL4, "AOUT", x_aout, top_edge - 0.2, size=0.3)
+    # OUTPUT SWITCHES: NMOS LEFT AND PMOS RIGHT OF AOUT, AS IN A2 ABOVE THEM
+    y_g = max(ch_p.values()) + 4.5
+    level = {"N1": y_g - 2.6, "N2": y_g - 1.6, "A_T": y_g + 5.0, "B_T": y_g + 5.7, "A_B": y_g + 6.4,
+             "B_B": y_g + 7.1}
+    y_aout = y_g + 4.0
+    top_edge = y_g + 7.6
+    spec = {d[0]: d for d in DEVICES}
+    aout_xs = [X_AOUT]
+    for name, x in (("sa2_n", X_AOUT - 7.0), ("sb2_n", X_AOUT - 4.4), ("sa2_p", X_AOUT + 3.0),
+                    ("sb2_p", X_AOUT + 5.6)):
+        _, kind, w, l, source, gate, drain = spec[name]
+        device = Placed(cell, unit(kind, w, l), x - unit(kind, w, l).left, y_g)
+        gx, gy = device.gate_pad(cell)
+        drop(cell, gx, gy, level[gate], bottom=3, top=4)
+        via(cell, gx, level[gate], 4, 5)
+        hbar(cell, METAL5, level[gate], gx, link_x[gate])
+        via(cell, link_x[gate], level[gate], 4, 5)
+        rect(cell, METAL4, link_x[gate] - 0.15, ch_p[gate], link_x[gate] + 0.15, level[gate] + 0.2)
+        sx = device.strip_x(0)
+        drop(cell, sx, device.source_y, level[source], bottom=3, top=4)
+        via(cell, sx, level[source], 4, 5)
+        hbar(cell, METAL5, level[source], sx, link_x[source])
+        via(cell, link_x[source], level[source], 4, 5)
+        drop(cell, device.strip_x(1), device.drain_y, y_aout)
+        aout_xs.append(device.strip_x(1))
+    hbar(cell, METAL3, y_aout, min(aout_xs), max(aout_xs))
+    via(cell, X_AOUT, y_aout, 3, 4)
+    rect(cell, METAL4, X_AOUT - 0.15, y_aout, X_AOUT + 0.15, top_edge)
+    label(cell, METAL4, "AOUT", X_AOUT, top_edge - 0.2, size=0.3)
+    rect(cell, THICKGATEOX, X_AOUT - 7.3, y_g - 0.62, X_AOUT - 1.8, y_g + 1.3)
+    rect(cell, THICKGATEOX, X_AOUT + 2.4, y_g - 0.62, X_AOUT + 7.5, y_g + 2.42)
+    rect(cell, NWELL, X_AOUT + 2.1, y_g - 1.0, X_AOUT + 9.7, y_g + 2.8)
+    tap(cell, "p", X_AOUT - 8.4, y_g, X_AOUT - 7.62, y_g + 0.78, lift=1)
+    tap(cell, "n", X_AOUT + 7.9, y_g, X_AOUT + 8.9, y_g + 1.0, lift=1)
+    TAPS["VSS"] = (X_AOUT - 8.01, y_g + 0.39)
+    TAPS["VDDA"] = (X_AOUT + 8.4, y_g + 0.5)
+    for x, y in TAPS.values():
+        via(cell, x, y, 1, 5)
 
     # N2 AND N1: TO THE CAPACITORS' TOP PLATES BELOW, AND UP THE RIGHT EDGE TO THE AMPLIFIERS
     for net, y_strap, cap_x, x_edge in (("N2", cap_top + 2.3, ca_x, edge + 0.5), ("N1", cap_top + 1.1, cb_x, edge + 1.7)):

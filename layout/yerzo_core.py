@@ -9,15 +9,15 @@ from level_shifter import level_shifter
 from main_amp import main_amp
 from null_amp import null_amp
 from parts import METAL3, METAL4, METAL5, label, rect, via
-from switches import switches
+from switches import TAPS, switches
 
 # PLACEMENT
 SWITCHES = (0.0, 0.0)
-NULL_AMP = (23.62, 172.0)       # A2's AOUT exit right over the switch block's AOUT port
-MAIN_AMP = (162.0, 172.0)
+NULL_AMP = (23.62, 179.0)       # A2's AOUT exit right over the switch block's AOUT port
+MAIN_AMP = (162.0, 179.0)
 SHIFTER_X = -20.0
 SHIFTER_Y = {"PH": 95.0, "PHR": 113.0, "PD": 131.0, "RANGE": 149.0}
-TOP = 282.0                     # core ports from the bias block come in along the top edge
+TOP = 289.0                     # core ports from the bias block come in along the top edge
 
 # LEFT-EDGE VERTICALS
 X_VDDA, X_VSS, X_VDDD = -28.0, -29.0, -30.0
@@ -166,6 +166,17 @@ def yerzo_core():
         hline(cell, y, x_trunk, x, width=0.6)
         via(cell, x_trunk, y, 4, 5)
         trunk[net].append(y)
+    # ties of the output switches: VSS straight across, VDDA first down below the N1 and N2 lines
+    x, y = TAPS["VSS"]
+    hline(cell, y, X_VSS, x, width=0.6)
+    via(cell, X_VSS, y, 4, 5)
+    trunk["VSS"].append(y)
+    x, y = TAPS["VDDA"]
+    vline(cell, x, y - 4.0, y)
+    via(cell, x, y - 4.0, 4, 5)
+    hline(cell, y - 4.0, X_VDDA, x, width=0.6)
+    via(cell, X_VDDA, y - 4.0, 4, 5)
+    trunk["VDDA"].append(y - 4.0)
     for net, x in (("VDDA", X_VDDA), ("VSS", X_VSS), ("VDDD", X_VDDD)):
         vline(cell, x, min(trunk[net]), max(trunk[net]), width=0.6)
         label(cell, METAL4, net, x, min(trunk[net]), size=0.3)
