@@ -7,10 +7,10 @@ SEQ := build/seq
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer summary check test signoff gmid level-shifter-crossings range-step \
+.PHONY: all sequencer layout layout-picture summary check test signoff gmid level-shifter-crossings range-step \
         block-crossings reltol-check skew clean
 
-all: sequencer summary
+all: sequencer layout summary
 
 # SEQUENCER
 sequencer: $(SEQ)/yerzo_sequencer $(SEQ)/yerzo_sequencer.spice
@@ -29,6 +29,17 @@ $(SEQ)/yerzo_sequencer.v: rtl/yerzo_sequencer.sv
 $(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py signoff/yerzo.toml
 	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@ signoff/yerzo.toml
 
+# DRAWN CORE
+layout: build/layout/yerzo_core.gds
+
+build/layout/yerzo_core.gds: $(wildcard layout/*.py)
+	mkdir -p build/layout
+	cd layout && $(PYTHON) yerzo_core.py ../$@
+
+# the picture is committed; remake it after a layout change
+layout-picture: build/layout/yerzo_core.gds
+	$(PYTHON) layout/picture.py $< doc/layout.png --width 640 --height 640
+
 # WHOLE CIRCUIT AT TT
 summary: sequencer
 	$(PYTHON) design/summary.py
@@ -37,7 +48,7 @@ summary: sequencer
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: sequencer test
+check: sequencer layout test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # RUNS OUTSIDE CI
