@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer summary check test signoff gmid level-shifter-crossings range-step \
-        block-crossings reltol-check skew clean
+        block-crossings reltol-check skew input-range duty pd-phase stress mc clean
 
 all: sequencer summary
 
@@ -58,6 +58,52 @@ reltol-check: sequencer
 
 skew: sequencer
 	$(PYTHON) design/skew_run.py
+
+# Each target below leaves its runs in build/TARGET/runs and its report beside them. The lists
+# can be cut down on the command line, for example make mc MC_SAMPLES=2.
+CROSSINGS := design/crossings.toml
+RUN_JOBS ?= 3
+RANGE_CORNERS ?= ss_cold,ff_hot
+RANGE_LEVELS ?= 0.5,1.5
+DUTY_CORNERS ?= ss_cold,ff_hot
+DUTIES ?= 0.4,0.6
+PD_FALLS ?= 2.01u,2.26u,2.51u,2.76u,3.01u,3.26u,3.51u,3.76u
+MC_SAMPLES ?= 30
+count = $(words $(subst $(comma), ,$(1)))
+comma := ,
+
+# input-range: residual and raw offsets in both ranges with VREF and the input common mode at 0.5 V and 1.5 V
+input-range: sequencer
+	signoff sim $(CROSSINGS) offset_nulls_fast offset_nulls_lp --corner $(RANGE_CORNERS) \
+	  --at vref_level=$(RANGE_LEVELS) -j $(RUN_JOBS) --out build/input_range/runs
+	$(PYTHON) design/runs/listing.py build/input_range/runs \
+	  --runs $$((2 * $(call count,$(RANGE_CORNERS)) * $(call count,$(RANGE_LEVELS))))
+
+# duty: offset_fast and wake_fast with CLK at 40% and 60% duty cycle
+duty: sequencer
+	signoff sim $(CROSSINGS) offset_fast wake_fast --corner $(DUTY_CORNERS) --samples 0 \
+	  --at duty=$(DUTIES) -j $(RUN_JOBS) --out build/duty/runs
+	$(PYTHON) design/runs/listing.py build/duty/runs \
+	  --runs $$((2 * $(call count,$(DUTY_CORNERS)) * $(call count,$(DUTIES))))
+
+# pd-phase: wake_fast at tt with PD falling at eight phases of CLK; fails if READY comes before settling
+pd-phase: sequencer
+	signoff sim $(CROSSINGS) wake_fast --corner tt --samples 0 --at t_pd_fall=$(PD_FALLS) \
+	  -j $(RUN_JOBS) --out build/pd_phase/runs
+	$(PYTHON) design/runs/pd_phase.py build/pd_phase/runs --falls $(PD_FALLS) --clk-period 2u
+
+# stress: every sg13_hv device above 3.3 V on any two terminals through wake_fast at ff_hot
+stress: sequencer
+	$(PYTHON) measure/stress.py nets --out build/stress/save_nets.inc
+	signoff sim $(CROSSINGS) stress_wake_fast --corner ff_hot -j 1 --out build/stress/runs
+	cp build/stress/runs/spec/stress_wake_fast/ff_hot/device_stress.rst build/stress/device_stress.rst
+
+# mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram
+mc: sequencer
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	-signoff sim $(CROSSINGS) offset_nulls_fast offset_nulls_lp --corner tt --samples $(MC_SAMPLES) \
+	  -j $(RUN_JOBS) --out build/mc/runs
+	$(PYTHON) design/runs/mc_report.py build/mc --samples $(MC_SAMPLES)
 
 clean:
 	rm -rf build

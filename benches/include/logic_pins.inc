@@ -1,7 +1,9 @@
 * LOGIC PINS
 * Needs .param clk_period, t_pd_fall, range_level, wake3..wake0 (0 or 1). CLK, PD and RANGE come
 * through 1 kohm with 2 ns edges. PD is high from the start, so every bench begins in power-down.
-Vclk_src clk_src 0 PULSE(0 {vddd} 0 2n 2n {clk_period/2-2n} {clk_period})
+* duty is CLK's high time over its period, at mid-swing. A corner's or a later .param overrides it.
+.param duty=0.5
+Vclk_src clk_src 0 PULSE(0 {vddd} 0 2n 2n {clk_period*duty-2n} {clk_period})
 Rclk clk_src clk 1k
 Vpd_src pd_src 0 PWL(0 {vddd} {t_pd_fall} {vddd} {t_pd_fall+2n} 0)
 Rpd pd_src pd 1k

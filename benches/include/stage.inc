@@ -14,6 +14,10 @@ Cref_gate ref_gate vdda_bench 1p
 Viref_pin iref_src iref 0
 
 * SOURCE AND FEEDBACK
+* vref_level is the stage's reference and the input's common mode. The supplies of
+* supplies_dc.inc and supplies_ramp.inc hold VREF at 1.0 V, so only a deck that drives VREF from
+* {vref_level} moves it.
+.param vref_level=1.0
 Vin_signal inp_src vref {vin}
 Rsource inp_src inp 1k
 * Each input pin carries 1 pF, for the routing to the sense network and the next pins on the

@@ -1,0 +1,2 @@
+* TOP
+Xdut a y vdda 0 pair_top
