@@ -99,8 +99,9 @@ stress: sequencer
 	cp build/stress/runs/spec/stress_wake_fast/ff_hot/device_stress.rst build/stress/device_stress.rst
 
 # mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram
+# The sim's exit status is ignored so that a failed run reaches the report, which fails on it.
 mc: sequencer
-	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
 	-signoff sim $(CROSSINGS) offset_nulls_fast offset_nulls_lp --corner tt --samples $(MC_SAMPLES) \
 	  -j $(RUN_JOBS) --out build/mc/runs
 	$(PYTHON) design/runs/mc_report.py build/mc --samples $(MC_SAMPLES)

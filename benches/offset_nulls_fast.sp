@@ -16,9 +16,9 @@ Vref vref 0 PWL(0 0 0.5u {vref_level})
 .include $ROOT/benches/include/macro.inc
 
 * The stimulus and windows are those of offset_fast. Each raw offset is the null node's mean less
-* VNR over the window, times the null pair's gm over the input pair's. N1 sits on A1's INP side,
-* so A1's offset is minus alpha1 times it. N2 sits on A2's AN side, so A2's offset is plus alpha2
-* times it. A1's figure from N1 checks that route against vos_raw_uv.
+* VNR over the window, times the null pair's gm over the input pair's. N2 sits on A2's AN side, so
+* A2's offset, referred to AP, is plus alpha2 times it. N1 sits on A1's INP side, so A1's offset is
+* the residual less alpha1 times it, which checks the route against vos_raw_uv.
 .control
 save out vref seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
 save @n.xmacro.xcore.xmain.xminp.nsg13_hv_pmos[gm] @n.xmacro.xcore.xmain.xminn.nsg13_hv_pmos[gm]
@@ -46,7 +46,7 @@ let alpha1 = (gm_a1_n1 + gm_a1_nr) / (gm_a1_inp + gm_a1_inn)
 let alpha2 = (gm_a2_n2 + gm_a2_nr) / (gm_a2_inp + gm_a2_inn)
 let n1_vnr = (n1_mean - vnr_mean) * 1e3
 let n2_vnr = (n2_mean - vnr_mean) * 1e3
-let vos1_null = -alpha1 * n1_vnr * 1e3
+let vos1_null = vos - alpha1 * n1_vnr * 1e3
 let vos2_raw = alpha2 * n2_vnr * 1e3
 let t_last = time[length(time) - 1]
 if t_last < 62u * 0.999

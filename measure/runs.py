@@ -1,5 +1,6 @@
 """Figures that one bench run printed, read back from its run folder."""
 import re
+import subprocess
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -41,9 +42,15 @@ def figures(folder, names):
 
 
 def seconds(folder):
-    """Time from the deck being written to the last write of its logs."""
-    folder = Path(folder)
-    logs = [log.stat().st_mtime for log in (folder / "run.log", folder / "post.log") if log.is_file()]
-    if not (folder / "run.sp").is_file() or not logs:
-        raise RunError(f"{folder} has no deck or no log")
-    return max(logs) - (folder / "run.sp").stat().st_mtime
+    """ngspice's time: from its log's creation to its last write.
+
+    signoff writes every deck of a sweep at the start and opens a log only when a core is free, so
+    the deck's time would count the wait for a core.
+    """
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise RunError(f"{folder} has no run.log")
+    born = subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True)
+    if born.returncode != 0 or not born.stdout.strip().isdigit() or int(born.stdout) == 0:
+        raise RunError(f"the file system gives no creation time of {log}")
+    return log.stat().st_mtime - int(born.stdout)

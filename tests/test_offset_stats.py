@@ -122,3 +122,13 @@ def test_folder_names_follow_signoff_sim():
     assert runs.folder_name("tt", sample=3) == "tt_sample_3"
     assert runs.folder_name("tt", [("t_pd_fall", "2.26u")]) == "tt_t_pd_fall_2.26u"
     assert runs.folder_name("ss_cold", [("vref_level", 0.5)]) == "ss_cold_vref_level_0.5"
+
+
+def test_run_time_is_the_log_s_life(tmp_path):
+    folder = run_folder(tmp_path, "vos_uv = 1\n")
+    assert 0 <= runs.seconds(folder) < 5
+
+
+def test_run_time_without_a_log_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="no run.log"):
+        runs.seconds(run_folder(tmp_path, None))

@@ -30,16 +30,19 @@ def histogram(samples, path, limit):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import numpy as np
 
-    figure, axes = plt.subplots(figsize=(5, 2.6), dpi=90)
-    for range_name in RANGES:
-        values = [sample.figures[offset_stats.RESIDUAL] for sample in samples if sample.range_name == range_name]
-        axes.hist(values, bins=12, alpha=0.6, label=f"{range_name} range, {len(values)} samples")
-    for edge in (-limit, limit):
-        axes.axvline(edge, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("residual input offset (uV)")
-    axes.set_ylabel("samples")
-    axes.legend(fontsize=7, frameon=False)
+    # Each range gets its own axis, because the spread is a few uV against a 100 uV limit.
+    figure, panels = plt.subplots(1, len(RANGES), figsize=(6, 2.4), dpi=90)
+    for axes, range_name in zip(panels, RANGES):
+        values = np.array([sample.figures[offset_stats.RESIDUAL] for sample in samples if sample.range_name == range_name])
+        spread = max(values.max() - values.min(), 2.0)
+        edges = np.linspace(values.min() - 0.1 * spread, values.max() + 0.1 * spread, 13)
+        axes.hist(values, bins=edges, color="tab:blue" if range_name == "fast" else "tab:orange")
+        axes.set_title(f"{range_name} range, {len(values)} samples, mean {values.mean():.1f} uV", fontsize=8)
+        axes.set_xlabel(f"residual offset (uV), limit +-{limit:g}", fontsize=8)
+        axes.tick_params(labelsize=7)
+    panels[0].set_ylabel("samples", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -63,8 +66,8 @@ def main():
     about = (f"{args.samples} mismatch samples in each range at {args.corner}, signoff's own seeds 1 to {args.samples}. "
              "A1's raw offset is OUT less VREF over the gain of 10 before PHR release. A2's is N2 less VNR, "
              "averaged with the residual over the 20 clock periods after the null settles, times alpha2, "
-             "the gm of A2's null pair over that of its input pair in the same run. The A1 check takes N1 "
-             "the same way, times minus alpha1.")
+             "the gm of A2's null pair over that of its input pair in the same run. The A1 check is the "
+             "residual less alpha1 times N1 less VNR, taken the same way.")
     if good:
         about += " " + ", ".join(f"{name} {min(values):.3f} to {max(values):.3f}" for name, values in alphas.items()) + "."
     try:
