@@ -127,3 +127,27 @@ Time step at a clock edge in function_tt
 - Run: function_tt by design/blockrun.py --system on the nominal models and seeds 1 to 4, each run
   to its end: residual offsets -40.9, -41.2, -43.3, -38.7 and -40.0 uV from raw offsets of 0.007,
   0.64, -1.24, 1.47 and 1.28 mV.
+
+Capacitance of A2's output in the first drawn core
+--------------------------------------------------
+
+- Symptom: the first core that passed DRC and LVS extracted 33.4 fF of wiring on AOUT alone,
+  against the 20 fF (0.2% of CB) that AOUT may carry with its devices.
+- Cause: SA2 and SB2 sat in the switch block's device rows, so AOUT came down from A2 through the
+  PMOS channel and row to the NMOS channel, 46 um of Metal4 across every clocked track (about 2 fF
+  each to A_T, B_T and SB1_T). In A2 the AOUT track sat tenth in its channel, so its way down
+  crossed nine other nets.
+- Fix: SA2 and SB2 stand apart above the switch block's channels, NMOS left and PMOS right of AOUT,
+  right under A2's output, with their gates and sources brought in on Metal5 from the links, and
+  AOUT is the lowest track of A2's channel. The wiring on AOUT fell to 10.1 fF.
+- Run: `signoff extract` on the core, summing the extracted capacitors that touch AOUT.
+
+MIM area of the hold capacitors
+-------------------------------
+
+- Symptom: the kit's DRC refused CA and CB (rule MIM.g).
+- Cause: one MIM device may cover at most 5625 um2, and each hold capacitor was one 82 by 82 um
+  device (6724 um2).
+- Fix: CA and CB are each two 82 by 41 um devices in parallel, in the schematic and the layout, with
+  their top plates joined on TopMetal1. The capacitance is unchanged (10.1 pF).
+- Run: DRC of the switch block (`signoff run --only drc` on a scratch configuration).
