@@ -20,18 +20,21 @@ RINN inn_src inn 1k
 CAP ap 0 200f
 
 * PHASES
-* Reset until 2 us, then phase A on the first PH_H edge, two periods at 500 kHz, and reset again.
-VPHR phr 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 7.5u 0 7.502u {vdd})
+* Reset until 2.01 us, then two periods at 500 kHz from phase A, and reset again. PHR falls with
+* the first PH edge, as the sequencer releases it on a rising clock edge.
+VPHR phr 0 pwl(0 {vdd} 2.01u {vdd} 2.012u 0 7.5u 0 7.502u {vdd})
 VPH ph 0 pulse(0 {vdd} 2.01u 2n 2n 998n 2u)
 
 Xsw ph phr inp inn ap aout n1 n2 vnr vdda 0 yerzo_switches
 
 .ic v(n1)=0 v(n2)=0
-.nodeset v(xsw.hold)={vdd} v(xsw.reset_on)={vdd} v(xsw.reset_delay)={vdd} v(xsw.phase_a)=0 v(xsw.phase_b)=0
-+ v(xsw.a_delay)=0 v(xsw.b_delay)=0
+.nodeset v(xsw.hold)={vdd} v(xsw.hold_b)=0 v(xsw.reset_on)={vdd} v(xsw.phase_a)=0 v(xsw.phase_b)=0
++ v(xsw.a_t)=0 v(xsw.b_t)=0 v(xsw.r_t)={vdd} v(xsw.input_a)=0 v(xsw.input_b)=0 v(xsw.wait_a)={vdd}
++ v(xsw.wait_b)={vdd} v(xsw.sa1_t)=0 v(xsw.sb1_t)=0
 
 .control
 save v(aout) v(n1) v(n2) v(half) i(VDDA) v(xsw.a_t) v(xsw.b_t) v(xsw.r_t)
++ v(xsw.sa1_t) v(xsw.sa1_b) v(xsw.sb1_t) v(xsw.sb1_b)
 
 * AOUT CAPACITANCE
 * The operating point is the reset state, so SA2 and SB2 are both open.
@@ -87,6 +90,58 @@ if gap_ba_ns < gap_ns
   let gap_ns = gap_ba_ns
 end
 
+* INPUT SWITCH ORDER
+* SA1 and SB1 must change only after the output switch of the new phase has closed, and never
+* conduct together. The overlap figures are the highest level that both NMOS gates reach at once
+* and the lowest that both PMOS gates reach at once.
+let t_sa1_on = -1
+let t_sa1_off = -1
+let t_sb1_on = -1
+let t_sb1_off = -1
+let t_sa1_on2 = -1
+meas tran t_sa1_on when v(xsw.sa1_t)=$&vh rise=1
+meas tran t_sa1_off when v(xsw.sa1_t)=$&vh fall=1
+meas tran t_sb1_on when v(xsw.sb1_t)=$&vh rise=1
+meas tran t_sb1_off when v(xsw.sb1_t)=$&vh fall=1
+meas tran t_sa1_on2 when v(xsw.sa1_t)=$&vh rise=2
+let in_ra_ns = 1e9 * (t_sa1_on - t_a_on)
+let out_in_ab_ns = 1e9 * (t_sa1_off - t_b_on)
+let gap_in_ab_ns = 1e9 * (t_sb1_on - t_sa1_off)
+let out_in_ba_ns = 1e9 * (t_sb1_off - t_a_on2)
+let gap_in_ba_ns = 1e9 * (t_sa1_on2 - t_sb1_off)
+if t_sa1_on < 0 or t_sa1_off < 0 or t_sb1_on < 0 or t_sb1_off < 0 or t_sa1_on2 < 0
+  let in_ra_ns = -1
+  let out_in_ab_ns = -1
+  let gap_in_ab_ns = -1
+  let out_in_ba_ns = -1
+  let gap_in_ba_ns = -1
+end
+let both_n = (v(xsw.sa1_t) + v(xsw.sb1_t) - abs(v(xsw.sa1_t) - v(xsw.sb1_t))) / 2
+let both_p = (v(xsw.sa1_b) + v(xsw.sb1_b) + abs(v(xsw.sa1_b) - v(xsw.sb1_b))) / 2
+meas tran in_overlap_n_v max both_n from=0.1u to=8u
+meas tran in_overlap_p_v min both_p from=0.1u to=8u
+
+* SWITCHES IN RESET
+* The highest NMOS gate and the lowest PMOS gate of SA1, SB1, SA2 and SB2 in both resets.
+let gate_n = v(xsw.a_t)
+let gate_n = (gate_n + v(xsw.b_t) + abs(gate_n - v(xsw.b_t))) / 2
+let gate_n = (gate_n + v(xsw.sa1_t) + abs(gate_n - v(xsw.sa1_t))) / 2
+let gate_n = (gate_n + v(xsw.sb1_t) + abs(gate_n - v(xsw.sb1_t))) / 2
+let gate_p = v(xsw.sa1_b)
+let gate_p = (gate_p + v(xsw.sb1_b) - abs(gate_p - v(xsw.sb1_b))) / 2
+meas tran reset_n_high1 max gate_n from=0.1u to=1.99u
+meas tran reset_n_high2 max gate_n from=7.6u to=8u
+meas tran reset_p_low1 min gate_p from=0.1u to=1.99u
+meas tran reset_p_low2 min gate_p from=7.6u to=8u
+let reset_gate_n_v = reset_n_high1
+if reset_n_high2 > reset_n_high1
+  let reset_gate_n_v = reset_n_high2
+end
+let reset_gate_p_v = reset_p_low1
+if reset_p_low2 < reset_p_low1
+  let reset_gate_p_v = reset_p_low2
+end
+
 * CHARGE INJECTION
 * Each held node is read just before its switch opens and again halfway through the next phase.
 let n1_uv = 1e6 * (v(n1) - 1.2)
@@ -136,6 +191,15 @@ echo "gap_ab_ns = $&gap_ab_ns"
 echo "gap_ba_ns = $&gap_ba_ns"
 echo "gap_ra_ns = $&gap_ra_ns"
 echo "gap_br_ns = $&gap_br_ns"
+echo "in_ra_ns = $&in_ra_ns"
+echo "out_in_ab_ns = $&out_in_ab_ns"
+echo "gap_in_ab_ns = $&gap_in_ab_ns"
+echo "out_in_ba_ns = $&out_in_ba_ns"
+echo "gap_in_ba_ns = $&gap_in_ba_ns"
+echo "in_overlap_n_v = $&in_overlap_n_v"
+echo "in_overlap_p_v = $&in_overlap_p_v"
+echo "reset_gate_n_v = $&reset_gate_n_v"
+echo "reset_gate_p_v = $&reset_gate_p_v"
 echo "dq_ca_uv = $&dq_ca_uv"
 echo "dq_cb_uv = $&dq_cb_uv"
 echo "dq_cb_reset_uv = $&dq_cb_reset_uv"
