@@ -140,6 +140,9 @@ XMsrb_dn N1 R_D N1 VSS sg13_hv_nmos w=1u l=0.6u            ; half-size dummy
 XMsrb_dp N1 R_T N1 VDDA sg13_hv_pmos w=1u l=0.5u           ; half-size dummy
 
 * HOLD CAPACITORS
-XCA N2 VSS cap_cmim w=82u l=82u                            ; 10.1 pF, sets the CA injection and leakage terms
-XCB N1 VSS cap_cmim w=82u l=82u                            ; 10.1 pF, sets the CB injection and leakage terms
+* Each in two halves, because one MIM device may not exceed 5625 um2.
+XCA1 N2 VSS cap_cmim w=82u l=41u                           ; 10.1 pF with XCA2, sets the CA injection and leakage terms
+XCA2 N2 VSS cap_cmim w=82u l=41u                           ; second half of CA
+XCB1 N1 VSS cap_cmim w=82u l=41u                           ; 10.1 pF with XCB2, sets the CB injection and leakage terms
+XCB2 N1 VSS cap_cmim w=82u l=41u                           ; second half of CB
 .ends yerzo_switches
