@@ -104,10 +104,11 @@ pd-phase: sequencer
 	  -j $(RUN_JOBS) --out build/pd_phase/runs
 	$(PYTHON) design/runs/pd_phase.py build/pd_phase/runs --falls $(PD_FALLS) --clk-period 2u
 
-# stress: every sg13_hv device above 3.3 V on any two terminals through wake_fast at ff_hot
+# stress: every sg13_hv device above 3.3 V on any two terminals through wake_fast at ff_hot, on the
+# schematic, whose device names the listing needs
 stress: sequencer
 	$(PYTHON) measure/stress.py nets --out build/stress/save_nets.inc
-	signoff sim $(CROSSINGS) stress_wake_fast --corner ff_hot -j 1 --out build/stress/runs
+	signoff sim $(CROSSINGS) stress_wake_fast --corner ff_hot --schematic -j 1 --out build/stress/runs
 	cp build/stress/runs/spec/stress_wake_fast/ff_hot/device_stress.rst build/stress/device_stress.rst
 
 # mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram

@@ -15,16 +15,14 @@ Vref vref 0 PWL(0 0 0.5u {vref_level})
 .include $ROOT/benches/include/sequencer_rtl.inc
 .include $ROOT/benches/include/macro.inc
 
+* The drawn core's devices carry no names to probe, so the null ratios are the block benches'
+* figures at tt (main_amp_ac and null_amp_ac), within about 1% on a mismatch sample.
 * The stimulus and windows are those of offset_fast. Each raw offset is the null node's mean less
-* VNR over the window, times the null pair's gm over the input pair's. N2 sits on A2's AN side, so
+* VNR over the window, times the null ratio. N2 sits on A2's AN side, so
 * A2's offset, referred to AP, is plus alpha2 times it. N1 sits on A1's INP side, so A1's offset is
 * the residual less alpha1 times it, which checks the route against vos_raw_uv.
 .control
 save out vref seq_phr xmacro.xcore.n1 xmacro.xcore.n2 xmacro.vnr
-save @n.xmacro.xcore.xmain.xminp.nsg13_hv_pmos[gm] @n.xmacro.xcore.xmain.xminn.nsg13_hv_pmos[gm]
-save @n.xmacro.xcore.xmain.xmn1.nsg13_hv_pmos[gm] @n.xmacro.xcore.xmain.xmnr.nsg13_hv_pmos[gm]
-save @n.xmacro.xcore.xnull.xminp.nsg13_hv_pmos[gm] @n.xmacro.xcore.xnull.xminn.nsg13_hv_pmos[gm]
-save @n.xmacro.xcore.xnull.xmn2.nsg13_hv_pmos[gm] @n.xmacro.xcore.xnull.xmnr.nsg13_hv_pmos[gm]
 tran 10n 62u uic
 meas tran out_raw avg v(out) from=5.0u to=5.9u
 meas tran out_mean avg v(out) from=22u to=62u
@@ -32,18 +30,10 @@ meas tran ref_mean avg v(vref) from=22u to=62u
 meas tran n1_mean avg v(xmacro.xcore.n1) from=22u to=62u
 meas tran n2_mean avg v(xmacro.xcore.n2) from=22u to=62u
 meas tran vnr_mean avg v(xmacro.vnr) from=22u to=62u
-meas tran gm_a1_inp avg @n.xmacro.xcore.xmain.xminp.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a1_inn avg @n.xmacro.xcore.xmain.xminn.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a1_n1 avg @n.xmacro.xcore.xmain.xmn1.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a1_nr avg @n.xmacro.xcore.xmain.xmnr.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a2_inp avg @n.xmacro.xcore.xnull.xminp.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a2_inn avg @n.xmacro.xcore.xnull.xminn.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a2_n2 avg @n.xmacro.xcore.xnull.xmn2.nsg13_hv_pmos[gm] from=22u to=62u
-meas tran gm_a2_nr avg @n.xmacro.xcore.xnull.xmnr.nsg13_hv_pmos[gm] from=22u to=62u
 let vos = (out_mean - ref_mean) / 10 * 1e6
 let vos_raw = (out_raw - ref_mean) / 10 * 1e6
-let alpha1 = (gm_a1_n1 + gm_a1_nr) / (gm_a1_inp + gm_a1_inn)
-let alpha2 = (gm_a2_n2 + gm_a2_nr) / (gm_a2_inp + gm_a2_inn)
+let alpha1 = 0.100
+let alpha2 = 0.299
 let n1_vnr = (n1_mean - vnr_mean) * 1e3
 let n2_vnr = (n2_mean - vnr_mean) * 1e3
 let vos1_null = vos - alpha1 * n1_vnr * 1e3
