@@ -77,3 +77,74 @@ Cases read against the plan later
    * - 3
      - The CI corners hide the worst case for speed (ff at 85 C with large capacitors).
      - ``make block-crossings`` runs the block benches of A1, A2, the switches and the bias at six crossings, among them ff, 85 C, 3.0 V with slow passives (doc/block_crossings.rst). Nothing missed. The lowest fast-range GBW of A1 is 5.59 MHz at that crossing, against 5 MHz.
+
+Findings of the review of the whole circuit at tt
+-------------------------------------------------
+
+These five came from reading the first landing block by block and from a record of offset_fast at
+tt (2 ns steps from 26 to 28 us). Figures before and after are from the schematic unless a row
+names the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R9
+     - A2 ran open-loop through 34 ns non-overlap gaps. The switch charge on the floating AP made
+       AOUT slew by about 0.3 V, and the closing output switch dumped it onto CB and CA: -40 uV of
+       systematic offset in the fast range.
+     - high
+     - The three RC delay lines are gone. The non-overlap NOR pair takes its feedback from the
+       output switches' own gate drivers, so the gap is the gate delays alone (0.40 to 1.01 ns
+       at tt, ss 3.0 V -40 C and ff 3.6 V 85 C). SA1 and SB1 are latched so they change only
+       once the new output switch has closed, so the charge on AP arrives while A2 drives CA or
+       CB in a closed loop.
+     - benches/gap_record.sp at tt (design/blockrun.py --system): gap 33.91 to 0.54 ns; AOUT
+       excursion in the gap -263.9 and -305.1 mV to -127.3 and -136.7 mV; N1 step at SB2's
+       closing -279.5 to -42.3 uV, N2 at SA2's -279.8 to -45.2 uV. offset_fast on 5 samples went
+       from -43.9 to -39.8 uV (tt) to -14.1 to -8.8 uV over tt, ss_cold and ff_hot, met at the
+       first of the three attempts allowed. AOUT still moves by about 130 mV in the gap: the
+       gate edges couple onto the floating node. The extracted core's figures are in README.md.
+   * - R10
+     - Each NMOS dummy turned on one inverter delay before its main NMOS turned off, so it drew
+       its charge through the closed switch.
+     - medium
+     - Every NMOS dummy takes a third inverter after its main gate (A_D, B_D, R_D, SA1_D, SB1_D).
+     - benches/blocks/switches_a2_tb.sp, A2 driving AOUT through the real switches at tt: the step
+       at each opening rose from +21.7 to +35.7 uV on CA and from +24.3 to +37.1 uV on CB, since
+       the dummy now takes its charge from the held node. The offset rows above include it.
+   * - R11
+     - A1's null pair ran at gm/ID 12 against its input pair's 17, so alpha1 moved from 0.102 to
+       0.117 with RANGE, and CB's null was 15% wrong after a change.
+     - medium
+     - The null pair is one input-pair finger (20/1 um, in two 10 um halves) on a tenth of the
+       input tail, at the input pair's current density.
+     - benches/blocks/main_amp_ac.sp and main_amp_ac_lp.sp at tt: alpha1 0.1022 and 0.1175
+       before, 0.1004 and 0.1003 after. ``make range-step`` on mismatch sample 2 (schematic):
+       OUT's error against its final value 0.215 mV before the change and -5.57 mV over 40 to
+       42 us after it with the old pair; 0.365 mV and -5.45 mV with the new one. The error after
+       the change is the bias transient of the range change (a 70 mV dip at OUT, READY low from
+       36.0 to 50.0 us), which hides the null error in both.
+   * - R12
+     - The wake band was 0.1% of OUT's level, 120 uV at the input, wider than the offset limit.
+     - medium
+     - measure/wake.py judges OUT less VREF on the mean of each clock period (periods from the
+       record's CLK edges) against 0.1% of the final signal, 0.2 mV at OUT.
+     - tests/test_wake.py (38 cases); wake_fast and wake_lp at tt on samples 1 to 3: settling
+       7.53, 9.38, 8.08 us before and 9.99, 11.99, 9.99 us after in the fast range, READY at
+       17.99 us in both; 28.2 to 29.3 us before and 29.99 us after in the low-power range.
+   * - R13
+     - A loop with the wrong sign could pass its phase-margin row.
+     - medium
+     - Every loop bench prints loop_re_lf, the real part of its loop gain at its lowest
+       frequency, and six rows of the project's own hold it at 1 or more at every corner. A bench
+       with no unity crossing prints an error, which voids the run.
+     - Six loop benches at tt, ss_cold and ff_hot: loop_re_lf from 1794 (nullloop_fast, ff_hot)
+       up. With A1's inputs swapped on a scratch copy loop_lp read -2155 with a 252.9 degree
+       margin, which the sign row fails; with a null pair's gates swapped the loops collapsed to
+       +6e-9 to +6e-8, which the bound of 1 fails.
