@@ -1,23 +1,37 @@
 Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, fast range
-.param vin=0 vddd=1.2 range_level=1 ph_level=0
-.include $ROOT/benches/include/frozen_leaves.inc
+* Run by benches/core_netlist.py --cut N1, which adds N1 and N1_CUT (the null pair's gates) to
+* the core's ports and supplies the models and the cells.
+.param vin=0 range_level=1 ph_level=0 phr_level=0
+.include $ROOT/benches/include/frozen_core.inc
+.include $ROOT/benches/include/nodeset_shifters.inc
 .include $ROOT/benches/include/nodeset_phase_b.inc
 .include $ROOT/benches/include/nodeset_analog.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
 
+Xcore inp inn out ph phr pd range vbp vbn vnr pd_h pd_hb range_h range_hb vdda vddd 0 n1_sw n1_amp yerzo_core
+
 * INJECTION AT THE MAIN NULL INPUT
 * A series source between the switch side, held by CB, and the null pair's gate. The gate's
 * impedance is about a hundred times CB's, so the injected loop gain is the true one.
-Vshort_n2 n2_sw n2_amp 0
 Vinject n1_amp n1_sw DC 0 AC 1
+.nodeset v(n1_sw)=1.2 v(n1_amp)=1.2
 
 * HELD NULL NODE
-* N2 holds only the charge of the last phase A. The bench gives it that level through 1 Mohm from
-* VNR. The held node is outside the loop that the bench measures.
-Rhold_n2 n2_sw vnr 1meg
+* N2 holds only the charge of the last phase A, so the bench gives it that level through 1 Mohm
+* from VNR, outside the loop that the bench measures. The resistor reaches N2 inside the core by
+* its expanded name, because N2 with nothing but off switches on it leaves the operating point
+* singular, and a nodeset or an initial condition can't hold it.
+Rhold_n2 xcore.n2 vnr 1meg
 
 .control
+op
+let n1_op = v(n1_sw)
+let n2_op = v(xcore.n2)
+let aout_op = v(xcore.aout)
+echo "n1_op_v = $&n1_op"
+echo "n2_op_v = $&n2_op"
+echo "aout_op_v = $&aout_op"
 ac dec 40 1 1g
 let loop = -v(n1_sw) / v(n1_amp)
 let loop_db = db(loop)
