@@ -6,6 +6,9 @@ Vphr phr 0 {phr_level*vddd}
 Vpd pd 0 0
 Vrange range 0 {range_level*vddd}
 
+* A command bench gets the core alone in its netlist, so the bias block comes from its schematic;
+* signoff replaces this copy in a plain deck.
+.include $ROOT/cells/yerzo_bias.spice
 Xbias iref range_h range_hb pd_h pd_hb vbp vbn vnr vdda 0 yerzo_bias
 
 * WIRING, AS IN YERZO_ANALOG
