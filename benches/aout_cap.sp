@@ -7,6 +7,13 @@ Yerzo capacitance at AOUT in reset, core with its wiring
 .include $ROOT/benches/include/nodeset_reset.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
+
+* SOLVER
+* Under Sparse 1.3 the operating point in reset needs ngspice's transient fallback, and the AC
+* analysis's own operating point then fails at the bias's start-up node; KLU converges at once,
+* as it does for the loop benches. The deck runs no .noise, which KLU would break.
+.option klu
+
 .nodeset v(out)=1.0 v(inn)=1.0 v(inp)=1.0 v(aout)=1.2
 
 Xcore inp inn out ph phr pd range vbp vbn vnr pd_h pd_hb range_h range_hb vdda vddd 0 aout yerzo_core
