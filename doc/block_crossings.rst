@@ -32,7 +32,7 @@ Misses
 
 No figure misses its limit at any crossing.
 
-The lowest fast-range GBW of A1 is 5.59 MHz (main_amp_ac at crossing 1,
+The lowest fast-range GBW of A1 is 5.60 MHz (main_amp_ac at crossing 1,
 ff_hot_3v0_opposed), against the 5 MHz limit.
 
 Main amplifier A1, fast range (main_amp_ac)
@@ -41,13 +41,13 @@ Main amplifier A1, fast range (main_amp_ac)
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 Figure       1      2      3      4      5      6      Limit  Result
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
-gbw_mhz      5.59   6.61   9.02   7.75   5.97   5.91   >= 5   met
-pm_deg       81.0   73.1   74.3   83.8   76.6   77.2   >= 55  met
-dc_gain_db   71.7   71.7   75.1   75.1   71.8   71.7   none   reported
-alpha1       0.104  0.104  0.100  0.100  0.104  0.103  none   reported
-alpha1_40mv  0.103  0.103  0.099  0.099  0.103  0.103  none   reported
-vos_sys_uv   21.8   21.8   -9.2   -8.9   20.1   21.3   none   reported
-idd_ua       210.9  210.9  211.0  210.6  210.8  210.7  none   reported
+gbw_mhz      5.60   6.62   9.02   7.75   5.98   5.91   >= 5   met
+pm_deg       81.1   73.2   74.4   83.9   76.7   77.3   >= 55  met
+dc_gain_db   71.7   71.7   75.1   75.1   71.8   71.8   none   reported
+alpha1       0.101  0.101  0.101  0.101  0.101  0.100  none   reported
+alpha1_40mv  0.099  0.099  0.098  0.098  0.099  0.099  none   reported
+vos_sys_uv   38.3   38.3   1.8    2.1    36.5   37.7   none   reported
+idd_ua       209.4  209.4  209.5  209.2  209.3  209.3  none   reported
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 
 Main amplifier A1, low-power range (main_amp_ac_lp)
@@ -56,13 +56,13 @@ Main amplifier A1, low-power range (main_amp_ac_lp)
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 Figure       1      2      3      4      5      6      Limit  Result
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
-pm_deg       75.8   71.8   69.1   74.1   73.7   74.1   >= 55  met
-gbw_mhz      1.61   1.94   2.87   2.38   1.74   1.72   none   reported
-dc_gain_db   64.4   64.4   68.1   68.1   64.6   64.4   none   reported
-alpha1       0.120  0.120  0.114  0.114  0.120  0.119  none   reported
-alpha1_40mv  0.117  0.117  0.110  0.110  0.117  0.117  none   reported
-vos_sys_uv   81.2   81.2   34.7   34.8   79.0   80.6   none   reported
-idd_ua       52.8   52.8   52.8   52.7   52.8   52.8   none   reported
+pm_deg       75.8   71.9   69.2   74.2   73.8   74.2   >= 55  met
+gbw_mhz      1.61   1.94   2.87   2.38   1.74   1.73   none   reported
+dc_gain_db   64.5   64.5   68.1   68.1   64.7   64.5   none   reported
+alpha1       0.100  0.100  0.100  0.100  0.100  0.100  none   reported
+alpha1_40mv  0.097  0.097  0.093  0.093  0.097  0.097  none   reported
+vos_sys_uv   90.9   90.9   41.5   41.6   88.7   90.4   none   reported
+idd_ua       52.4   52.4   52.5   52.4   52.4   52.4   none   reported
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 
 Nulling amplifier A2 (null_amp_ac)
@@ -72,19 +72,19 @@ Nulling amplifier A2 (null_amp_ac)
 Figure             1      2      3      4      5      6      Limit  Result
 =================  =====  =====  =====  =====  =====  =====  =====  ========
 gain_db_fast       86.2   86.2   90.6   90.5   87.1   86.6   >= 74  met
-loop_pm_deg_fast   85.8   85.9   85.9   85.8   85.9   86.0   >= 55  met
+loop_pm_deg_fast   86.0   86.0   86.0   86.0   86.0   86.1   >= 55  met
 loop_ugf_khz_fast  525    525    686    685    521    510    none   reported
 alpha2_fast        0.299  0.299  0.299  0.299  0.299  0.299  none   reported
 gm_us_fast         110.6  110.6  144.6  144.4  109.7  107.5  none   reported
-step_tau_ns_fast   307    307    235    235    310    316    none   reported
+step_tau_ns_fast   307    307    235    235    310    315    none   reported
 idd_ua_fast        55.2   55.2   55.2   55.0   55.1   55.1   none   reported
 ipd_na_fast        0.078  0.078  0.000  0.000  0.029  0.020  none   reported
 gain_db_lp         93.6   93.6   95.6   95.5   94.1   93.8   >= 74  met
-loop_pm_deg_lp     87.0   87.0   86.8   86.8   87.0   87.1   >= 55  met
+loop_pm_deg_lp     87.1   87.1   86.9   86.9   87.1   87.2   >= 55  met
 loop_ugf_khz_lp    191    191    265    264    189    186    none   reported
 alpha2_lp          0.299  0.299  0.299  0.299  0.299  0.299  none   reported
 gm_us_lp           40.1   40.1   55.8   55.7   39.8   39.1   none   reported
-step_tau_ns_lp     843    843    607    608    850    862    none   reported
+step_tau_ns_lp     843    843    607    608    849    862    none   reported
 idd_ua_lp          13.9   13.9   13.9   13.8   13.9   13.9   none   reported
 ipd_na_lp          0.078  0.078  0.000  0.000  0.029  0.020  none   reported
 =================  =====  =====  =====  =====  =====  =====  =====  ========
@@ -95,16 +95,16 @@ Switch network (switches_tb)
 ==============  =====  =====  =====  =====  =====  =====  ==========  ========
 Figure          1      2      3      4      5      6      Limit       Result
 ==============  =====  =====  =====  =====  =====  =====  ==========  ========
-gap_ab_ns       41.3   30.0   27.5   38.8   34.7   36.4   > 0         met
-gap_ba_ns       41.3   30.0   27.5   38.8   34.7   36.4   > 0         met
-gap_ra_ns       41.4   30.2   27.6   38.9   34.9   36.6   > 0         met
-gap_br_ns       41.3   30.0   27.5   38.8   34.7   36.4   > 0         met
-dq_cb_uv        8.1    9.0    -8.6   4.8    8.7    3.3    abs <= 100  met
-dq_cb_reset_uv  -6.8   -8.6   -12.1  -6.5   -6.9   -6.6   abs <= 100  met
-dq_ca_uv        8.2    9.1    -8.4   4.9    8.7    3.4    abs <= 30   met
+gap_ab_ns       0.6    0.6    0.5    0.6    0.6    0.7    > 0         met
+gap_ba_ns       0.6    0.6    0.5    0.6    0.6    0.7    > 0         met
+gap_ra_ns       1.1    1.1    0.9    1.0    1.2    1.2    > 0         met
+gap_br_ns       0.5    0.5    0.4    0.4    0.5    0.5    > 0         met
+dq_cb_uv        14.4   16.9   4.9    13.3   14.7   10.2   abs <= 100  met
+dq_cb_reset_uv  -5.7   -6.9   -9.5   -5.6   -5.6   -5.5   abs <= 100  met
+dq_ca_uv        14.3   16.7   4.9    13.2   14.5   10.0   abs <= 30   met
 t_reset_us      0.173  0.141  0.070  0.121  0.185  0.168  < 1         met
 c_aout_ff       2.22   2.22   2.27   2.33   2.28   2.30   none        reported
-idd_ua          1.90   1.63   1.95   1.64   1.65   1.64   none        reported
+idd_ua          0.85   0.85   0.98   0.75   0.81   0.80   none        reported
 ==============  =====  =====  =====  =====  =====  =====  ==========  ========
 
 Bias block (bias_tb)

@@ -46,7 +46,7 @@ Findings of the plan review
      - Level shifters not sized for sf, -40 C, VDDD 1.08 V, VDDA 3.6 V; full-swing gates above the 3.3 V rating.
      - high
      - Pull-down W/L 32 times the pull-up's (4.2 times the current at that crossing); full-swing gates at 0.6 um (NMOS) and 0.5 um (PMOS).
-     - ``make level-shifter-crossings`` (doc/level_shifter_crossings.rst): every crossing of sf, fs, ss and ff, -40 and 85 C, VDDD 1.08 and 1.32 V, VDDA 3.0 and 3.6 V flips, worst delay 3.89 ns. The stress listing of gate-source voltages above 3.3 V at ff_hot has not been run yet.
+     - ``make level-shifter-crossings`` (doc/level_shifter_crossings.rst): every crossing of sf, fs, ss and ff, -40 and 85 C, VDDD 1.08 and 1.32 V, VDDA 3.0 and 3.6 V flips, worst delay 3.89 ns. ``make stress`` (doc/corner_runs.rst): at ff_hot through wake_fast, 151 of 208 sg13_hv devices see more than 3.3 V between two terminals; every full-swing gate is at the rated length or longer. The largest peaks, up to 4.10 V, come from a 0.5 V undershoot of the shifters' internal nodes below VSS as a pull-down turns off; the seven 0.45 um pull-downs see up to 3.76 V gate to drain and 3.67 V drain to source, never above 1.5 V gate to source. Rerun after R9 to R13: level shifter unchanged at every crossing.
    * - R7
      - A RANGE change moved VNR under the stored nulls.
      - high
@@ -56,7 +56,7 @@ Findings of the plan review
      - The CPU budget covered one run, not the whole sign-off.
      - medium
      - Per-run limits of 2 minutes for an offset or power run, 1 minute for a wake run and 10 minutes for function_tt.
-     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 6218 s (104 core-minutes) and the spec check 983 s of wall time, inside the 150 core-minutes. The longest offset_lp run took 154 s and the wake runs up to 69 s, over the 2 minutes and 1 minute allowed a run; function_tt took up to 389 s, inside its 10 minutes.
+     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 6218 s (104 core-minutes) and the spec check 983 s of wall time, inside the 150 core-minutes. The longest offset_lp run took 154 s and the wake runs up to 69 s, over the 2 minutes and 1 minute allowed a run; function_tt took up to 389 s, inside its 10 minutes. On the extracted core (CI of commit f6fe570): 75 runs took 15635 s (261 core-minutes) and the spec check 2308 s, over the 150 core-minutes; the longest offset run took 402 s and the wake runs 175 s, function_tt 586 s. The extracted netlist's 1371 capacitors make each run about 2.4 times slower; this stays open.
 
 Cases read against the plan later
 ---------------------------------

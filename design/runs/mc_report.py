@@ -66,8 +66,10 @@ def main():
     about = (f"{args.samples} mismatch samples in each range at {args.corner}, signoff's own seeds 1 to {args.samples}. "
              "A1's raw offset is OUT less VREF over the gain of 10 before PHR release. A2's is N2 less VNR, "
              "averaged with the residual over the 20 clock periods after the null settles, times alpha2, "
-             "the gm of A2's null pair over that of its input pair in the same run. The A1 check is the "
-             "residual less alpha1 times N1 less VNR, taken the same way.")
+             "the gm of A2's null pair over that of its input pair. The A1 check is the "
+             "residual less alpha1 times N1 less VNR, taken the same way. The drawn core's devices carry "
+             "no names to probe, so both ratios are the block benches' figures at tt (main_amp_ac and "
+             "null_amp_ac), typed into the decks.")
     if good:
         about += " " + ", ".join(f"{name} {min(values):.3f} to {max(values):.3f}" for name, values in alphas.items()) + "."
     try:

@@ -1,0 +1,123 @@
+Runs outside CI at the ends of the operating range
+==================================================
+
+Each run below is a make target that calls ``signoff sim design/crossings.toml`` with its own
+parameters, so the kit's corner libraries come from signoff and the drawn core is simulated from
+its extracted netlist (yerzo_bias and the output buffers from their schematics), except where a
+run says otherwise. The runs of 2026-12-24 were made on the core drawn by layout/yerzo_core.py
+after the repairs R9 to R13; build/TARGET/runs holds each run's deck and log. Corners are those
+of signoff/yerzo.toml: ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
+3.6 V, 85 C, VDDD 1.32 V, passives bcs. Limits are the specification's: 100 uV residual offset,
+20 us to READY in the fast range, READY never before the output settles.
+
+Input common mode (make input-range)
+------------------------------------
+
+offset_nulls_fast and offset_nulls_lp (offset_fast and offset_lp with VREF adjustable) with VREF
+and the input at 0.5 V and at 1.5 V, nominal models (no mismatch sample), design/runs/listing.py.
+Raw is A1's offset before PHR release; N1 and N2 less VNR are the stored nulls.
+
+=====  =======  ========  =============  ===========  ==============  ==============
+Range  Corner   VREF (V)  Residual (uV)  A1 raw (uV)  N1-VNR (mV)     N2-VNR (mV)
+=====  =======  ========  =============  ===========  ==============  ==============
+fast   ss_cold  0.5       +5.38          +19.28       -0.162          +0.021
+fast   ss_cold  1.5       +1.90          -8.30        +0.120          +0.049
+fast   ff_hot   0.5       +30.69         +86.59       -0.563          +0.149
+fast   ff_hot   1.5       +28.40         +22.60       +0.078          +0.144
+lp     ss_cold  0.5       +10.01         +59.04       -0.493          +0.011
+lp     ss_cold  1.5       +9.40          +30.10       -0.202          +0.013
+lp     ff_hot   0.5       +30.86         +126.07      -0.957          +0.115
+lp     ff_hot   1.5       +30.50         +74.30       -0.435          +0.104
+=====  =======  ========  =============  ===========  ==============  ==============
+
+All eight runs hold the residual within 100 uV. The ff_hot runs miss the 20 uV stretch goal
+(+28.4 to +30.9 uV), as offset_fast and offset_lp do at ff_hot at 1.0 V in CI; the common mode
+moves the residual by at most 3.5 uV. Each run took 280 to 348 s.
+
+Clock duty cycle (make duty)
+----------------------------
+
+offset_fast and wake_fast with CLK high for 40% and 60% of its period (``--at duty``), nominal
+models, design/runs/listing.py.
+
+============  =======  ====  =============  ===========  ============  ==========
+Bench         Corner   Duty  Residual (uV)  Raw (uV)     Settled (us)  READY (us)
+============  =======  ====  =============  ===========  ============  ==========
+offset_fast   ss_cold  0.4   +4.4           +1.8
+offset_fast   ss_cold  0.6   +0.4           +1.8
+offset_fast   ff_hot   0.4   +27.9          +37.9
+offset_fast   ff_hot   0.6   +26.9          +37.9
+wake_fast     ss_cold  0.4                               9.99          17.992
+wake_fast     ss_cold  0.6                               9.99          17.992
+wake_fast     ff_hot   0.4                               11.99         17.991
+wake_fast     ff_hot   0.6                               9.99          17.991
+============  =======  ====  =============  ===========  ============  ==========
+
+Every run holds its limits: residual within 100 uV, READY at 17.99 us against 20 us, and READY
+6.0 to 8.0 us after the output settles. The 40% duty at ff_hot settles one clock period later
+than the 60% duty, which leaves 6.0 us between settling and READY, the least of these runs.
+
+PD against the clock phase (make pd-phase)
+------------------------------------------
+
+wake_fast at tt on the nominal models with PD falling at eight phases of the 2 us clock, 10 ns
+to 1.76 us after a rising edge; design/runs/pd_phase.py judges settling on OUT less VREF per
+clock period against the 0.2 mV band (R12) and fails where READY comes first.
+
+=============  ===================  ============  ==========  =======================
+PD falls (us)  after CLK rise (ns)  settled (us)  READY (us)  READY less settled (us)
+=============  ===================  ============  ==========  =======================
+2.010          10                   9.99          17.99       8.00
+2.260          260                  9.74          17.74       8.00
+2.510          510                  9.49          17.49       8.00
+2.760          760                  9.24          17.24       8.00
+3.010          1010                 8.99          16.99       8.00
+3.260          1260                 8.74          16.74       8.00
+3.510          1510                 8.49          16.49       8.00
+3.760          1760                 8.24          16.24       8.00
+=============  ===================  ============  ==========  =======================
+
+READY never comes before settling; it follows settling by 8.00 us at every phase, because both
+are counted from the same clock edge after PD. The latest READY, 17.99 us, is for PD falling just
+after a rising edge. Each run took 178 to 223 s.
+
+Voltages across the devices (make stress)
+-----------------------------------------
+
+stress_wake_fast (wake_fast with every inner node saved) at ff_hot on the schematic, whose
+device names the listing needs; measure/stress.py lists every sg13_hv device whose gate-source,
+gate-drain or drain-source voltage passes 3.3 V at any simulator time point, with its size.
+The full listing is build/stress/device_stress.rst; its summary, for the datasheet:
+
+- 151 of the 208 sg13_hv devices see more than 3.3 V between two terminals at 3.6 V: 96 in the
+  switch block, 31 in the level shifters, 12 in A2, 9 in the bias block and 3 in A1. 148 of them
+  see it gate to source or gate to drain. Every one of those with its gate on the full VDDA swing
+  is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths to which the kit's 3.3 V rating
+  applies.
+- The largest peaks, 3.8 to 4.1 V, are in the level shifters. In the same record NODE_SET of
+  the PD shifter reaches -0.50 V at 2.013 us, 3 ns after PD starts to fall: as the pull-down
+  turns off, its gate-drain capacitance kicks the low internal node below VSS, and the
+  current-limited pull-up lifts it only later, so the cross-coupled PMOS and the output
+  inverter's gates see up to 4.10 V. The same kick puts 3.6 to 3.76 V gate to drain on
+  the pull-down NMOS themselves, which are 0.45 um long because their gates swing only to VDDD;
+  these seven are the only devices under the rated length that pass 3.3 V (drain to source and
+  gate to drain, never gate to source).
+- In the switch block the output switches SA2 and SB2 see up to 3.80 V gate to drain at the
+  clock edges, and the sampling switches 3.53 V.
+
+No limit of the specification bounds these voltages. They are stated in the datasheet as they
+stand; a level shifter with a clamp on its internal nodes would remove the 0.5 V undershoot and
+is not built.
+
+Block and level-shifter crossings
+---------------------------------
+
+``make block-crossings`` and ``make level-shifter-crossings`` were run again on the schematic
+after the repairs; their tables are doc/block_crossings.rst and doc/level_shifter_crossings.rst.
+
+- Block crossings: 30 runs, no figure misses its limit. The switch block's non-overlap gaps are
+  0.4 to 1.2 ns at every crossing (27.5 to 41.4 ns before R9), and A1's null ratio alpha1 is
+  0.100 to 0.101 in both ranges (0.100 to 0.120 before R11). The lowest fast-range GBW of A1
+  alone is 5.60 MHz, at ff, 85 C, 3.0 V with passives opposed.
+- Level shifter: 32 crossings, none failing, worst delay 3.89 ns; the table came out unchanged,
+  as the level shifter was not changed by R9 to R13.

@@ -31,56 +31,67 @@ clock, releases the null reset after power-down and raises READY once the output
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the whole signoff run
-of `make check` in a clean clone on 2026-12-24, unless a row names another run. Where a row holds at
-several corners or seeds the worst value is given. The real-number model does not exist yet, so no
-figure comes from it.
+Every figure below comes from the whole `signoff run signoff/yerzo.toml` of `make check` in a
+clean clone of commit f6fe570 on 2026-12-24 (.ci/run), unless a row names another run. The
+circuit has not changed since that commit. In that run the drawn core, yerzo_core (A1, A2, the
+switch block with CA and CB, the four level shifters), is simulated from its extracted netlist
+(Magic, through signoff); the bias block, the output buffers and the sequencer's kit cells have
+no layout and come from their SPICE netlists, so signoff marks every deck that holds them "on
+the schematic". The rows of the null loops are command benches on the extracted core alone.
+Where a row holds at several corners or seeds the worst value is given. The real-number model
+does not exist yet, so no figure comes from it.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| offset_fast, residual offset, fast range | within 100 uV | -44.9 uV (-44.86 to -37.64) | ff_hot sample 2; tt, ss_cold, ff_hot, 5 seeds each |
-| offset_lp, residual offset, low-power range | within 100 uV | -11.9 uV (-11.91 to -9.98) | tt sample 2; same 15 runs |
-| offset stretch goal | within 20 uV | missed in the fast range (-44.9 uV), met in the low-power range | as above |
-| function_tt, sequencer as transistors | within 100 uV | -40.9 uV | tt, nominal models |
-| function_tt_seeded (own row), the same on mismatch samples | within 100 uV | -43.3 uV (-41.2 and -43.3) | tt samples 1 and 2 |
-| function_tt_raw (own row), main amplifier's offset before PHR release | at least 1 mV | 0.642 mV, missed and pending; 1.240 mV on sample 2 | tt samples 1 and 2 |
-| wake_fast_settle, PD to 0.1% | at most 20 us | 9.42 us (5.68 to 9.42) | ff_hot sample 2; 3 corners, 3 seeds |
-| wake_fast_ready, PD to READY | at most 20 us | 17.99 us | every run |
-| ready_after_settle_fast | at least 0 us | 8.57 us | ff_hot sample 2 |
-| ready_after_settle_lp | at least 0 us | 41.2 us | ff_hot sample 2 |
-| wake_lp_ready (stretch) | at most 80 us | 69.99 us | every run |
-| gbw_fast | at least 5 MHz | 6.53 MHz (6.53 to 7.60) | ff_hot |
-| pm_fast | at least 55 deg | 71.2 deg | ff_hot |
-| pm_lp | at least 55 deg | 69.8 deg | ff_hot |
-| null_amp_pm_fast, null_amp_pm_lp | at least 55 deg | 85.9 deg, 87.1 deg | ff_hot |
-| null_loop_pm_fast, null_loop_pm_lp | at least 55 deg | 73.1 deg, 67.5 deg | ff_hot |
-| idd_fast, VDDA and IREF current | at most 0.5 mA | 0.312 mA | tt |
-| idd_lp | at most 0.12 mA | 0.0935 mA | tt |
-| idd_pd, power-down current | at most 1 uA | 0.0025 uA | ff_hot |
-| noise_fast, .noise estimate with phase B frozen | reported | 86.4 nV/rtHz at 1 kHz (77.4 to 93.2) | tt; ss_cold and ff_hot |
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| offset_fast, residual offset, fast range | within 100 uV | +29.6 uV (+1.0 to +29.6) | ff_hot sample 1; tt, ss_cold, ff_hot, 5 seeds each | extracted core |
+| offset_lp, residual offset, low-power range | within 100 uV | +31.8 uV (+9.1 to +31.8) | ff_hot sample 5; same 15 runs | extracted core |
+| offset stretch goal (gates nothing) | within 20 uV | missed in both ranges at ff_hot (+29.6 and +31.8 uV); met at tt and ss_cold | as above | extracted core |
+| function_tt, sequencer as transistors | within 100 uV | +13.7 uV | tt, nominal models | extracted core |
+| function_tt_seeded (own row), the same on mismatch samples | within 100 uV | +14.9 uV (+11.5 and +14.9) | tt samples 1 and 2 | extracted core |
+| function_tt_raw (own row), A1's offset before PHR release | at least 1 mV | 0.168 mV on sample 1, missed and listed; 2.133 mV on sample 2 | tt samples 1 and 2 | extracted core |
+| wake_fast_settle, PD to OUT less VREF within 0.2 mV, mean of each clock period | at most 20 us | 11.99 us (9.99 to 11.99) | tt, ss_cold and ff_hot sample 2; 3 corners, 3 seeds | extracted core |
+| wake_fast_ready, PD to READY | at most 20 us | 17.99 us | every run | extracted core |
+| ready_after_settle_fast | at least 0 us | 6.00 us | ff_hot sample 2 | extracted core |
+| ready_after_settle_lp | at least 0 us | 30.0 us | ff_hot and tt sample 2 | extracted core |
+| wake_lp_ready (stretch) | at most 80 us | 69.99 us | every run | extracted core |
+| gbw_fast | at least 5 MHz | 6.50 MHz (6.50 to 7.57) | ff_hot | extracted core |
+| pm_fast | at least 55 deg | 70.8 deg | ff_hot | extracted core |
+| pm_lp | at least 55 deg | 69.9 deg | ff_hot | extracted core |
+| null_amp_pm_fast, null_amp_pm_lp | at least 55 deg | 85.4 deg, 86.7 deg | ff_hot | extracted core alone |
+| null_loop_pm_fast, null_loop_pm_lp | at least 55 deg | 74.1 deg, 71.2 deg | ff_hot | extracted core alone |
+| loop, null-amplifier and null-loop signs (own rows, R13), real part of the loop gain at the lowest frequency | at least 1 | 5.2e6, 5367, 1800 (worst of each kind) | ff_hot | as their loops |
+| idd_fast, VDDA and IREF current | at most 0.5 mA | 0.312 mA | tt | extracted core |
+| idd_lp | at most 0.12 mA | 0.0936 mA | tt | extracted core |
+| idd_pd, power-down current | at most 1 uA | 0.0019 uA | ff_hot | extracted core |
+| noise_fast, .noise estimate with phase B frozen, no sampled or folded noise | reported | 86.4 nV/rtHz at 1 kHz (77.4 to 93.2) | tt; ss_cold and ff_hot | extracted core |
+| aout_cap (signoff/yerzo_core.toml), AOUT in reset, devices and wiring | at most 20 fF | 14.7 fF (13.9 to 14.7), of which 10.1 fF wiring | ss_cold; `signoff sim signoff/yerzo_core.toml aout_cap` at each corner | extracted core alone |
 
-The gbw_fast, pm_fast and pm_lp rows ask for the extracted core. Until the core is drawn they are
-judged on the schematic, and signoff/pending says so. The model, model_wake, the sequencer's own
-bench and reset test, its OpenROAD flow and three of the four planted faults are not built yet and
-are listed there too.
+signoff/yerzo_core.toml holds the drawn core to the kit's DRC (zero errors), LVS against
+cells/yerzo_core.spice and its blocks, and its AOUT row; its layout fault (a via left out on CB's
+top plate) is caught by LVS. The model, model_wake, the sequencer's own bench and reset test, its
+OpenROAD flow and two of the four planted faults are not built yet and are listed in
+signoff/pending. The runs outside CI (mismatch, input range, duty cycle, PD phase, device
+voltages, crossings) are in doc/.
 
 CPU time of each bench in that run, with 8 runs at a time on 8 cores (the time from a run's deck
 being written to its log's last write, by design/run_times.py):
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_tt | 3 | 389 s | 1076 s |
-| offset_fast | 15 | 124 s | 1686 s |
-| offset_lp | 15 | 154 s | 2062 s |
-| wake_fast | 9 | 69 s | 555 s |
-| wake_lp | 9 | 61 s | 526 s |
-| power_fast, power_lp, power_down | 3 | 144 s | 281 s |
-| AC and noise benches | 21 | 3 s | 33 s |
-| all | 75 | | 6218 s (104 core-minutes) |
+| function_tt | 3 | 586 s | 1674 s |
+| offset_fast | 15 | 402 s | 5299 s |
+| offset_lp | 15 | 369 s | 4921 s |
+| wake_fast | 9 | 175 s | 1444 s |
+| wake_lp | 9 | 175 s | 1419 s |
+| power_fast, power_lp, power_down | 3 | 368 s | 701 s |
+| AC and noise benches | 21 | 17 s | 177 s |
+| all | 75 | | 15635 s (261 core-minutes) |
 
-The whole spec check took 983 s on 8 cores. The longest offset runs exceed the 2 minutes and the
-wake runs the 1 minute that the plan allows a run, while the total stays within its 150
-core-minutes.
+The whole spec check took 2308 s on 8 cores and CI as a whole 2327 s (39 minutes), against the
+30 minutes that the specification aims at. The extracted core runs about 2.4 times slower than
+its schematic did (6218 s for the same 75 runs): its netlist carries 1371 coupling and ground
+capacitors. The offset runs exceed the 2 minutes and the wake runs the 1 minute that the plan
+allows a run; function_tt stays inside its 10 minutes.
 
 ## Commands
 
@@ -96,7 +107,9 @@ The project needs the `signoff` tool. Its last line is the verdict, and only SIG
 signed off. While rows or parts are pending it ends SIGNOFF OPEN.
 
 Other make targets record runs outside CI: `level-shifter-crossings`, `block-crossings`,
-`range-step`, `skew`, `reltol-check` and `gmid`.
+`range-step`, `skew`, `reltol-check`, `gmid`, `input-range`, `duty`, `pd-phase`, `stress` and
+`mc` (doc/corner_runs.rst, doc/mismatch.rst). `make layout` draws the core into
+build/layout/yerzo_core.gds and `make layout-picture` redraws doc/layout.png.
 
 ## Layout of the project
 
@@ -105,7 +118,9 @@ Other make targets record runs outside CI: `level-shifter-crossings`, `block-cro
 | cells/ | one hand-written SPICE subcircuit for each block, yerzo_core and yerzo_analog above them |
 | rtl/ | the sequencer in SystemVerilog, and the script that writes its Yosys netlist as SPICE |
 | benches/ | plain ngspice decks for every row, and the block testbenches under benches/blocks/ |
-| measure/ | the wake-up timing measurement (product code, tested in tests/) |
-| design/ | gm/ID sweeps and tables, the block runner and the crossing scripts |
+| layout/ | the gdstk script that draws yerzo_core from the kit's PCells, a file a block, and the picture script |
+| measure/ | the wake-up timing, device-voltage and offset-statistics measurements (product code, tested in tests/) |
+| design/ | gm/ID sweeps and tables, the block runner, the crossing scripts and the reports of the runs outside CI |
+| tests/ | the Python tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | the design review, design failures and the recorded runs outside CI |
