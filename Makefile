@@ -111,6 +111,13 @@ stress: sequencer
 	signoff sim $(CROSSINGS) stress_wake_fast --corner ff_hot --schematic -j 1 --out build/stress/runs
 	cp build/stress/runs/spec/stress_wake_fast/ff_hot/device_stress.rst build/stress/device_stress.rst
 
+# null-loop-gains: the null loop's phase margin at other noise gains of the stage, for the datasheet
+NOISE_GAINS ?= 1,2,5,10,20,30,50,100
+null-loop-gains:
+	signoff sim $(CROSSINGS) nullloop_gain_fast nullloop_gain_lp --corner tt,ss_cold,ff_hot \
+	  --at noise_gain=$(NOISE_GAINS) -j $(RUN_JOBS) --out build/null_loop_gains/runs
+	$(PYTHON) design/runs/listing.py build/null_loop_gains/runs --runs $$((2 * 3 * $(call count,$(NOISE_GAINS))))
+
 # mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram
 # The sim's exit status is ignored so that a failed run reaches the report, which fails on it.
 mc: sequencer

@@ -288,7 +288,19 @@ def environment(name):
     return os.environ[name]
 
 
-def run(deck_path, cut, expose, wiring_net):
+def parameter_lines(names):
+    """A .param line for each name, from signoff's SIGNOFF_<NAME>, to follow the deck's defaults."""
+    lines = []
+    for name in names:
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise NetlistError(f"'{name}' is not a parameter name")
+        setting = environment(f"SIGNOFF_{name.upper()}")
+        value(setting)
+        lines.append(f".param {name}={setting}")
+    return lines
+
+
+def run(deck_path, cut, expose, wiring_net, parameters=()):
     netlist = read_netlist(environment("SIGNOFF_NETLIST"))
     header = Path(environment("SIGNOFF_HEADER"))
     folder = Path(environment("SIGNOFF_DIR"))
@@ -301,7 +313,8 @@ def run(deck_path, cut, expose, wiring_net):
         instances = re.findall(rf"(?im)^(x\S*)\s.*\s{CORE}\s*$", body)
         body = flat_names(body, instances)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    (folder / "run.sp").write_text(f"{title}\n.include \"{header}\"\n.include \"core_netlist.spice\"\n{body}\n.end\n")
+    settings = "".join(f"{line}\n" for line in parameter_lines(parameters))
+    (folder / "run.sp").write_text(f"{title}\n.include \"{header}\"\n.include \"core_netlist.spice\"\n{body}\n{settings}.end\n")
 
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -325,9 +338,11 @@ def main():
     parser.add_argument("--cut", help="net whose gates are cut off as NET_CUT")
     parser.add_argument("--expose", action="append", default=[], help="inner net to add as a port")
     parser.add_argument("--wiring", help="net whose wiring capacitance is printed as c_NET_wiring_ff")
+    parser.add_argument("--param", action="append", default=[],
+                        help="deck parameter set from signoff sim --at, after the deck's own default")
     args = parser.parse_args()
     try:
-        found = run(args.deck, args.cut, args.expose, args.wiring)
+        found = run(args.deck, args.cut, args.expose, args.wiring, args.param)
     except (NetlistError, OSError) as error:
         print(f"core_netlist: {error}", file=sys.stderr)
         return 1

@@ -58,6 +58,7 @@ if f_unity > 0
   let pm = 180 + phase_unity
   echo "gbw_mhz = $&gbw"
   echo "pm_deg = $&pm"
+  wrdata loop.txt loop_db loop_deg
 else
   echo "error: the loop gain never falls through 0 dB"
 end

@@ -8,6 +8,7 @@ Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, fast 
 .include $ROOT/benches/include/nodeset_analog.inc
 .include $ROOT/benches/include/supplies_dc.inc
 .include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/noise_gain.inc
 
 Xcore inp inn out ph phr pd range vbp vbn vnr pd_h pd_hb range_h range_hb vdda vddd 0 n1_sw n1_amp yerzo_core
 
@@ -33,6 +34,8 @@ echo "n1_op_v = $&n1_op"
 echo "n2_op_v = $&n2_op"
 echo "aout_op_v = $&aout_op"
 ac dec 40 1 1g
+let gain_noise = real(v(out)[0] / v(inn)[0])
+echo "noise_gain = $&gain_noise"
 let loop = -v(n1_sw) / v(n1_amp)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)

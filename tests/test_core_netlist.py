@@ -280,3 +280,27 @@ def test_ignored_nodeset_is_noted(bench, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["core_netlist.py", str(folder / "deck.sp"), "--cut", "N1"])
     assert core_netlist.main() == 0
     assert "note: ngspice ignored the nodesets of xcore.xswitches_ph_b" in capsys.readouterr().out
+
+
+def test_parameter_from_signoff_follows_the_deck_default(bench, monkeypatch, capsys):
+    folder, fake_ngspice = bench
+    fake_ngspice("pm_deg = 61.5\nloop_re_lf = 1.2e+04")
+    (folder / "deck.sp").write_text(DECK.replace(".param vin=0", ".param vin=0 noise_gain=10"))
+    monkeypatch.setenv("SIGNOFF_NOISE_GAIN", "50")
+    monkeypatch.setattr(sys, "argv", ["core_netlist.py", str(folder / "deck.sp"), "--cut", "N1", "--param", "noise_gain"])
+    assert core_netlist.main() == 0
+    deck = (folder / "run" / "run.sp").read_text().split("\n")
+    assert deck.index(".param noise_gain=50") > deck.index(".param vin=0 noise_gain=10")
+    assert deck[-2:] == [".end", ""]
+
+
+@pytest.mark.parametrize("setting", [None, "", "fifty", "5,0"])
+def test_missing_or_garbled_parameter_fails(bench, monkeypatch, setting):
+    folder, fake_ngspice = bench
+    fake_ngspice("pm_deg = 61.5\nloop_re_lf = 1.2e+04")
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_NOISE_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_NOISE_GAIN", setting)
+    monkeypatch.setattr(sys, "argv", ["core_netlist.py", str(folder / "deck.sp"), "--cut", "N1", "--param", "noise_gain"])
+    assert core_netlist.main() == 1
