@@ -7,7 +7,7 @@ SEQ := build/seq
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout layout-picture summary check test signoff gmid level-shifter-crossings \
+.PHONY: all sequencer flow flow-figures layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc clean
 
 all: sequencer layout summary
@@ -28,6 +28,14 @@ $(SEQ)/yerzo_sequencer.v: rtl/yerzo_sequencer.sv
 
 $(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py signoff/yerzo.toml
 	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@ signoff/yerzo.toml
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+# flow-figures reuses build/flow while the inputs are unchanged, and flow always reruns
+flow:
+	flow/run.sh
+
+flow-figures:
+	$(PYTHON) flow/bench.py
 
 # DRAWN CORE
 layout: build/layout/yerzo_core.gds

@@ -1,0 +1,38 @@
+# Sequencer flow
+
+The sequencer (rtl/yerzo_sequencer.sv) is taken from RTL to a routed, filled GDS by the stock OpenROAD flow at $FLOW_HOME on the ihp-sg13g2 platform. `make flow` runs it from scratch under build/flow with two threads, and takes about a minute. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang).
+
+## Setup
+
+- The core is 60 um by 60 um (3600 um2) inside a 95 um die, which leaves room for the platform's TopMetal ring.
+- The flow times and repairs two corners at once, slow (1.08 V, 125 C) and fast (1.32 V, -40 C). Hold is repaired to a margin of 0.1 ns.
+- CLK is a 2000 ns clock (500 kHz). Every other input and every output has 400 ns outside the block, and outputs drive 10 fF.
+- The 5% derate is set in the SDC (`set_timing_derate -early 0.95` and `-late 1.05`). The flow writes it into every stage's SDC, so repair and the final report both see it, on cell and wire delays of data and clock paths alike.
+- The clock tree keeps the kit's fanout of 8 (CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100).
+- Tracks on Metal1 to Metal5 follow the cells' grid (0.48 um in x, 0.42 um in y), with a global-routing layer adjustment of 0.3.
+- Fill is fill_1 and fill_2 only, followed by metal density fill.
+- The flow's `make lvs` fails as installed and is not run.
+
+## Figures
+
+`make flow-figures` (the bench sequencer_flow) reruns the flow unless build/flow holds a complete run whose inputs hash the same (the RTL and every .mk, .sdc, .tcl and .sh file in flow/, and $FLOW_HOME). It reads the flow's own reports and fails on any report that is missing or unreadable.
+
+| figure | source |
+|---|---|
+| setup_slack_ns | worst of the two corners in 6_corner_slack.rpt, checked against finish__timing__setup__ws |
+| hold_slack_ns | the same for hold, against finish__timing__hold__ws |
+| route_violations | detailedroute__route__drc_errors, checked against the entries of 5_route_drc.rpt |
+| antenna_violations | finish__antenna__violating__nets, from check_antennas on the final design |
+
+6_corner_slack.rpt and the final check_antennas are written by final_checks.tcl, which the flow runs at the end of its final report.
+
+## Results
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 599.48 (slow) |
+| hold_slack_ns | 0.1152 (fast) |
+| route_violations | 0 |
+| antenna_violations | 0 |
+
+The worst setup path is CLK through the PH gate to the PH output, launched on the falling edge. Every path into a register has more than 1500 ns. The worst hold path is the RANGE synchroniser (range_meta to range_sync) at the fast corner.
