@@ -7,7 +7,7 @@ SEQ := build/seq
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer flow flow-figures layout layout-picture summary check test signoff gmid level-shifter-crossings \
+.PHONY: all sequencer flow layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc clean
 
 all: sequencer layout summary
@@ -30,11 +30,8 @@ $(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py sign
 	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@ signoff/yerzo.toml
 
 # SEQUENCER THROUGH THE OPENROAD FLOW
-# flow-figures reuses build/flow while the inputs are unchanged, and flow always reruns
+# flow runs the flow into build/flow and prints its slack and violations
 flow:
-	flow/run.sh
-
-flow-figures:
 	$(PYTHON) flow/bench.py
 
 # DRAWN CORE

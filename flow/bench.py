@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import hashlib
 import json
 import math
 import os
@@ -18,24 +17,6 @@ UNCONSTRAINED = 1e9  # ns, beyond it a corner has no constrained path
 
 class ReportError(ValueError):
     pass
-
-
-# INPUTS
-def flow_inputs(root=ROOT):
-    flow = root / "flow"
-    files = [root / "rtl" / "yerzo_sequencer.sv"]
-    for pattern in ("*.mk", "*.sdc", "*.tcl", "*.sh"):
-        files += sorted(flow.glob(pattern))
-    return files
-
-
-def inputs_hash(root=ROOT, flow_home=None):
-    digest = hashlib.sha256()
-    digest.update(str(flow_home or os.environ.get("FLOW_HOME", "")).encode())
-    for path in flow_inputs(root):
-        digest.update(b"\0" + str(path.relative_to(root)).encode() + b"\0")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
 
 
 # REPORTS
@@ -153,15 +134,8 @@ def run_flow(work=WORK):
 
 
 def main():
-    stamp = WORK / "inputs.sha256"
-    digest = inputs_hash()
-    if stamp.is_file() and stamp.read_text().strip() == digest:
-        print(f"reusing the complete run in {WORK.relative_to(ROOT)}")
-    else:
-        stamp.unlink(missing_ok=True)
-        if not run_flow():
-            return 1
-        stamp.write_text(digest + "\n")
+    if not run_flow():
+        return 1
 
     try:
         values = figures()

@@ -4,8 +4,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 flow_home=${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}
 
-# The bench's input stamp goes with the old run, so a run that stops half way is never reused.
-rm -rf "$work"/{logs,objects,reports,results} "$work/inputs.sha256"
+# ORFS's make targets of a run that stopped half way look complete, so every run starts empty.
+rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 
 make -C "$flow_home" \

@@ -163,19 +163,3 @@ def test_run_missing_a_file_fails(tmp_path, name):
 
 
 # INPUT HASH
-def test_hash_follows_the_flow_inputs(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "flow").mkdir()
-    rtl = write(tmp_path / "rtl" / "yerzo_sequencer.sv", "module yerzo_sequencer; endmodule\n")
-    sdc = write(tmp_path / "flow" / "yerzo_sequencer.sdc", "set_timing_derate -late 1.05\n")
-    write(tmp_path / "flow" / "config.mk", "export CORNERS = slow fast\n")
-    first = bench.inputs_hash(tmp_path, "/flow")
-    assert bench.inputs_hash(tmp_path, "/flow") == first
-    write(tmp_path / "flow" / "bench.py", "print()\n")
-    assert bench.inputs_hash(tmp_path, "/flow") == first
-    sdc.write_text("set_timing_derate -late 1.10\n")
-    second = bench.inputs_hash(tmp_path, "/flow")
-    assert second != first
-    rtl.write_text("module yerzo_sequencer(input CLK); endmodule\n")
-    assert bench.inputs_hash(tmp_path, "/flow") != second
-    assert bench.inputs_hash(tmp_path, "/other") != bench.inputs_hash(tmp_path, "/flow")

@@ -1,6 +1,6 @@
 # Sequencer flow
 
-The sequencer (rtl/yerzo_sequencer.sv) is taken from RTL to a routed, filled GDS by the stock OpenROAD flow at $FLOW_HOME on the ihp-sg13g2 platform. `make flow` runs it from scratch under build/flow with two threads, and takes about a minute. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang).
+The sequencer (rtl/yerzo_sequencer.sv) is taken from RTL to a routed, filled GDS by the stock OpenROAD flow at $FLOW_HOME on the ihp-sg13g2 platform. `make flow` (the bench sequencer_flow) runs it from scratch under build/flow with two threads, takes about a minute and prints its figures. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang).
 
 ## Setup
 
@@ -15,7 +15,7 @@ The sequencer (rtl/yerzo_sequencer.sv) is taken from RTL to a routed, filled GDS
 
 ## Figures
 
-`make flow-figures` (the bench sequencer_flow) reruns the flow unless build/flow holds a complete run whose inputs hash the same (the RTL and every .mk, .sdc, .tcl and .sh file in flow/, and $FLOW_HOME). It reads the flow's own reports and fails on any report that is missing or unreadable.
+flow/bench.py runs the flow, reads its own reports and fails on any report that is missing or unreadable.
 
 | figure | source |
 |---|---|
@@ -27,6 +27,8 @@ The sequencer (rtl/yerzo_sequencer.sv) is taken from RTL to a routed, filled GDS
 6_corner_slack.rpt and the final check_antennas are written by final_checks.tcl, which the flow runs at the end of its final report.
 
 ## Results
+
+From `signoff sim` of the bench sequencer_flow on 2026-12-24.
 
 | figure | value |
 |---|---|
