@@ -29,6 +29,26 @@ $(SEQ)/yerzo_sequencer.v: rtl/yerzo_sequencer.sv
 $(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py signoff/yerzo.toml
 	$(PYTHON) rtl/netlist_spice.py $< $(KIT_SPICE) $@ signoff/yerzo.toml
 
+# SEQUENCER BENCH
+# The bench and the reset test around model/yerzo_model.sv, or SEQUENCER_MODEL=path for another copy.
+# sequencer-fault runs them on a copy of the RTL with the fault patched in, and fails if the bench
+# reports no failure.
+.PHONY: sequencer-bench sequencer-fault
+SEQUENCER_MODEL ?= model/yerzo_model.sv
+SEQUENCER_FAULT := build/sequencer_fault
+
+sequencer-bench:
+	$(PYTHON) benches/sequencer.py --model $(SEQUENCER_MODEL) --work build/sequencer_bench
+
+sequencer-fault:
+	rm -rf $(SEQUENCER_FAULT)
+	mkdir -p $(SEQUENCER_FAULT)
+	patch -s -o $(SEQUENCER_FAULT)/yerzo_sequencer.sv rtl/yerzo_sequencer.sv tests/faults/ready_from_pd.patch
+	$(PYTHON) benches/sequencer.py --rtl $(SEQUENCER_FAULT)/yerzo_sequencer.sv --model $(SEQUENCER_MODEL) \
+	  --work $(SEQUENCER_FAULT) > $(SEQUENCER_FAULT)/figures.txt
+	tail -n 2 $(SEQUENCER_FAULT)/figures.txt
+	grep -Eq '^bench_failures = [1-9][0-9]*$$' $(SEQUENCER_FAULT)/figures.txt
+
 # DRAWN CORE
 layout: build/layout/yerzo_core.gds
 
