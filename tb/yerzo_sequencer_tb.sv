@@ -16,6 +16,12 @@ module yerzo_sequencer_tb;
     localparam realtime STEP = 10.0;              // model time step
     localparam real VIN_V = 0.020;
     localparam real VREF_V = 1.0;
+
+    // Raw offsets of three sigma on both amplifiers, so the null loops have a real error to remove
+    // after release and settling is not over before READY can count. The model's own defaults are zero.
+    localparam real VOS1_V = 3e-3;
+    localparam real VOS2_V = -3e-3;
+
     localparam real BAND = 1e-3;                  // of the final OUT less VREF, 0.2 mV at this input
     localparam int FINAL_PERIODS = 3;
     localparam int RECORD_PERIODS = 24;           // whole periods after PD falls; WAKE = 15 needs 17
@@ -38,7 +44,9 @@ module yerzo_sequencer_tb;
         .CLK, .PD, .RANGE, .WAKE, .PH, .PHR, .PD_Q, .RANGE_Q, .READY
     );
 
-    yerzo_model #(.STEP_S(STEP * 1e-9), .VIN_V(VIN_V), .VREF_V(VREF_V)) model (
+    yerzo_model #(
+        .STEP_S(STEP * 1e-9), .VIN_V(VIN_V), .VREF_V(VREF_V), .VOS1_V(VOS1_V), .VOS2_V(VOS2_V)
+    ) model (
         .pins({step, RANGE_Q, PD_Q, PHR, PH}),
         .code
     );
