@@ -34,6 +34,14 @@ $(SEQ)/yerzo_sequencer.spice: $(SEQ)/yerzo_sequencer.v rtl/netlist_spice.py sign
 flow:
 	$(PYTHON) flow/bench.py
 
+# SEQUENCER BENCH
+# The bench and the reset test around model/yerzo_model.sv, or SEQUENCER_MODEL=path for another copy.
+.PHONY: sequencer-bench
+SEQUENCER_MODEL ?= model/yerzo_model.sv
+
+sequencer-bench:
+	$(PYTHON) benches/sequencer.py --model $(SEQUENCER_MODEL) --work build/sequencer_bench
+
 # DRAWN CORE
 layout: build/layout/yerzo_core.gds
 
