@@ -151,3 +151,19 @@ MIM area of the hold capacitors
 - Fix: CA and CB are each two 82 by 41 um devices in parallel, in the schematic and the layout, with
   their top plates joined on TopMetal1. The capacitance is unchanged (10.1 pF).
 - Run: DRC of the switch block (`signoff run --only drc` on a scratch configuration).
+
+Stale range after a clock stopped in power-down
+-----------------------------------------------
+
+- Symptom: the sequencer's testbench (tb/yerzo_sequencer_tb.sv) counted 4 failures and the reset
+  test 1 unknown output. With CLK stopped in power-down and RANGE changed meanwhile, RANGE_Q went
+  back to the old range for one clock period after PHR fell, and READY rose WAKE + 1 periods after
+  release instead of WAKE. From power-up with no clock in power-down, RANGE_Q was unknown after
+  release in Icarus.
+- Cause: while PHR was high the counter loaded counted_range from range_sync. On the release edge
+  range_sync still held what it had seen before power-down, because the synchroniser had seen no
+  clock edge since, so the counter took the stale range and re-counted one period later.
+- Fix: while PHR is high counted_range loads from the synchroniser's first stage (range_meta), so
+  it is itself a second stage and holds the range sampled on the first edge after PD falls.
+- Run: `python3 benches/sequencer.py` before and after: bench_failures 4 and reset_unknowns 1,
+  then 0 and 0.

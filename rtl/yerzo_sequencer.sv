@@ -50,12 +50,19 @@ module yerzo_sequencer (
     assign RANGE_Q = PHR ? RANGE : counted_range;
 
     // READY COUNTER
+    // While PHR is high the range is taken from the synchroniser's first stage, so counted_range
+    // is its second stage. On the release edge range_sync still holds what it saw before PD,
+    // which is stale when the clock stopped in power-down and RANGE moved meanwhile.
     always_ff @(posedge CLK or posedge PD) begin
         if (PD) begin
             periods       <= 4'd0;
             READY         <= 1'b0;
             counted_range <= 1'b0;
-        end else if (PHR || range_sync != counted_range) begin
+        end else if (PHR) begin
+            periods       <= 4'd0;
+            READY         <= 1'b0;
+            counted_range <= range_meta;
+        end else if (range_sync != counted_range) begin
             periods       <= 4'd0;
             READY         <= 1'b0;
             counted_range <= range_sync;
