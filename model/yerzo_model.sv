@@ -1,0 +1,120 @@
+// Real-number model of the Yerzo analog macro in its gain-of-10 stage, one fixed step per rising edge of pins[4].
+`timescale 1ns / 1ps
+
+module yerzo_model #(
+    parameter real STEP_S         = 10e-9,
+    parameter real VIN_V          = 0.020,     // input above VREF
+    parameter real VREF_V         = 1.0,
+
+    // MAIN AMPLIFIER IN THE GAIN-OF-10 STAGE
+    parameter real ALPHA1         = 0.1,       // null ratio at N1
+    parameter real VOS1_V         = 0.0,       // raw offset, referred to INP
+    parameter real STAGE_GAIN     = 9.99,      // DC gain from INP to OUT, both less VREF
+    parameter real STAGE_FEEDBACK = 0.1,       // INN over OUT, both less VREF
+    parameter real TAU_STAGE_S    = 0.25e-6,   // closed-loop pole with 10 pF and 10 kohm
+
+    // NULLING AMPLIFIER
+    parameter real A2_GAIN        = 18000.0,
+    parameter real ALPHA2         = 0.3,       // null ratio at N2
+    parameter real VOS2_V         = 0.0,       // raw offset, referred to AP
+    parameter real TAU_NULL_A_S   = 0.28e-6,   // A2's own loop through N2 and CA, one over its unity-gain frequency
+    parameter real TAU_NULL_B_S   = 0.85e-6,   // null loop through N1 and CB, the same without the stage's pole
+
+    // SWITCHES
+    parameter real STEP_CA_V      = 0.0,       // N2 as SA2 opens
+    parameter real STEP_CB_V      = 0.0,       // N1 as SB2 opens
+    parameter real GAP_CA_V       = 0.0,       // N2 as SA2 closes after the gap, from A2's drift
+    parameter real GAP_CB_V       = 0.0,       // N1 as SB2 closes after the gap
+
+    // BIAS
+    parameter real BIAS_DELAY_S   = 0.1e-6,    // PD falling to the start of the bias
+    parameter real BIAS_TAU_S     = 0.2e-6,
+    parameter real LP_SLOWDOWN    = 4.0        // every bias current is a quarter in the low-power range
+) (
+    input  logic [4:0]  pins,        // {step, range_q, pd_q, phr, ph}
+    output logic [23:0] code         // OUT in microvolts
+);
+
+    localparam real CODE_MAX = 16777215.0;
+
+    logic step, range_q, pd_q, phr, ph;
+    assign {step, range_q, pd_q, phr, ph} = pins;
+
+    // STATE
+    // Voltages are OUT less VREF, and N1 and N2 less VNR.
+    real  awake_s;                   // time since PD fell
+    real  out_v, n1_v, n2_v;
+    logic phase_a_was, phase_b_was;
+
+    real  awake_next, out_next, n1_next, n2_next;
+    real  slowdown, bias, error_a2, settle_stage, settle_ca, settle_cb;
+    logic reset, phase_a, phase_b;
+
+    always_comb begin
+        reset    = pd_q | phr;
+        phase_a  = ph & ~reset;
+        phase_b  = ~ph & ~reset;
+        slowdown = range_q ? 1.0 : LP_SLOWDOWN;
+
+        // BIAS START-UP
+        awake_next = pd_q ? 0.0 : awake_s + STEP_S;
+        if (pd_q || awake_s < BIAS_DELAY_S)
+            bias = 0.0;
+        else
+            bias = 1.0 - $exp(-(awake_s - BIAS_DELAY_S) / (BIAS_TAU_S * slowdown));
+
+        // NULLING AMPLIFIER
+        // AP sits on INN in phase A and on INP in phase B, and A2's one pole is set by the held
+        // capacitor that it drives, so each loop keeps its own unity-gain frequency.
+        error_a2  = VOS2_V - ALPHA2 * n2_v;
+        if (phase_b)
+            error_a2 = error_a2 + VIN_V - STAGE_FEEDBACK * out_v;
+        settle_ca = 1.0 - $exp(-STEP_S / (TAU_NULL_A_S * A2_GAIN * ALPHA2 * slowdown));
+        settle_cb = 1.0 - $exp(-STEP_S / (TAU_NULL_B_S * A2_GAIN * ALPHA1 * STAGE_GAIN * STAGE_FEEDBACK * slowdown));
+
+        // HELD NODES
+        n1_next = n1_v;
+        n2_next = n2_v;
+        if (reset) begin
+            n1_next = 0.0;
+            n2_next = 0.0;
+        end else if (phase_a) begin
+            if (phase_b_was) begin
+                n1_next = n1_v + STEP_CB_V;
+                n2_next = n2_v + GAP_CA_V;
+            end
+            n2_next = n2_next + (A2_GAIN * error_a2 - n2_next) * settle_ca;
+        end else begin
+            if (phase_a_was) begin
+                n2_next = n2_v + STEP_CA_V;
+                n1_next = n1_v + GAP_CB_V;
+            end
+            n1_next = n1_next + (A2_GAIN * error_a2 - n1_next) * settle_cb;
+        end
+
+        // GAIN-OF-10 STAGE
+        settle_stage = 1.0 - $exp(-STEP_S / (TAU_STAGE_S * slowdown));
+        out_next = out_v + (bias * STAGE_GAIN * (VIN_V + VOS1_V + ALPHA1 * n1_v) - out_v) * settle_stage;
+    end
+
+    always_ff @(posedge step) begin
+        awake_s     <= awake_next;
+        out_v       <= out_next;
+        n1_v        <= n1_next;
+        n2_v        <= n2_next;
+        phase_a_was <= phase_a;
+        phase_b_was <= phase_b;
+        code        <= microvolts(VREF_V + out_next);
+    end
+
+    function automatic logic [23:0] microvolts(input real volts);
+        real scaled;
+        scaled = volts * 1e6 + 0.5;
+        if (scaled < 0.0)
+            scaled = 0.0;
+        if (scaled > CODE_MAX)
+            scaled = CODE_MAX;
+        return 24'($rtoi(scaled));
+    endfunction
+
+endmodule
