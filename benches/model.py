@@ -148,7 +148,9 @@ def model_parameters(phase_a, phase_b, clocked):
 
     Each loop is taken as its low-frequency gain over one pole, so its pole follows from the gain and
     the unity-gain frequency, and the model's time constant is that pole over the gain. The null loop
-    also passes the stage's own pole, which is taken out first.
+    also passes the stage's own pole, which is taken out first. N2's step at release is the one from
+    which A2's own loop, settling as the model's does, leaves N2 where the clocked bench finds it at
+    the end of the first phase A.
     """
     gain = phase_a["stage_gain"]
     loop_a, loop_b = phase_a["loop_a"], phase_b["loop_b"]
@@ -164,6 +166,11 @@ def model_parameters(phase_a, phase_b, clocked):
     if loop_a <= 1:
         raise BenchError(f"A2's own loop has a gain of {loop_a} at 1 Hz, so it never crosses unity")
     tau_null_a = math.sqrt(loop_a ** 2 - 1) / omega_a / loop_a
+    null_a = phase_a["n2_op_v"]
+    if not clocked["first_phase_a_s"] > 0:
+        raise BenchError(f"the first phase A lasts {clocked['first_phase_a_s']} s")
+    release = null_a + (clocked["n2_first_v"] - null_a) * math.exp(
+        clocked["first_phase_a_s"] * (1 + loop_a) / (tau_null_a * loop_a))
 
     omega_b = 2 * math.pi * phase_b["f_unity_b_hz"]
     stage_pole = math.hypot(1, omega_b * tau_stage)
@@ -186,6 +193,7 @@ def model_parameters(phase_a, phase_b, clocked):
         "STEP_CB_V": clocked["step_cb_v"],
         "GAP_CA_V": clocked["gap_ca_v"],
         "GAP_CB_V": clocked["gap_cb_v"],
+        "RELEASE_CA_V": release,
         "BIAS_DELAY_S": clocked["bias_delay_s"],
         "BIAS_TAU_S": clocked["bias_tau_s"],
     }
@@ -275,6 +283,7 @@ def bench():
         "step_cb_uv": parameters["STEP_CB_V"] * 1e6,
         "gap_ca_uv": parameters["GAP_CA_V"] * 1e6,
         "gap_cb_uv": parameters["GAP_CB_V"] * 1e6,
+        "release_ca_mv": parameters["RELEASE_CA_V"] * 1e3,
         "bias_delay_us": parameters["BIAS_DELAY_S"] * 1e6,
         "bias_tau_us": parameters["BIAS_TAU_S"] * 1e6,
         "final_model_mv": model["signal_final_mv"],

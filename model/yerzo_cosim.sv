@@ -21,6 +21,7 @@ module yerzo_cosim #(
     parameter real STEP_CB_V      = 0.0,
     parameter real GAP_CA_V       = 0.0,
     parameter real GAP_CB_V       = 0.0,
+    parameter real RELEASE_CA_V   = 0.0,
     parameter real BIAS_DELAY_S   = 0.1e-6,
     parameter real BIAS_TAU_S     = 0.2e-6,
     parameter real LP_SLOWDOWN    = 4.0
@@ -62,6 +63,7 @@ module yerzo_cosim #(
         .STEP_CB_V     (STEP_CB_V),
         .GAP_CA_V      (GAP_CA_V),
         .GAP_CB_V      (GAP_CB_V),
+        .RELEASE_CA_V  (RELEASE_CA_V),
         .BIAS_DELAY_S  (BIAS_DELAY_S),
         .BIAS_TAU_S    (BIAS_TAU_S),
         .LP_SLOWDOWN   (LP_SLOWDOWN)

@@ -25,6 +25,7 @@ module yerzo_model #(
     parameter real STEP_CB_V      = 0.0,       // N1 as SB2 opens
     parameter real GAP_CA_V       = 0.0,       // N2 as SA2 closes after the gap, from A2's drift
     parameter real GAP_CB_V       = 0.0,       // N1 as SB2 closes after the gap
+    parameter real RELEASE_CA_V   = 0.0,       // N2 as SA2 first closes after reset
 
     // BIAS
     parameter real BIAS_DELAY_S   = 0.1e-6,    // PD falling to the start of the bias
@@ -47,7 +48,7 @@ module yerzo_model #(
     logic phase_a_was, phase_b_was;
 
     real  awake_next, out_next, n1_next, n2_next;
-    real  slowdown, bias, error_a2, settle_stage, settle_ca, settle_cb;
+    real  slowdown, bias, error_a2, loop_a, null_a, settle_stage, settle_ca, settle_cb;
     logic reset, phase_a, phase_b;
 
     always_comb begin
@@ -64,15 +65,19 @@ module yerzo_model #(
             bias = 1.0 - $exp(-(awake_s - BIAS_DELAY_S) / (BIAS_TAU_S * slowdown));
 
         // NULLING AMPLIFIER
-        // AP sits on INN in phase A and on INP in phase B, and A2's one pole is set by the held
-        // capacitor that it drives, so each loop keeps its own unity-gain frequency.
-        error_a2  = VOS2_V - ALPHA2 * n2_v;
-        if (phase_b)
-            error_a2 = error_a2 + VIN_V - STAGE_FEEDBACK * out_v;
-        settle_ca = 1.0 - $exp(-STEP_S / (TAU_NULL_A_S * A2_GAIN * ALPHA2 * slowdown));
+        // A2's one pole is set by the held capacitor that it drives, so that each loop keeps its own
+        // unity-gain frequency. In phase A, AP sits on INN and A2 nulls itself through N2, which
+        // settles exponentially on its null. In phase B, AP sits on INP and A2 drives N1.
+        loop_a    = A2_GAIN * ALPHA2;
+        null_a    = A2_GAIN * VOS2_V / (1.0 + loop_a);
+        settle_ca = 1.0 - $exp(-STEP_S * (1.0 + loop_a) / (TAU_NULL_A_S * loop_a * slowdown));
         settle_cb = 1.0 - $exp(-STEP_S / (TAU_NULL_B_S * A2_GAIN * ALPHA1 * STAGE_GAIN * STAGE_FEEDBACK * slowdown));
+        error_a2  = VIN_V - STAGE_FEEDBACK * out_v + VOS2_V - ALPHA2 * n2_v;
 
         // HELD NODES
+        // Each opening leaves its switch's charge on the node that it held, and each closing after
+        // a gap what A2's drift in the gap put on AOUT. At release, A2 comes off the rail where it
+        // sat in reset with AP floating, and the first closing of SA2 takes the step from there.
         n1_next = n1_v;
         n2_next = n2_v;
         if (reset) begin
@@ -82,8 +87,10 @@ module yerzo_model #(
             if (phase_b_was) begin
                 n1_next = n1_v + STEP_CB_V;
                 n2_next = n2_v + GAP_CA_V;
+            end else if (!phase_a_was) begin
+                n2_next = n2_v + RELEASE_CA_V;
             end
-            n2_next = n2_next + (A2_GAIN * error_a2 - n2_next) * settle_ca;
+            n2_next = n2_next + (null_a - n2_next) * settle_ca;
         end else begin
             if (phase_a_was) begin
                 n2_next = n2_v + STEP_CA_V;

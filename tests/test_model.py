@@ -120,7 +120,8 @@ def test_deck_body_drops_cells_and_names_flat_nets(tmp_path):
 # PARAMETERS
 
 TRUE = {"gain": 9.975, "feedback": 0.10002, "alpha1": 0.1007, "vos1": -1.7368e-3, "a2": 28284.0, "alpha2": 0.2963,
-        "vos2": -1.3222e-3, "tau_stage": 0.2e-6, "tau_a": 0.27e-6, "tau_b": 0.8e-6}
+        "vos2": -1.3222e-3, "tau_stage": 0.2e-6, "tau_a": 0.27e-6, "tau_b": 0.8e-6, "release": 67e-3}
+FIRST_PHASE_A = 0.99e-6
 
 
 def figures(true=TRUE):
@@ -142,8 +143,10 @@ def figures(true=TRUE):
                "out_from_n1": true["gain"] * true["alpha1"], "loop_a": loop_a, "f_unity_a_hz": omega_a / (2 * math.pi),
                "n2_from_ap": n2_from_ap}
     phase_b = {"loop_b": loop_b, "f_unity_b_hz": low / (2 * math.pi)}
+    null_a = phase_a["n2_op_v"]
+    n2_first = null_a + (true["release"] - null_a) * math.exp(-FIRST_PHASE_A * (1 + loop_a) / (true["tau_a"] * loop_a))
     clocked = {"step_ca_v": -85e-6, "step_cb_v": -112e-6, "gap_ca_v": 240e-6, "gap_cb_v": 90e-6,
-               "bias_delay_s": 20e-9, "bias_tau_s": 40e-9}
+               "bias_delay_s": 20e-9, "bias_tau_s": 40e-9, "n2_first_v": n2_first, "first_phase_a_s": FIRST_PHASE_A}
     return phase_a, phase_b, clocked
 
 
@@ -152,10 +155,16 @@ def test_parameters_come_back_from_their_figures():
     expected = {"ALPHA1": TRUE["alpha1"], "VOS1_V": TRUE["vos1"], "STAGE_GAIN": TRUE["gain"], "STAGE_FEEDBACK": TRUE["feedback"],
                 "TAU_STAGE_S": TRUE["tau_stage"], "A2_GAIN": TRUE["a2"], "ALPHA2": TRUE["alpha2"], "VOS2_V": TRUE["vos2"],
                 "TAU_NULL_A_S": TRUE["tau_a"], "TAU_NULL_B_S": TRUE["tau_b"], "STEP_CA_V": -85e-6, "STEP_CB_V": -112e-6,
-                "GAP_CA_V": 240e-6, "GAP_CB_V": 90e-6, "BIAS_DELAY_S": 20e-9, "BIAS_TAU_S": 40e-9}
+                "GAP_CA_V": 240e-6, "GAP_CB_V": 90e-6, "RELEASE_CA_V": TRUE["release"], "BIAS_DELAY_S": 20e-9,
+                "BIAS_TAU_S": 40e-9}
     assert found.keys() == expected.keys()
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_release_step_keeps_its_sign():
+    found = model.model_parameters(*figures(dict(TRUE, release=-30e-3)))
+    assert found["RELEASE_CA_V"] == pytest.approx(-30e-3, rel=1e-6)
 
 
 def test_offsets_keep_their_signs():
@@ -182,6 +191,8 @@ def test_loop_that_never_crosses_unity_or_a_failed_figure_fails():
         model.model_parameters(phase_a, dict(phase_b, loop_b=-2800.0), clocked)
     with pytest.raises(BenchError, match="f_unity_b_hz"):
         model.model_parameters(phase_a, dict(phase_b, f_unity_b_hz=0.0), clocked)
+    with pytest.raises(BenchError, match="first phase A"):
+        model.model_parameters(phase_a, phase_b, dict(clocked, first_phase_a_s=-1e-6))
     with pytest.raises(KeyError):
         model.model_parameters(phase_a, {"loop_b": 2800.0}, clocked)
 

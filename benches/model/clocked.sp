@@ -55,7 +55,11 @@ meas tran t_sb2_open when v(xmacro.xcore.xswitches.b_t)=$&vh fall=3
 meas tran t_sa2_close when v(xmacro.xcore.xswitches.a_t)=$&vh rise=4
 meas tran t_sa2_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=4
 meas tran t_sb2_close when v(xmacro.xcore.xswitches.b_t)=$&vh rise=4
-if t_sb2_open < 11.9u or t_sa2_close < t_sb2_open or t_sa2_open < 12.9u or t_sb2_close < t_sa2_open
+let t_release = -1
+let t_first_open = -1
+meas tran t_release when v(xmacro.xcore.xswitches.a_t)=$&vh rise=1
+meas tran t_first_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=1
+if t_release < 5.9u or t_first_open < t_release or t_sb2_open < 11.9u or t_sa2_close < t_sb2_open or t_sa2_open < 12.9u or t_sb2_close < t_sa2_open
   echo "error: the switch edges were not found in order"
   quit 1
 end
@@ -88,6 +92,15 @@ meas tran aout_ba_close find aout_mv at=$&t_sa2_close
 meas tran aout_ab_open find aout_mv at=$&t_sa2_open
 meas tran aout_ab_close find aout_mv at=$&t_sb2_close
 
+* FIRST PHASE A
+* In reset A2 sits on a rail with AP floating, and the first closing of SA2 after release throws
+* N2 far from its null. What is left of that at the end of the first phase A is read 5 ns before
+* SA2 opens.
+let t_at = t_first_open - 5n
+meas tran n2_first find n2_uv at=$&t_at
+let n2_first = n2_first * 1e-6
+let first_phase_a = t_at - t_release
+
 let step_ca = (n2_after_open - n2_before_open) * 1e-6
 let step_cb = (n1_after_open - n1_before_open) * 1e-6
 let gap_ca = (n2_after_close - n2_before_close) * 1e-6
@@ -99,6 +112,8 @@ let drift_ab_mv = aout_ab_close - aout_ab_open
 echo "bias_delay_s = $&bias_delay"
 echo "bias_tau_s = $&bias_tau"
 echo "vnr_v = $&vnr_final"
+echo "n2_first_v = $&n2_first"
+echo "first_phase_a_s = $&first_phase_a"
 echo "step_ca_v = $&step_ca"
 echo "step_cb_v = $&step_cb"
 echo "gap_ca_v = $&gap_ca"
