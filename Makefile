@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer layout layout-picture summary check test signoff gmid level-shifter-crossings \
-        range-step block-crossings reltol-check skew input-range duty pd-phase stress mc clean
+        range-step block-crossings reltol-check skew input-range duty pd-phase stress mc model-lint clean
 
 all: sequencer layout summary
 
@@ -39,6 +39,11 @@ build/layout/yerzo_core.gds: $(wildcard layout/*.py)
 # the picture is committed; remake it after a layout change
 layout-picture: build/layout/yerzo_core.gds
 	$(PYTHON) layout/picture.py $< doc/layout.png --width 640 --height 640
+
+# REAL-NUMBER MODEL
+# The model bench builds its own copy with each corner's parameters; this only checks the sources.
+model-lint:
+	verilator --lint-only -Wall --top-module yerzo_cosim model/yerzo_cosim.sv model/yerzo_model.sv rtl/yerzo_sequencer.sv
 
 # WHOLE CIRCUIT AT TT
 summary: sequencer

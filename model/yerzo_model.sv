@@ -1,35 +1,36 @@
-// Real-number model of the Yerzo analog macro in its gain-of-10 stage, one fixed step per rising edge of pins[4].
+// Real-number model of the Yerzo analog macro in its gain-of-10 stage, stepped by pins[4].
 `timescale 1ns / 1ps
 
+// The defaults are benches/model.py's figures for the extracted core at tt on mismatch sample 28.
 module yerzo_model #(
     parameter real STEP_S         = 10e-9,
     parameter real VIN_V          = 0.020,     // input above VREF
     parameter real VREF_V         = 1.0,
 
     // MAIN AMPLIFIER IN THE GAIN-OF-10 STAGE
-    parameter real ALPHA1         = 0.1,       // null ratio at N1
-    parameter real VOS1_V         = 0.0,       // raw offset, referred to INP
-    parameter real STAGE_GAIN     = 9.99,      // DC gain from INP to OUT, both less VREF
-    parameter real STAGE_FEEDBACK = 0.1,       // INN over OUT, both less VREF
-    parameter real TAU_STAGE_S    = 0.25e-6,   // closed-loop pole with 10 pF and 10 kohm
+    parameter real ALPHA1         = 0.1007,    // null ratio at N1
+    parameter real VOS1_V         = -1.737e-3, // raw offset, referred to INP
+    parameter real STAGE_GAIN     = 9.975,     // DC gain from INP to OUT, both less VREF
+    parameter real STAGE_FEEDBACK = 0.1000,    // INN over OUT, both less VREF
+    parameter real TAU_STAGE_S    = 0.200e-6,  // closed-loop pole with 10 pF and 10 kohm
 
     // NULLING AMPLIFIER
-    parameter real A2_GAIN        = 18000.0,
-    parameter real ALPHA2         = 0.3,       // null ratio at N2
-    parameter real VOS2_V         = 0.0,       // raw offset, referred to AP
-    parameter real TAU_NULL_A_S   = 0.28e-6,   // A2's own loop through N2 and CA, one over its unity-gain frequency
-    parameter real TAU_NULL_B_S   = 0.85e-6,   // null loop through N1 and CB, the same without the stage's pole
+    parameter real A2_GAIN        = 28280.0,
+    parameter real ALPHA2         = 0.2964,    // null ratio at N2
+    parameter real VOS2_V         = -1.322e-3, // raw offset, referred to AP
+    parameter real TAU_NULL_A_S   = 0.2745e-6, // A2's own loop through N2 and CA, one over its unity-gain frequency
+    parameter real TAU_NULL_B_S   = 0.806e-6,  // null loop through N1 and CB, the same without the stage's pole
 
     // SWITCHES
-    parameter real STEP_CA_V      = 0.0,       // N2 as SA2 opens
-    parameter real STEP_CB_V      = 0.0,       // N1 as SB2 opens
-    parameter real GAP_CA_V       = 0.0,       // N2 as SA2 closes after the gap, from A2's drift
-    parameter real GAP_CB_V       = 0.0,       // N1 as SB2 closes after the gap
-    parameter real RELEASE_CA_V   = 0.0,       // N2 as SA2 first closes after reset
+    parameter real STEP_CA_V      = -85e-6,    // N2 as SA2 opens
+    parameter real STEP_CB_V      = -112e-6,   // N1 as SB2 opens
+    parameter real GAP_CA_V       = 306e-6,    // N2 as SA2 closes after the gap, from A2's drift
+    parameter real GAP_CB_V       = -12e-6,    // N1 as SB2 closes after the gap
+    parameter real RELEASE_CA_V   = 67e-3,     // N2 as SA2 first closes after reset
 
     // BIAS
-    parameter real BIAS_DELAY_S   = 0.1e-6,    // PD falling to the start of the bias
-    parameter real BIAS_TAU_S     = 0.2e-6,
+    parameter real BIAS_DELAY_S   = 17e-9,     // PD falling to the start of the bias
+    parameter real BIAS_TAU_S     = 29e-9,
     parameter real LP_SLOWDOWN    = 4.0        // every bias current is a quarter in the low-power range
 ) (
     input  logic [4:0]  pins,        // {step, range_q, pd_q, phr, ph}

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -275,3 +276,62 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(BenchError, match="no record"):
         model.settling(tmp_path)
+
+
+# THE MODEL ITSELF
+
+SOURCES = [str(ROOT / "model" / "yerzo_cosim.sv"), str(ROOT / "model" / "yerzo_model.sv"), str(ROOT / "rtl" / "yerzo_sequencer.sv")]
+
+
+def test_model_lints_clean():
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "yerzo_cosim", *SOURCES],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "%Warning" not in done.stderr + done.stdout
+
+
+@pytest.fixture(scope="module")
+def printed(tmp_path_factory):
+    """OUT in microvolts from tests/cases/model_tb.sv: after power-down, after reset, then at the end of
+    each phase A and phase B."""
+    folder = tmp_path_factory.mktemp("model_tb")
+    done = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "--Mdir", str(folder), "--top-module", "model_tb",
+                           str(CASES / "model_tb.sv"), str(ROOT / "model" / "yerzo_model.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run([str(folder / "Vmodel_tb")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = [line.split() for line in done.stdout.split("\n") if re.fullmatch(r"(pd|reset|a|b) \d+", line)]
+    return {"pd": int(lines[0][1]), "reset": int(lines[1][1]), "a": [int(w[1]) for w in lines[2::2]],
+            "b": [int(w[1]) for w in lines[3::2]]}
+
+
+# The testbench's parameters, with the stage much faster than a step.
+BENCH = {"vin": 0.020, "alpha1": 0.1, "vos1": -1.5e-3, "gain": 9.98, "feedback": 0.1, "a2": 30000.0, "alpha2": 0.3,
+         "vos2": -1.2e-3, "tau_b": 0.8e-6}
+
+
+def test_model_holds_vref_in_power_down_and_its_raw_offset_in_reset(printed):
+    assert printed["pd"] == 1_000_000
+    assert printed["reset"] == pytest.approx(1e6 + 1e6 * BENCH["gain"] * (BENCH["vin"] + BENCH["vos1"]), abs=1)
+
+
+def test_model_nulls_to_the_loop_equilibrium(printed):
+    b = BENCH
+    loop_a = b["a2"] * b["alpha2"]
+    nulled = b["vin"] + b["vos2"] / (1 + loop_a)
+    out = b["gain"] * (b["vin"] + b["vos1"] + b["alpha1"] * b["a2"] * nulled) / (1 + b["gain"] * b["alpha1"] * b["a2"] * b["feedback"])
+    assert len(printed["a"]) == len(printed["b"]) == 20
+    assert printed["a"][-1] == pytest.approx(1e6 + 1e6 * out, abs=1)
+    assert printed["b"][-1] == pytest.approx(1e6 + 1e6 * out, abs=1)
+    assert printed["reset"] < printed["b"][0] < printed["b"][1] < printed["b"][-1]
+
+
+def test_model_null_loop_shrinks_each_phase_b_by_its_time_constant(printed):
+    b = BENCH
+    loop_b = b["a2"] * b["alpha1"] * b["gain"] * b["feedback"]
+    expected = math.exp(-1e-6 * (1 + loop_b) / (b["tau_b"] * loop_b))
+    final = printed["b"][-1]
+    errors = [code - final for code in printed["b"][1:5]]
+    for before, after in zip(errors, errors[1:]):
+        assert after / before == pytest.approx(expected, rel=0.03)

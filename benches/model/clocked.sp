@@ -44,22 +44,27 @@ let bias_tau = (t_80 - t_20) / ln(4)
 let bias_delay = t_20 - t_pd - bias_tau * ln(1.25)
 
 * SWITCH EDGES
-* A switch counts as open once its NMOS gate falls through half of VDDA. The last openings and
-* closings before the run ends are used: SB2 opens at 12 us, where SA2 closes, and SA2 opens at
+* A switch counts as open once its NMOS gate falls through half of VDDA. The edges are searched
+* from half a phase before each, since the gates can glitch while the supplies ramp. The steps come
+* from the last edges before the run ends: SB2 opens at 12 us, where SA2 closes, and SA2 opens at
 * 13 us, where SB2 closes.
 let t_sb2_open = -1
 let t_sa2_close = -1
 let t_sa2_open = -1
 let t_sb2_close = -1
-meas tran t_sb2_open when v(xmacro.xcore.xswitches.b_t)=$&vh fall=3
-meas tran t_sa2_close when v(xmacro.xcore.xswitches.a_t)=$&vh rise=4
-meas tran t_sa2_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=4
-meas tran t_sb2_close when v(xmacro.xcore.xswitches.b_t)=$&vh rise=4
+meas tran t_sb2_open when v(xmacro.xcore.xswitches.b_t)=$&vh fall=1 td=11.5u
+meas tran t_sa2_close when v(xmacro.xcore.xswitches.a_t)=$&vh rise=1 td=11.5u
+meas tran t_sa2_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=1 td=12.5u
+meas tran t_sb2_close when v(xmacro.xcore.xswitches.b_t)=$&vh rise=1 td=12.5u
 let t_release = -1
 let t_first_open = -1
-meas tran t_release when v(xmacro.xcore.xswitches.a_t)=$&vh rise=1
-meas tran t_first_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=1
-if t_release < 5.9u or t_first_open < t_release or t_sb2_open < 11.9u or t_sa2_close < t_sb2_open or t_sa2_open < 12.9u or t_sb2_close < t_sa2_open
+meas tran t_release when v(xmacro.xcore.xswitches.a_t)=$&vh rise=1 td=5.5u
+meas tran t_first_open when v(xmacro.xcore.xswitches.a_t)=$&vh fall=1 td=6.5u
+if t_release < 5.5u or t_release > 6.1u or t_first_open < 6.5u or t_first_open > 7.1u
+  echo "error: the first phase A was not found"
+  quit 1
+end
+if t_sb2_open < 11.5u or t_sa2_close < t_sb2_open or t_sa2_close > 12.1u or t_sa2_open < 12.5u or t_sb2_close < t_sa2_open or t_sb2_close > 13.1u
   echo "error: the switch edges were not found in order"
   quit 1
 end
