@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model against the transistors at one corner: block benches on the core give the
-model's parameters, the model runs the fast-range wake-up in d_cosim, and wake_fast's circuit runs it
-as transistors. Prints both settling times and the model's error against the transistors."""
+"""The real-number model's fast-range wake-up against the transistors' at one corner."""
 import math
 import os
 import re
@@ -24,10 +22,10 @@ SEQUENCER = ROOT / "build" / "seq" / "yerzo_sequencer"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODEL_SOURCES = [ROOT / "model" / "yerzo_cosim.sv", ROOT / "model" / "yerzo_model.sv", ROOT / "rtl" / "yerzo_sequencer.sv"]
 
-# Mismatch sample 28 of signoff's numbering starts the extracted core at tt with -1.73 mV of raw
-# offset on A1 and -1.34 mV on A2, so both amplifiers need their nulls and the output settles only
-# after PHR release, on both sides. The row itself runs on nominal models, so the bench switches
-# the header to the kit's mismatch sections and sets the seed.
+# Mismatch sample 28 of signoff's numbering starts the extracted core at tt with about -1.7 mV of
+# raw offset on A1 and -1.3 mV on A2, so both amplifiers need their nulls and the output settles
+# only after PHR release, on both sides. The row itself runs on nominal models, so the bench
+# switches the header to the kit's mismatch sections and sets the seed.
 SAMPLE = 28
 MISMATCH_LIBRARIES = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
 
@@ -128,13 +126,16 @@ def ngspice(folder, deck):
 
 
 def run_deck(name, folder, header, netlist, cuts=()):
-    """One deck from benches/model or benches on the macro, with the core from the netlist."""
+    """A deck of benches/model, or else of benches, run around the macro with the core from the
+    netlist, and the figures that it echoes."""
     path = DECKS / f"{name}.sp" if (DECKS / f"{name}.sp").is_file() else ROOT / "benches" / f"{name}.sp"
     title, body = deck_body(path, Circuit(netlist).is_flat(CORE))
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells(netlist, cuts))
     output = ngspice(folder, f'{title}\n.include "{header}"\n.include "cells.spice"\n{body}\n.end\n')
+    if ignored := re.findall(r"Nodeset on non-existent node - ([^,\s]+)", output):
+        print(f"note: {name}: ngspice ignored the nodesets of {', '.join(dict.fromkeys(ignored))}")
     try:
         return core_netlist.figures_found(output, core_netlist.figures_asked(body)), folder
     except NetlistError as error:

@@ -1,4 +1,4 @@
-Yerzo bias start-up and the held nodes' steps at the output switches, clocked core, fast range
+Yerzo bias start-up and the held nodes' steps at the output switches, clocked macro, fast range
 * Run by benches/model.py, with the sequencer's outputs from sources.
 .param vin=20m range_level=1
 .include $ROOT/benches/include/supplies_ramp.inc
