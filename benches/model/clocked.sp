@@ -18,7 +18,8 @@ Vseq_ready seq_ready 0 0
 Xmacro inp inn out iref seq_ph seq_phr seq_pd seq_range seq_ready ready vdda vddd 0 yerzo_analog
 
 .control
-save v(vdda) v(seq_pd) v(xmacro.vnr) v(xmacro.xcore.n1) v(xmacro.xcore.n2) v(xmacro.xcore.aout) v(xmacro.xcore.xswitches.a_t) v(xmacro.xcore.xswitches.b_t)
+save v(vdda) v(seq_pd) v(xmacro.vnr) v(xmacro.xcore.n1) v(xmacro.xcore.n2) v(xmacro.xcore.aout)
++ v(xmacro.xcore.xswitches.a_t) v(xmacro.xcore.xswitches.b_t)
 tran 2n 13.5u 0 10n uic
 let t_last = 0
 if length(time) > 1
@@ -33,7 +34,6 @@ end
 * VNR from PD falling, as a delay and one time constant fitted through 20% and 80% of its level
 * just before release. VNR also bumps up while the supplies ramp, so the crossings are searched
 * from PD falling on.
-let vh = v(vdda)[length(time) - 1] / 2
 meas tran t_pd when v(seq_pd)=0.5 fall=1
 meas tran vnr_final avg v(xmacro.vnr) from=5.5u to=5.95u
 let vnr_20 = 0.2 * vnr_final
@@ -48,6 +48,7 @@ let bias_delay = t_20 - t_pd - bias_tau * ln(1.25)
 * from half a phase before each, since the gates can glitch while the supplies ramp. The steps come
 * from the last edges before the run ends: SB2 opens at 12 us, where SA2 closes, and SA2 opens at
 * 13 us, where SB2 closes.
+let vh = v(vdda)[length(time) - 1] / 2
 let t_sb2_open = -1
 let t_sa2_close = -1
 let t_sa2_open = -1
