@@ -62,3 +62,8 @@ Settling of OUT less VREF to 0.2 mV, judged on the mean of each clock period, fr
 | tt | 11.99 us | 11.99 us | 0.0% |
 | ss_cold | 9.99 us | 9.99 us | 0.0% |
 | ff_hot | 11.99 us | 11.99 us | 0.0% |
+
+tests/faults/model_cb_tenth.patch draws CB at a tenth of its size. The model follows the faster
+null loop and the larger steps on CB, but settles one clock period earlier than the transistors at
+tt (7.99 against 9.99 us, -20.0%) and at ff_hot (9.99 against 11.99 us, -16.7%), so model_wake
+fails there. At ss_cold both settle at 7.99 us.
