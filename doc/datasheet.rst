@@ -1,0 +1,187 @@
+Yerzo datasheet
+===============
+
+Yerzo is an auto-zeroed precision operational amplifier, delivered as a hard macro in IHP SG13G2
+(sg13_hv MOS on 3.0 to 3.6 V, -40 to 85 C). It closes the automatic-power-control loop of an
+optical transmitter: the laser's monitor-photodiode current, turned into a voltage, is held
+against a reference, and the amplifier's offset is the loop's error. Yerzo holds that error
+within 100 uV untrimmed at every corner, and wakes from power-down to a settled output in under
+20 us, with a READY output that the chip's logic can wait on.
+
+It uses the ICL7650 nulling-amplifier scheme. A main amplifier A1 (two-stage Miller) amplifies
+the input at all times. A nulling amplifier A2 (folded cascode) alternates between two phases:
+in phase A it shorts its inputs and stores its own offset on CA through its null input N2; in
+phase B it amplifies A1's input error and drives A1's null input N1, which CB holds through the
+next phase A. A 1.2 V sequencer in sg13g2_stdcell makes the phases from the clock, holds the
+null nodes in reset after power-down, and raises READY a programmed number of clock periods
+after the reset is released.
+
+.. image:: layout.png
+   :width: 360
+
+Pins
+----
+
+=========  ===============  ===========================================================================
+Pin        Domain           Function
+=========  ===============  ===========================================================================
+VDDA, VSS  3.0 to 3.6 V     analog supply and the common ground
+VDDD       1.08 to 1.32 V   sequencer and pin-logic supply
+INP, INN   0.5 to 1.5 V     non-inverting and inverting inputs
+OUT        VDDA             output, rated for 10 pF in parallel with 10 kohm, high impedance in power-down
+IREF       VDDA             reference current, 10 uA into the pin from a current source on VDDA
+CLK        VDDD             500 kHz in the fast range, 100 kHz in the low-power range, 40 to 60% duty cycle
+PD         VDDD             1 powers the macro down
+RANGE      VDDD             1 selects the fast range, 0 the low-power range
+WAKE[3:0]  VDDD             clock periods from the release of the null reset to READY
+READY      VDDD             1 when the output has settled
+=========  ===============  ===========================================================================
+
+Operating conditions
+--------------------
+
+=============================  =====================================================
+Condition                      Range
+=============================  =====================================================
+VDDA                           3.0 to 3.6 V
+VDDD                           1.08 to 1.32 V
+Junction temperature           -40 to 85 C
+Input common mode              0.5 to 1.5 V
+Load                           10 pF in parallel with 10 kohm, returned to VREF
+Closed-loop noise gain         1 to 20 (see the null-loop margin below)
+CLK, fast range                500 kHz, WAKE = 7
+CLK, low-power range           100 kHz, WAKE = 5
+=============================  =====================================================
+
+The reset of the null nodes is released on the second rising CLK edge after PD falls, and READY
+rises exactly WAKE clock periods later. A RANGE change clears READY and counts again. The values
+of WAKE above are the smallest that leave a whole clock period between settling and READY at
+every corner.
+
+How the figures were made
+-------------------------
+
+Every figure names its source:
+
+- extracted: the drawn core (A1, A2, the switch block with CA and CB, the four level shifters)
+  simulated from its extracted netlist (Magic, capacitance only, through signoff), with the
+  bias block, the kit's buffers and, where it runs as transistors, the sequencer's kit cells
+  from their SPICE netlists;
+- schematic: the hand-written SPICE of every block;
+- model: the real-number model (model/yerzo_model.sv) in ngspice's d_cosim through Verilator,
+  with its parameters simulated on the extracted core at the same corner.
+
+Unless a row says otherwise, CI figures come from the whole ``signoff run signoff/yerzo.toml``
+of a clean clone on 2026-12-24 (.ci/run, commit 0ffbd3c for the circuit rows). Corners: tt is
+3.3 V, 27 C, VDDD 1.2 V; ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
+3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
+
+Electrical characteristics
+--------------------------
+
+Each limit is the specification's; rows marked (own) are the project's own. Worst values over
+the runs named; the spread follows in brackets.
+
+Offset and wake-up
+~~~~~~~~~~~~~~~~~~
+
+==================================  =============  ===============================  ===================================  =========
+Figure                              Limit          Value                            Runs                                 Source
+==================================  =============  ===============================  ===================================  =========
+Residual input offset, fast range   within 100 uV  +29.6 uV (+1.0 to +29.6)         offset_fast, 3 corners x 5 samples   extracted
+Residual input offset, low power    within 100 uV  +31.8 uV (+9.1 to +31.8)         offset_lp, 3 corners x 5 samples     extracted
+Offset stretch goal, both ranges    within 20 uV   missed at ff_hot (+29.6, +31.8)  as above                             extracted
+Offset, sequencer as transistors    within 100 uV  +13.7 uV                         function_tt, tt                      extracted
+Same on mismatch samples (own)      within 100 uV  +14.9 uV (+11.5, +14.9)          function_tt, tt samples 1 and 2      extracted
+Settling after PD, fast range       20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples     extracted
+PD to READY, fast range             20 us          17.99 us                         wake_fast, every run                 extracted
+READY after settling, fast          at least 0     6.00 us                          wake_fast                            extracted
+READY after settling, low power     at least 0     30.0 us                          wake_lp, 3 corners x 3 samples       extracted
+PD to READY, low power (stretch)    80 us          69.99 us                         wake_lp, every run                   extracted
+==================================  =============  ===============================  ===================================  =========
+
+Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, on the mean of
+each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
+clock ripple at OUT is larger than that band, so a sample-by-sample test would never settle.
+
+The residual offset has a systematic part that every mismatch sample shares (+13.4 uV in the
+fast range at tt, rising to about +30 uV at ff_hot) and a random part of 1.0 to 1.5 uV sigma,
+from raw offsets of 0.9 to 1.0 mV sigma in A1 (doc/mismatch.rst, 30 samples in each range). In
+doc/corner_runs.rst the residual stays within 100 uV at input common modes of 0.5 and 1.5 V and
+at clock duty cycles of 40 and 60%, and READY never comes before settling for PD falling at any
+of eight phases of the clock.
+
+.. image:: mismatch_histogram.png
+   :width: 480
+
+.. image:: datasheet_wake.png
+   :width: 480
+
+Speed and stability
+~~~~~~~~~~~~~~~~~~~
+
+===========================================  ============  ===============================  ============  ==========
+Figure                                       Limit         Value                            Runs          Source
+===========================================  ============  ===============================  ============  ==========
+Unity-gain frequency, fast range             at least 5    6.50 MHz (6.50 to 7.57)          loop_fast     extracted
+Phase margin, fast range                     at least 55   70.8 deg (70.8 to 81.2)          loop_fast     extracted
+Phase margin, low-power range                at least 55   69.9 deg (69.9 to 72.1)          loop_lp       extracted
+A2's own loop through N2 and CA, margin      at least 55   85.4 deg fast, 86.7 deg low      azloop_*      extracted
+Null loop through N1 and CB, margin          at least 55   74.1 deg fast, 71.2 deg low      nullloop_*    extracted
+Loop signs at the lowest frequency (own)     at least 1    5.2e6, 5367, 1800                the above     extracted
+Capacitance on A2's output AOUT, reset       at most 20    14.7 fF (13.9 to 14.7)           aout_cap      extracted
+===========================================  ============  ===============================  ============  ==========
+
+The main loop is measured in unity feedback with phase B frozen (A2 driving N1), into 10 pF
+in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
+
+.. image:: datasheet_loop.png
+   :width: 480
+
+The null loop passes through the stage's closed-loop bandwidth, so its margin falls as the noise
+gain rises. ``make null-loop-gains`` sweeps the noise gain of the stage with ideal resistors
+beside its rppd network (extracted core, 3 corners, both ranges). 55 degrees hold up to a noise
+gain of 20 at every corner and in both ranges (worst 59.5 deg at 20.8, low-power range,
+ss_cold). At 30 the low-power range falls to 51.4 to 52.5 deg and the fast range to 54.9 deg at
+ss_cold, and at 100 both are near 33 deg.
+
+.. image:: datasheet_null_loop.png
+   :width: 480
+
+Supply current
+~~~~~~~~~~~~~~
+
+==========================================  =============  ==========  ============  ==========
+Figure                                      Limit          Value       Corner        Source
+==========================================  =============  ==========  ============  ==========
+VDDA and IREF current, fast range           at most 0.5    0.312 mA    tt            extracted
+VDDA and IREF current, low-power range      at most 0.12   0.0936 mA   tt            extracted
+Power-down current, CLK running             at most 1      1.9 nA      ff_hot        extracted
+==========================================  =============  ==========  ============  ==========
+
+Currents are the mean over 20 clock periods after READY, read from a transient.
+
+Noise
+~~~~~
+
+The input noise density at 1 kHz is 86.4 nV/rtHz at tt (77.4 at ss_cold, 93.2 at ff_hot),
+from a .noise analysis with phase B frozen (noise_fast, extracted). It is an estimate only:
+ngspice has no periodic noise analysis, so the sampled noise of CA and CB and the noise that the
+clock folds down are not in it.
+
+Voltage across the devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 3.6 V and 85 C through a wake-up (``make stress``, schematic), 151 of the 208 sg13_hv
+devices see more than 3.3 V between two terminals at some time. Every device whose gate swings
+the full VDDA has at least the kit's rated length for 3.3 V (0.6 um NMOS, 0.5 um PMOS).
+
+- The level shifters' internal nodes dip about 0.5 V below VSS for a fraction of a nanosecond as
+  a pull-down turns off, so their cross-coupled PMOS and output inverters see up to 4.10 V gate
+  to source.
+- The level shifters' pull-down NMOS are 0.45 um long, because their gates swing only to VDDD;
+  they see up to 3.76 V gate to drain and 3.67 V drain to source, and under 1.5 V gate to source.
+- The output switches SA2 and SB2 see up to 3.80 V gate to drain at the clock edges.
+
+The full listing is made by ``make stress`` (build/stress/device_stress.rst), and
+doc/corner_runs.rst summarises it.
