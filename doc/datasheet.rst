@@ -185,3 +185,50 @@ the full VDDA has at least the kit's rated length for 3.3 V (0.6 um NMOS, 0.5 um
 
 The full listing is made by ``make stress`` (build/stress/device_stress.rst), and
 doc/corner_runs.rst summarises it.
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+The bench ``model`` measures the model's parameters on the extracted core at each corner
+(mismatch sample 28, where A1 starts at -1.74 mV and A2 at -1.32 mV at tt), builds the model with
+them, and compares its wake-up with the transistors' (wake_fast's circuit, same corner and
+sample). model/README.md gives the equations and the parameters' sources.
+
+==================================================  ============  =================================  ======
+Figure                                              Limit         Value                              Source
+==================================================  ============  =================================  ======
+Settling, model against transistors, fast range     within 15%    0.0% at tt, ss_cold and ff_hot     model
+==================================================  ============  =================================  ======
+
+Both settle after PHR release (3.99 us after PD), at 11.99, 9.99 and 11.99 us at tt, ss_cold and
+ff_hot, in the same clock period as the transistors.
+
+Logic
+~~~~~
+
+================================================  ===========  ==========================  ============================
+Figure                                            Limit        Value                       Run
+================================================  ===========  ==========================  ============================
+Failed checks of the sequencer's testbench        0            0                           sequencer (Verilator, model)
+Outputs unknown or floating after PD              0            0                           sequencer (Icarus)
+Worst setup slack, slow and fast corners          at least 0   599.48 ns                   sequencer_flow
+Worst hold slack, slow and fast corners           at least 0   0.115 ns                    sequencer_flow
+Detailed-routing violations                       0            0                           sequencer_flow
+Antenna violations                                0            0                           sequencer_flow
+================================================  ===========  ==========================  ============================
+
+The testbench (tb/yerzo_sequencer_tb.sv) runs the sequencer around the model: PHR release on the
+second CLK edge, PH still during reset, READY exactly WAKE periods after release for every WAKE
+from 1 to 15 in both ranges, READY after the model's output has settled for the product's WAKE
+(7 fast, 5 low-power), READY falling with PD, a re-count after a RANGE change, and PD rising
+during a count. The flow (flow/README.md) routes the sequencer with the kit's stock OpenROAD flow
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate; its
+``make lvs`` fails as installed and is not run, so the routed sequencer is held to routing DRC,
+antennas and slack.
+
+Layout
+~~~~~~
+
+The drawn core (doc/layout.rst, picture at the top) is 309 by 289 um (89334 um2 bounding box).
+signoff/yerzo_core.toml finds no DRC error with the kit's rules (antenna rules not run), an LVS
+match against cells/yerzo_core.spice and its blocks, and catches its planted layout fault.

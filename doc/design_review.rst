@@ -109,7 +109,14 @@ names the extracted core.
        closing -279.5 to -42.3 uV, N2 at SA2's -279.8 to -45.2 uV. offset_fast on 5 samples went
        from -43.9 to -39.8 uV (tt) to -14.1 to -8.8 uV over tt, ss_cold and ff_hot, met at the
        first of the three attempts allowed. AOUT still moves by about 130 mV in the gap: the
-       gate edges couple onto the floating node. The extracted core's figures are in README.md.
+       gate edges couple onto the floating node. On the extracted core the residual read +1.0 to
+       +29.6 uV (fast) and +9.1 to +31.8 uV (low power), missing the stretch at ff_hot. Second
+       attempt: the model, run with the parameters measured at tt on sample 28, put +26 uV of its
+       +11.5 uV on SA2's net step on CA as it opens (-85 uV, carried by alpha2), -10 uV on SB2's
+       step on CB and -3 uV on the gap terms. SA2's NMOS dummy went from half to three quarters of
+       the switch. offset_fast on samples 1 and 2 then read -5.4 to -2.0 uV (tt), -9.1 to -6.2 uV
+       (ss_cold) and +0.2 to +4.4 uV (ff_hot), offset_lp -0.7 to +6.5 uV. The whole run's figures
+       are in README.md.
    * - R10
      - Each NMOS dummy turned on one inverter delay before its main NMOS turned off, so it drew
        its charge through the closed switch.

@@ -167,3 +167,21 @@ Stale range after a clock stopped in power-down
   it is itself a second stage and holds the range sampled on the first edge after PD falls.
 - Run: `python3 benches/sequencer.py` before and after: bench_failures 4 and reset_unknowns 1,
   then 0 and 0.
+
+Systematic residual offset from SA2's charge on CA
+--------------------------------------------------
+
+- Symptom: on the extracted core every mismatch sample shared a residual of about +13 uV in the
+  fast range at tt and about +30 uV at ff_hot, with only 1 to 1.5 uV of spread, so both stretch
+  rows missed at ff_hot.
+- Cause: with half-size dummies, SA2 left about -85 uV on CA each time it opened (tt). In phase B
+  that step is A2's offset error times alpha2, about +26 uV at the input, partly offset by SB2's
+  step on CB (-112 uV, times alpha1, about -10 uV). The split was read from the model, in a copy
+  of benches/model/model_wake.sp with VIN at 0 and OUT averaged from 22 to 62 us, run by hand
+  with the parameters that the bench model measured at tt on sample 28: the residual was +11.5 uV, -14.3
+  uV with CA's step set to zero, +21.8 uV with CB's, and -0.8 uV with every switch step at zero.
+- Fix: SA2's NMOS dummy is 0.45 um wide, three quarters of the switch, in the schematic and the
+  layout (DRC and LVS clean). The dummy's extra channel charge cancels the net step on CA.
+- Run: offset_fast and offset_lp through signoff sim at tt, ss_cold and ff_hot, samples 1 and 2:
+  fast range from +11 to +30 uV to -9.1 to +4.4 uV, low-power range from +9 to +32 uV to -0.7 to
+  +6.5 uV.
