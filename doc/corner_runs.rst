@@ -7,7 +7,13 @@ its extracted netlist (yerzo_bias and the output buffers from their schematics),
 run says otherwise. The runs of 2026-12-24 were made on the core drawn by layout/yerzo_core.py
 after the repairs R9 to R13; build/TARGET/runs holds each run's deck and log. Corners are those
 of signoff/yerzo.toml: ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
-3.6 V, 85 C, VDDD 1.32 V, passives bcs. Limits are the specification's: 100 uV residual offset,
+3.6 V, 85 C, VDDD 1.32 V, passives bcs.
+
+The input-range, duty-cycle, PD-phase and stress runs below were made before SA2's NMOS dummy
+went from half to three quarters of the switch (doc/failures.rst), which moved the residual
+offset at 1.0 V by about -10 to -28 uV and left the null loops and the timing as they were. They have
+not been run again since; the offsets below are those of the earlier core, and what they show
+(the change with common mode and duty cycle) is a difference between runs of the same core. Limits are the specification's: 100 uV residual offset,
 20 us to READY in the fast range, READY never before the output settles.
 
 Input common mode (make input-range)
