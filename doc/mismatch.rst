@@ -5,12 +5,36 @@ Offset on mismatch samples
 offset_lp stimulus, which also print the null nodes) at tt on signoff's mismatch samples 1 to 30,
 through ``signoff sim design/crossings.toml``, on the extracted core (yerzo_bias and the output
 buffers from their schematics). design/runs/mc_report.py reads the runs and writes the table and
-the histogram below (build/mc/offset_mc.rst and build/mc/residual_histogram.png; the picture here
-is a copy of the latter, made by that script). The run of 2026-12-24 took 273 to 440 s a sample.
+the histogram (build/mc/offset_mc.rst and build/mc/residual_histogram.png; the picture here is a
+copy of the latter, made by that script).
+
+Current core
+------------
+
+After SA2's NMOS dummy went to three quarters of the switch (doc/failures.rst), the fast range was
+run again on all 30 samples on 2026-12-24 (380 to 558 s a sample;
+``design/runs/mc_report.py build/mc --samples 30 --ranges fast``). The low-power range was
+stopped after its first samples to leave the machine to CI, so it has no 30-sample record on this
+core; CI's offset_lp row runs it on samples 1 to 5 at three corners.
+
+=====  ======================================  =======  =========  ==========  ==========  ============
+Range  Quantity                                Samples  Mean (uV)  Sigma (uV)  Worst (uV)  Worst sample
+=====  ======================================  =======  =========  ==========  ==========  ============
+fast   A1 raw offset, OUT before PHR release   30       -168.2     869.6       -2133.1     2
+fast   A1 raw offset from N1 less VNR (check)  30       -167.4     868.7       -2132.2     2
+fast   A2 raw offset from N2 less VNR          30       61.1       729.5       1447.8      30
+fast   Residual offset                         30       -3.2       1.6         -5.8        8
+=====  ======================================  =======  =========  ==========  ==========  ============
+
+Every sample holds the residual within 100 uV and within the 20 uV stretch goal.
 
 .. image:: mismatch_histogram.png
-   :width: 480
+   :width: 300
 
+Earlier core, half-size dummy on SA2
+------------------------------------
+
+The same runs on the core before that change, both ranges, 273 to 440 s a sample:
 =====  ======================================  =======  =========  ==========  ==========  ============
 Range  Quantity                                Samples  Mean (uV)  Sigma (uV)  Worst (uV)  Worst sample
 =====  ======================================  =======  =========  ==========  ==========  ============
@@ -33,13 +57,13 @@ typed into the decks. The check row agrees with the direct reading within 1.3% o
 sample and within 1% in sigma, so N1 carries A1's offset with the right sign and ratio.
 
 What it shows
--------------
+~~~~~~~~~~~~~
 
-- Every one of the 60 samples holds the residual within the 100 uV limit. No sample failed.
-- The nulling takes A1's spread from 870 to 980 uV sigma down to 1.0 to 1.5 uV. The residual is
+- Every one of the 60 samples held the residual within the 100 uV limit. No sample failed.
+- The nulling takes A1's spread from 870 to 980 uV sigma down to 1.0 to 1.5 uV. The residual was
   set by a term that every sample shares, +13.4 uV in the fast range and +18.4 uV in the
-  low-power range at tt, not by mismatch.
-- Against the 20 uV stretch goal: the fast range holds it on all 30 samples (worst 17.8 uV);
-  the low-power range misses it on one sample, 17, at 21.5 uV. At ff_hot the shared term grows
-  to about +30 uV (CI's offset rows and doc/corner_runs.rst), so the stretch rows miss there in
-  both ranges.
+  low-power range at tt, not by mismatch. That term was mostly SA2's net charge on CA, which the
+  wider dummy removed: the fast range's mean moved from +13.4 to -3.2 uV with the same spread.
+- Against the 20 uV stretch goal the earlier core held the fast range on all 30 samples (worst
+  17.8 uV) and missed the low-power range on sample 17 (21.5 uV); at ff_hot its shared term grew
+  to about +30 uV.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset statistics of the mismatch runs in both ranges: an RST table and a histogram of the residual."""
+"""Offset statistics of the mismatch runs in each range: an RST table and a histogram of the residual."""
 import argparse
 import sys
 from pathlib import Path
@@ -13,9 +13,10 @@ NAMES = [name for name, _ in offset_stats.QUANTITIES] + ["alpha1", "alpha2"]
 PNG_LIMIT = 60_000
 
 
-def collect(folder, corner, count):
+def collect(folder, corner, count, ranges=tuple(RANGES)):
     samples, times = [], []
-    for range_name, bench in RANGES.items():
+    for range_name in ranges:
+        bench = RANGES[range_name]
         for number in range(1, count + 1):
             run = folder / "spec" / bench / runs.folder_name(corner, sample=number)
             try:
@@ -26,15 +27,16 @@ def collect(folder, corner, count):
     return samples, times
 
 
-def histogram(samples, path, limit):
+def histogram(samples, path, limit, ranges=tuple(RANGES)):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
 
     # Each range gets its own axis, because the spread is a few uV against a 100 uV limit.
-    figure, panels = plt.subplots(1, len(RANGES), figsize=(6, 2.4), dpi=90)
-    for axes, range_name in zip(panels, RANGES):
+    figure, panels = plt.subplots(1, len(ranges), figsize=(3 * len(ranges), 2.4), dpi=90, squeeze=False)
+    panels = panels[0]
+    for axes, range_name in zip(panels, ranges):
         values = np.array([sample.figures[offset_stats.RESIDUAL] for sample in samples if sample.range_name == range_name])
         spread = max(values.max() - values.min(), 2.0)
         edges = np.linspace(values.min() - 0.1 * spread, values.max() + 0.1 * spread, 13)
@@ -55,12 +57,17 @@ def main():
     parser.add_argument("folder", help="the target's folder; signoff sim wrote its runs under runs/")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--ranges", default=",".join(RANGES), help="ranges to report, with commas")
     args = parser.parse_args()
     folder = Path(args.folder)
     table, picture = folder / "offset_mc.rst", folder / "residual_histogram.png"
     for stale in (table, picture):
         stale.unlink(missing_ok=True)
-    samples, times = collect(folder / "runs", args.corner, args.samples)
+    ranges = args.ranges.split(",")
+    if not ranges or any(name not in RANGES for name in ranges):
+        print(f"--ranges takes {', '.join(RANGES)}")
+        return 1
+    samples, times = collect(folder / "runs", args.corner, args.samples, ranges)
     good = [sample for sample in samples if sample.figures]
     alphas = {name: [sample.figures[name] for sample in good] for name in ("alpha1", "alpha2")}
     about = (f"{args.samples} mismatch samples in each range at {args.corner}, signoff's own seeds 1 to {args.samples}. "
@@ -73,7 +80,7 @@ def main():
     if good:
         about += " " + ", ".join(f"{name} {min(values):.3f} to {max(values):.3f}" for name, values in alphas.items()) + "."
     try:
-        text, missed = offset_stats.rst_table(samples, list(RANGES), about)
+        text, missed = offset_stats.rst_table(samples, ranges, about)
     except offset_stats.StatsError as error:
         print(f"no table: {error}")
         return 1
@@ -82,7 +89,7 @@ def main():
     if times:
         print(f"run time: {min(times):.0f} to {max(times):.0f} s")
     try:
-        histogram(samples, picture, offset_stats.LIMIT_UV)
+        histogram(samples, picture, offset_stats.LIMIT_UV, ranges)
     except offset_stats.StatsError as error:
         print(f"no histogram: {error}")
         return 1
