@@ -152,6 +152,10 @@ def model_parameters(phase_a, phase_b, clocked):
     also passes the stage's own pole, which is taken out first. N2's step at release is the one from
     which A2's own loop, settling as the model's does, leaves N2 where the clocked bench finds it at
     the end of the first phase A.
+
+    The common mode moves OUT less VREF by G times A1's term plus what the stage itself leaves, since
+    OUT follows VREF with a gain of G times the feedback ratio. That share is taken out, so that the
+    model, which adds it back, gives the same OUT. A2's term is read on N2 as its offset is.
     """
     gain = phase_a["stage_gain"]
     loop_a, loop_b = phase_a["loop_a"], phase_b["loop_b"]
@@ -197,7 +201,20 @@ def model_parameters(phase_a, phase_b, clocked):
         "RELEASE_CA_V": release,
         "BIAS_DELAY_S": clocked["bias_delay_s"],
         "BIAS_TAU_S": clocked["bias_tau_s"],
+        "CM1_V_PER_V": phase_a["out_from_cm"] / gain - phase_a["stage_feedback"] + 1 / gain,
+        "CM2_V_PER_V": phase_a["n2_from_cm"] / phase_a["n2_from_ap"],
     }
+
+
+def verilator_settings(parameters):
+    """The -G options that set the model's step, input and parameters."""
+    settings = {"STEP_S": STEP_S, "VIN_V": VIN_V, **parameters}
+    return [f"-G{name}={float(value)!r}" for name, value in settings.items()]
+
+
+def write_parameters(path, parameters):
+    """The -G options, one a line, for a longer record built with the same model."""
+    Path(path).write_text("\n".join(verilator_settings(parameters)) + "\n")
 
 
 def build_model(folder, parameters):
@@ -205,9 +222,8 @@ def build_model(folder, parameters):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    settings = {"STEP_S": STEP_S, "VIN_V": VIN_V, **parameters}
     command = ["ngspice", "vlnggen", "--", "--top-module", "yerzo_cosim",
-               *(f"-G{name}={float(value)!r}" for name, value in settings.items()), *map(str, MODEL_SOURCES)]
+               *verilator_settings(parameters), *map(str, MODEL_SOURCES)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "build.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     # vlnggen names the library after the first source ending in .v, and ours end in .sv, so it writes .so
@@ -254,6 +270,7 @@ def bench():
     phase_b, _ = run_deck("phase_b", folder, header, netlist, cuts=("N1",))
     clocked, _ = run_deck("clocked", folder, header, netlist)
     parameters = model_parameters(phase_a, phase_b, clocked)
+    write_parameters(folder / "parameters.txt", parameters)
 
     # MODEL
     library = build_model(folder / "model", parameters)
@@ -287,6 +304,8 @@ def bench():
         "release_ca_mv": parameters["RELEASE_CA_V"] * 1e3,
         "bias_delay_us": parameters["BIAS_DELAY_S"] * 1e6,
         "bias_tau_us": parameters["BIAS_TAU_S"] * 1e6,
+        "cm1_uv_per_v": parameters["CM1_V_PER_V"] * 1e6,
+        "cm2_uv_per_v": parameters["CM2_V_PER_V"] * 1e6,
         "final_model_mv": model["signal_final_mv"],
         "final_transistor_mv": transistor["signal_final_mv"],
         "t_release_us": t_release,

@@ -24,7 +24,11 @@ module yerzo_cosim #(
     parameter real RELEASE_CA_V   = 67e-3,
     parameter real BIAS_DELAY_S   = 17e-9,
     parameter real BIAS_TAU_S     = 29e-9,
-    parameter real LP_SLOWDOWN    = 4.0
+    parameter real LP_SLOWDOWN    = 4.0,
+    parameter real CM1_V_PER_V     = 0.0,
+    parameter real CM2_V_PER_V     = 0.0,
+    parameter real CM_AMPLITUDE_V  = 0.0,
+    parameter real CM_FREQUENCY_HZ = 1e3
 ) (
     input  logic [7:0]  pins,        // {step, wake[3:0], range, pd, clk}
     output logic [24:0] outs         // {ready, code[23:0]}
@@ -66,7 +70,11 @@ module yerzo_cosim #(
         .RELEASE_CA_V  (RELEASE_CA_V),
         .BIAS_DELAY_S  (BIAS_DELAY_S),
         .BIAS_TAU_S    (BIAS_TAU_S),
-        .LP_SLOWDOWN   (LP_SLOWDOWN)
+        .LP_SLOWDOWN   (LP_SLOWDOWN),
+        .CM1_V_PER_V    (CM1_V_PER_V),
+        .CM2_V_PER_V    (CM2_V_PER_V),
+        .CM_AMPLITUDE_V (CM_AMPLITUDE_V),
+        .CM_FREQUENCY_HZ(CM_FREQUENCY_HZ)
     ) model (
         .pins({pins[7], range_q, pd_q, phr, ph}),
         .code(code)

@@ -31,13 +31,24 @@ module yerzo_model #(
     // BIAS
     parameter real BIAS_DELAY_S   = 17e-9,     // PD falling to the start of the bias
     parameter real BIAS_TAU_S     = 29e-9,
-    parameter real LP_SLOWDOWN    = 4.0        // every bias current is a quarter in the low-power range
+    parameter real LP_SLOWDOWN    = 4.0,       // every bias current is a quarter in the low-power range
+
+    // COMMON MODE
+    parameter real CM1_V_PER_V     = 0.0,      // A1's offset per volt of common mode at its inputs
+    parameter real CM2_V_PER_V     = 0.0,      // A2's, the same
+    parameter real CM_AMPLITUDE_V  = 0.0,      // sine on VREF and the input together
+    parameter real CM_FREQUENCY_HZ = 1e3
 ) (
     input  logic [4:0]  pins,        // {step, range_q, pd_q, phr, ph}
     output logic [23:0] code         // OUT in microvolts
 );
 
     localparam real CODE_MAX = 16777215.0;
+    localparam real TWO_PI   = 6.283185307179586;
+
+    // OUT follows VREF with the gain G times the feedback ratio, short of one by 1/A1, so a common
+    // mode that moves VREF leaves this share at OUT less VREF even without A1's own term.
+    localparam real FOLLOW_ERROR = STAGE_FEEDBACK - 1.0 / STAGE_GAIN;
 
     logic step, range_q, pd_q, phr, ph;
     assign {step, range_q, pd_q, phr, ph} = pins;
@@ -47,9 +58,11 @@ module yerzo_model #(
     real  awake_s;                   // time since PD fell
     real  out_v, n1_v, n2_v;
     logic phase_a_was, phase_b_was;
+    longint unsigned steps;          // since the start, for the common-mode sine
 
     real  awake_next, out_next, n1_next, n2_next;
     real  slowdown, bias, error_a2, loop_a, null_a, settle_stage, settle_ca, settle_cb;
+    real  common, common_next;
     logic reset, phase_a, phase_b;
 
     always_comb begin
@@ -57,6 +70,10 @@ module yerzo_model #(
         phase_a  = ph & ~reset;
         phase_b  = ~ph & ~reset;
         slowdown = range_q ? 1.0 : LP_SLOWDOWN;
+
+        // COMMON MODE
+        common      = CM_AMPLITUDE_V * $sin(TWO_PI * CM_FREQUENCY_HZ * STEP_S * real'(steps));
+        common_next = CM_AMPLITUDE_V * $sin(TWO_PI * CM_FREQUENCY_HZ * STEP_S * real'(steps + 1));
 
         // BIAS START-UP
         awake_next = pd_q ? 0.0 : awake_s + STEP_S;
@@ -68,12 +85,13 @@ module yerzo_model #(
         // NULLING AMPLIFIER
         // A2's one pole is set by the held capacitor that it drives, so that each loop keeps its own
         // unity-gain frequency. In phase A, AP sits on INN and A2 nulls itself through N2, which
-        // settles exponentially on its null. In phase B, AP sits on INP and A2 drives N1.
+        // settles exponentially on its null. In phase B, AP sits on INP and A2 drives N1. The
+        // common mode moves A2's offset in both phases, and N2 holds what phase A saw of it.
         loop_a    = A2_GAIN * ALPHA2;
-        null_a    = A2_GAIN * VOS2_V / (1.0 + loop_a);
+        null_a    = A2_GAIN * (VOS2_V + CM2_V_PER_V * common) / (1.0 + loop_a);
         settle_ca = 1.0 - $exp(-STEP_S * (1.0 + loop_a) / (TAU_NULL_A_S * loop_a * slowdown));
         settle_cb = 1.0 - $exp(-STEP_S / (TAU_NULL_B_S * A2_GAIN * ALPHA1 * STAGE_GAIN * STAGE_FEEDBACK * slowdown));
-        error_a2  = VIN_V - STAGE_FEEDBACK * out_v + VOS2_V - ALPHA2 * n2_v;
+        error_a2  = VIN_V - STAGE_FEEDBACK * out_v + VOS2_V + CM2_V_PER_V * common - ALPHA2 * n2_v;
 
         // HELD NODES
         // Each opening leaves its switch's charge on the node that it held, and each closing after
@@ -101,18 +119,22 @@ module yerzo_model #(
         end
 
         // GAIN-OF-10 STAGE
+        // OUT itself settles with the stage's pole, so a step of VREF first shows in full at OUT
+        // less VREF.
         settle_stage = 1.0 - $exp(-STEP_S / (TAU_STAGE_S * slowdown));
-        out_next = out_v + (bias * STAGE_GAIN * (VIN_V + VOS1_V + ALPHA1 * n1_v) - out_v) * settle_stage;
+        out_next = out_v + (bias * STAGE_GAIN * (VIN_V + VOS1_V + ALPHA1 * n1_v
+                   + (CM1_V_PER_V + FOLLOW_ERROR) * common) - out_v) * settle_stage - (common_next - common);
     end
 
     always_ff @(posedge step) begin
+        steps       <= steps + 1;
         awake_s     <= awake_next;
         out_v       <= out_next;
         n1_v        <= n1_next;
         n2_v        <= n2_next;
         phase_a_was <= phase_a;
         phase_b_was <= phase_b;
-        code        <= microvolts(VREF_V + out_next);
+        code        <= microvolts(VREF_V + common_next + out_next);
     end
 
     function automatic logic [23:0] microvolts(input real volts);

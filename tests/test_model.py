@@ -121,7 +121,8 @@ def test_deck_body_drops_cells_and_names_flat_nets(tmp_path):
 # PARAMETERS
 
 TRUE = {"gain": 9.975, "feedback": 0.10002, "alpha1": 0.1007, "vos1": -1.7368e-3, "a2": 28284.0, "alpha2": 0.2963,
-        "vos2": -1.3222e-3, "tau_stage": 0.2e-6, "tau_a": 0.27e-6, "tau_b": 0.8e-6, "release": 67e-3}
+        "vos2": -1.3222e-3, "tau_stage": 0.2e-6, "tau_a": 0.27e-6, "tau_b": 0.8e-6, "release": 67e-3,
+        "cm1": 199e-6, "cm2": -2.4e-6}
 FIRST_PHASE_A = 0.99e-6
 
 
@@ -142,7 +143,8 @@ def figures(true=TRUE):
     phase_a = {"out_op_v": true["gain"] * true["vos1"], "n2_op_v": true["vos2"] * n2_from_ap, "stage_gain": true["gain"],
                "stage_feedback": true["feedback"], "f_stage_hz": 1 / (2 * math.pi * true["tau_stage"]),
                "out_from_n1": true["gain"] * true["alpha1"], "loop_a": loop_a, "f_unity_a_hz": omega_a / (2 * math.pi),
-               "n2_from_ap": n2_from_ap}
+               "n2_from_ap": n2_from_ap,
+               "out_from_cm": true["gain"] * (true["cm1"] + true["feedback"]) - 1, "n2_from_cm": true["cm2"] * n2_from_ap}
     phase_b = {"loop_b": loop_b, "f_unity_b_hz": low / (2 * math.pi)}
     null_a = phase_a["n2_op_v"]
     n2_first = null_a + (true["release"] - null_a) * math.exp(-FIRST_PHASE_A * (1 + loop_a) / (true["tau_a"] * loop_a))
@@ -157,7 +159,7 @@ def test_parameters_come_back_from_their_figures():
                 "TAU_STAGE_S": TRUE["tau_stage"], "A2_GAIN": TRUE["a2"], "ALPHA2": TRUE["alpha2"], "VOS2_V": TRUE["vos2"],
                 "TAU_NULL_A_S": TRUE["tau_a"], "TAU_NULL_B_S": TRUE["tau_b"], "STEP_CA_V": -85e-6, "STEP_CB_V": -112e-6,
                 "GAP_CA_V": 240e-6, "GAP_CB_V": 90e-6, "RELEASE_CA_V": TRUE["release"], "BIAS_DELAY_S": 20e-9,
-                "BIAS_TAU_S": 40e-9}
+                "BIAS_TAU_S": 40e-9, "CM1_V_PER_V": TRUE["cm1"], "CM2_V_PER_V": TRUE["cm2"]}
     assert found.keys() == expected.keys()
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
@@ -173,6 +175,17 @@ def test_offsets_keep_their_signs():
     found = model.model_parameters(*figures(true))
     assert found["VOS1_V"] == pytest.approx(0.9e-3, rel=1e-9)
     assert found["VOS2_V"] == pytest.approx(-2.0e-3, rel=1e-9)
+
+
+def test_common_mode_terms_keep_their_signs_and_lose_the_stage_share():
+    found = model.model_parameters(*figures(dict(TRUE, cm1=-40e-6, cm2=+3e-6)))
+    assert found["CM1_V_PER_V"] == pytest.approx(-40e-6, abs=1e-11)
+    assert found["CM2_V_PER_V"] == pytest.approx(3e-6, rel=1e-9)
+
+    # an OUT that follows VREF exactly leaves A1 with minus the stage's own share
+    phase_a, phase_b, clocked = figures()
+    found = model.model_parameters(dict(phase_a, out_from_cm=0.0), phase_b, clocked)
+    assert found["CM1_V_PER_V"] == pytest.approx(1 / TRUE["gain"] - TRUE["feedback"], abs=1e-12)
 
 
 def test_stage_pole_is_taken_out_of_the_null_loop():
@@ -265,6 +278,15 @@ def test_model_build_passes_every_parameter(tmp_path, fake_ngspice):
     command = (tmp_path / "model" / "build.log").read_text().split("\n")[0].split()
     assert command[:5] == ["ngspice", "vlnggen", "--", "--top-module", "yerzo_cosim"]
     assert {"-GSTEP_S=1e-08", "-GVIN_V=0.02", "-GALPHA1=0.1007", "-GVOS1_V=-0.0017"} <= set(command)
+
+
+def test_parameters_file_holds_the_build_options(tmp_path):
+    parameters = {"ALPHA1": 0.1007, "VOS1_V": -1.7368e-3, "CM1_V_PER_V": 1.99e-4}
+    model.write_parameters(tmp_path / "parameters.txt", parameters)
+    lines = (tmp_path / "parameters.txt").read_text().split("\n")
+    assert lines == ["-GSTEP_S=1e-08", "-GVIN_V=0.02", "-GALPHA1=0.1007", "-GVOS1_V=-0.0017368",
+                     "-GCM1_V_PER_V=0.000199", ""]
+    assert lines[:-1] == model.verilator_settings(parameters)
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

@@ -81,5 +81,16 @@ alter @vinject_ap[acmag]=1
 ac dec 1 1 10
 let n2_ap = real(v(n2_sw)[0])
 echo "n2_from_ap = $&n2_ap"
+alter @vinject_ap[acmag]=0
+
+* COMMON MODE
+* VREF carries the input with it through Vin_signal, so both amplifiers see the common mode at
+* both inputs. OUT less VREF and N2 less VNR are read as for the offsets.
+alter @vref[acmag]=1
+ac dec 1 1 10
+let out_cm = real(v(out)[0] - v(vref)[0])
+let n2_cm = real(v(n2_sw)[0] - v(xmacro.vnr)[0])
+echo "out_from_cm = $&out_cm"
+echo "n2_from_cm = $&n2_cm"
 .endc
 .end
