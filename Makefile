@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer flow layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc null-loop-gains \
-        model-lint clean
+        model-lint model-records clean
 
 all: sequencer layout summary
 
@@ -58,6 +58,17 @@ layout-picture: build/layout/yerzo_core.gds
 # The model bench builds its own copy with each corner's parameters; this only checks the sources.
 model-lint:
 	verilator --lint-only -Wall --top-module yerzo_cosim model/yerzo_cosim.sv model/yerzo_model.sv rtl/yerzo_sequencer.sv
+
+# model-records: CMRR against frequency and the output ripple of the model, with the parameters
+# that the model bench measured at tt; the bench runs first when its file is missing
+MODEL_PARAMETERS ?= build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt
+
+model-records: $(MODEL_PARAMETERS)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) model/records.py $(MODEL_PARAMETERS) --out build/model_records --plots doc
+
+build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt: | $(SEQ)/yerzo_sequencer build/layout/yerzo_core.gds
+	signoff sim signoff/yerzo.toml model --corner tt
 
 # WHOLE CIRCUIT AT TT
 summary: sequencer
