@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Long records of the real-number model with the model bench's parameters: CMRR against frequency and the output ripple's spectrum."""
 import argparse
-import cmath
 import math
 import re
 import subprocess
@@ -155,8 +154,8 @@ def ripple_lines(values, interval_s, clock_hz, harmonics):
 # TABLES
 
 def cmrr_rows(folder, gain):
-    """For each range and frequency, the common mode's CMRR as recorded, the stage's own following of
-    VREF (both terms at zero) and the amplifiers' own terms, which are the difference of the two."""
+    """For each range and frequency, the common mode's CMRR as recorded, the stage's following of
+    VREF (both terms at zero) and the amplifiers' terms, which are the difference of the two."""
     if not gain > 0:
         raise RecordError(f"the stage's gain is {gain}")
     rows = []
@@ -172,7 +171,7 @@ def cmrr_rows(folder, gain):
             stage = phasor(follow_values, follow["interval_s"], frequency) / gain
             rows.append({"range": range_name, "frequency_hz": frequency, "amplitude_v": amplitude,
                          "cmrr_db": cmrr_db(amplitude, abs(total)), "follow_db": cmrr_db(amplitude, abs(stage)),
-                         "own_db": cmrr_db(amplitude, abs(total - stage)), "phase_deg": math.degrees(cmath.phase(total))})
+                         "own_db": cmrr_db(amplitude, abs(total - stage))})
     return rows
 
 
@@ -204,7 +203,7 @@ def frequency_text(hertz):
 def cmrr_table(rows):
     by_key = {(row["range"], row["frequency_hz"]): row for row in rows}
     frequencies = sorted({row["frequency_hz"] for row in rows})
-    head = ["Frequency", "Fast (dB)", "Fast own (dB)", "Fast stage (dB)", "LP (dB)", "LP own (dB)", "LP stage (dB)"]
+    head = ["Frequency", "Fast (dB)", "Fast CM1, CM2 (dB)", "Fast stage (dB)", "LP (dB)", "LP CM1, CM2 (dB)", "LP stage (dB)"]
     body = []
     for frequency in frequencies:
         cells = [frequency_text(frequency)]
@@ -249,7 +248,7 @@ def plot_cmrr(rows, path):
         axes.semilogx(frequencies, [row["cmrr_db"] for row in chosen], "o-", color=colours[range_name], ms=3,
                       label=f"{RANGE_TITLES[range_name]}")
         axes.semilogx(frequencies, [row["own_db"] for row in chosen], "s--", color=colours[range_name], ms=2.5, lw=0.9,
-                      label="amplifiers' own terms")
+                      label="CM1 and CM2 alone")
         clock = 500e3 if range_name == "fast" else 100e3
         axes.axvline(clock, color=colours[range_name], lw=0.6, ls=":")
     transistor = cmrr_db(1.0, TRANSISTOR_UV_PER_V * 1e-6)
@@ -273,7 +272,7 @@ def plot_ripple(rows, path):
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_ylim(1e-3, 10)
-    axes.set_xlabel("frequency (Hz); lines at the clock and its harmonics", fontsize=8)
+    axes.set_xlabel("frequency (Hz)", fontsize=8)
     axes.set_ylabel("OUT less VREF over G, peak (uV)", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.grid(True, which="major", lw=0.4)
@@ -324,8 +323,9 @@ def main():
         cmrr, ripple = cmrr_rows(folder, gain), ripple_rows(folder, gain)
         text = (f"Parameters: {Path(args.parameters).resolve()}\n\nCMRR, common mode {cmrr[0]['amplitude_v']:g} V peak\n\n"
                 + cmrr_table(cmrr) + "\nRipple at OUT over the stage's gain, peak\n\n" + ripple_table(ripple))
-        floor = {row["range"]: row["cmrr_db"] for row in cmrr if row["frequency_hz"] == min(r["frequency_hz"] for r in cmrr)}
-        text += (f"\nAt {frequency_text(min(r['frequency_hz'] for r in cmrr))}: fast {floor['fast']:.1f} dB, "
+        lowest = min(row["frequency_hz"] for row in cmrr)
+        floor = {row["range"]: row["cmrr_db"] for row in cmrr if row["frequency_hz"] == lowest}
+        text += (f"\nAt {frequency_text(lowest)}: fast {floor['fast']:.1f} dB, "
                  f"low-power {floor['lp']:.1f} dB; transistors at least {cmrr_db(1.0, TRANSISTOR_UV_PER_V * 1e-6):.1f} dB "
                  f"({TRANSISTOR_UV_PER_V} uV over 1 V)\n")
         (folder / "records.rst").write_text(text)

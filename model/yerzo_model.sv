@@ -46,8 +46,8 @@ module yerzo_model #(
     localparam real CODE_MAX = 16777215.0;
     localparam real TWO_PI   = 6.283185307179586;
 
-    // OUT follows VREF with the gain G times the feedback ratio, short of one by 1/A1, so a common
-    // mode that moves VREF leaves this share at OUT less VREF even without A1's own term.
+    // OUT follows VREF with a gain of G times the feedback ratio, short of one by G over A1's gain,
+    // so a common mode that moves VREF leaves this share, input-referred, even without A1's term.
     localparam real FOLLOW_ERROR = STAGE_FEEDBACK - 1.0 / STAGE_GAIN;
 
     logic step, range_q, pd_q, phr, ph;

@@ -81,7 +81,7 @@ module yerzo_model_records_tb #(
 
     // MODELS AND RECORDS
     // Each range holds the common-mode records with the measured terms, then the same with both
-    // terms at zero, which leaves the stage's own following of VREF, and last the ripple with no
+    // terms at zero, which leaves the stage's following of VREF, and last the ripple with no
     // common mode. Every model is evaluated at every step, even once its record is done, so the
     // frequencies are split between builds (FIRST to LAST) to keep the short records out of the
     // long run.
