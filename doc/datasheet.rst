@@ -88,9 +88,9 @@ Offset and wake-up
 ==================================  =============  ===============================  ===================================  =========
 Figure                              Limit          Value                            Runs                                 Source
 ==================================  =============  ===============================  ===================================  =========
-Residual input offset, fast range   within 100 uV  +29.6 uV (+1.0 to +29.6)         offset_fast, 3 corners x 5 samples   extracted
-Residual input offset, low power    within 100 uV  +31.8 uV (+9.1 to +31.8)         offset_lp, 3 corners x 5 samples     extracted
-Offset stretch goal, both ranges    within 20 uV   missed at ff_hot (+29.6, +31.8)  as above                             extracted
+Residual input offset, fast range   within 100 uV  -9.1 uV (-9.1 to +4.4)           offset_fast, 3 corners x 2 samples   extracted
+Residual input offset, low power    within 100 uV  +6.5 uV (-0.7 to +6.5)           offset_lp, 3 corners x 2 samples     extracted
+Offset stretch goal, both ranges    within 20 uV   met (worst -9.1 and +6.5 uV)     as above                             extracted
 Offset, sequencer as transistors    within 100 uV  +13.7 uV                         function_tt, tt                      extracted
 Same on mismatch samples (own)      within 100 uV  +14.9 uV (+11.5, +14.9)          function_tt, tt samples 1 and 2      extracted
 Settling after PD, fast range       20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples     extracted
@@ -104,15 +104,18 @@ Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, 
 each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
 clock ripple at OUT is larger than that band, so a sample-by-sample test would never settle.
 
-The residual offset has a systematic part that every mismatch sample shares (+13.4 uV in the
-fast range at tt, rising to about +30 uV at ff_hot) and a random part of 1.0 to 1.5 uV sigma,
-from raw offsets of 0.9 to 1.0 mV sigma in A1 (doc/mismatch.rst, 30 samples in each range). In
-doc/corner_runs.rst the residual stays within 100 uV at input common modes of 0.5 and 1.5 V and
-at clock duty cycles of 40 and 60%, and READY never comes before settling for PD falling at any
-of eight phases of the clock.
+The offset rows above come from ``signoff sim signoff/yerzo.toml offset_fast`` and
+``offset_lp`` at tt, ss_cold and ff_hot on mismatch samples 1 and 2, after SA2's dummy change
+(doc/failures.rst); CI runs samples 1 to 5. The rows of the function and wake-up come from the
+CI run named above, on the core before that change, which moved only the offsets. On 30
+samples at tt the fast range's residual is -3.2 uV mean, 1.6 uV sigma, -5.8 uV worst, from raw
+offsets of 870 uV sigma in A1 and 730 uV in A2 (doc/mismatch.rst). In doc/corner_runs.rst, on
+the earlier core, the residual moved by at most 3.5 uV between input common modes of 0.5 and
+1.5 V and by at most 4 uV between clock duty cycles of 40 and 60%, and READY never came before
+settling for PD falling at any of eight phases of the clock.
 
 .. image:: mismatch_histogram.png
-   :width: 480
+   :width: 300
 
 .. image:: datasheet_wake.png
    :width: 480
