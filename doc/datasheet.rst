@@ -235,3 +235,34 @@ Layout
 The drawn core (doc/layout.rst, picture at the top) is 309 by 289 um (89334 um2 bounding box).
 signoff/yerzo_core.toml finds no DRC error with the kit's rules (antenna rules not run), an LVS
 match against cells/yerzo_core.spice and its blocks, and catches its planted layout fault.
+
+Long records from the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` (doc/model_records.rst) runs the model with the parameters that the bench
+``model`` measured at tt on sample 28 (on the core before SA2's dummy change), including each
+amplifier's common-mode coefficient. These are model figures.
+
+- CMRR of the gain-of-10 stage, input-referred, with VREF and the input moving together by 0.5 V
+  peak: 158.7 dB at 10 Hz in the fast range (155.4 dB low-power), 112 dB at 1.4 kHz, 70 dB at
+  16 kHz and 25 dB at 440 kHz. Above a few kHz the figure is set by OUT following VREF through
+  the stage's closed-loop pole, a property of the stage rather than of the input pairs.
+- Output ripple, input-referred peak lines: 4.06 uV at 500 kHz, 1.31 uV at 1 MHz and 0.51 uV at
+  1.5 MHz in the fast range; 4.53 uV at 100 kHz and 1.45 uV at 200 kHz in the low-power range.
+  At OUT they are ten times larger (41 uV peak at the fast clock).
+
+.. image:: model_cmrr.png
+   :width: 480
+
+.. image:: model_ripple.png
+   :width: 480
+
+Open items
+----------
+
+- CI on 8 cores takes longer than the 30 minutes aimed at (README.md gives the time per bench).
+- The specification asks for LU.b and the wide-line spacings to be measured by a script of the
+  project's own too; signoff's DRC checks them, and no own script is built.
+- function_tt_raw (own row) misses on mismatch sample 1, whose raw offset (0.17 mV) is under the
+  1 mV that would show the nulling; sample 2 (2.13 mV) shows it. The case stays as a listed miss.
+- The low-power range's time constants in the model are scaled from the fast range, not measured.

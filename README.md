@@ -108,8 +108,12 @@ signed off. While rows or parts are pending it ends SIGNOFF OPEN.
 
 Other make targets record runs outside CI: `level-shifter-crossings`, `block-crossings`,
 `range-step`, `skew`, `reltol-check`, `gmid`, `input-range`, `duty`, `pd-phase`, `stress` and
-`mc` (doc/corner_runs.rst, doc/mismatch.rst). `make layout` draws the core into
-build/layout/yerzo_core.gds and `make layout-picture` redraws doc/layout.png.
+`mc`, `null-loop-gains` (doc/corner_runs.rst, doc/mismatch.rst, doc/datasheet.rst) and
+`model-records` (doc/model_records.rst). `make layout` draws the core into
+build/layout/yerzo_core.gds and `make layout-picture` redraws doc/layout.png. `make flow` takes the
+sequencer through the stock OpenROAD flow (flow/README.md), `make sequencer-bench` runs its
+testbench and reset test, and `python3 design/datasheet_plots.py` redraws the datasheet's curves
+from a signoff run in build/ and the null-loop sweep.
 
 ## Layout of the project
 
@@ -117,10 +121,13 @@ build/layout/yerzo_core.gds and `make layout-picture` redraws doc/layout.png.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, yerzo_core and yerzo_analog above them |
 | rtl/ | the sequencer in SystemVerilog, and the script that writes its Yosys netlist as SPICE |
+| tb/ | the sequencer's self-checking testbench (Verilator) and reset test (Icarus), and the model's record testbench |
+| model/ | the real-number model, its d_cosim top and the long-record script |
+| flow/ | the sequencer's OpenROAD flow configuration, SDC and bench |
 | benches/ | plain ngspice decks for every row, and the block testbenches under benches/blocks/ |
 | layout/ | the gdstk script that draws yerzo_core from the kit's PCells, a file a block, and the picture script |
 | measure/ | the wake-up timing, device-voltage and offset-statistics measurements (product code, tested in tests/) |
 | design/ | gm/ID sweeps and tables, the block runner, the crossing scripts and the reports of the runs outside CI |
 | tests/ | the Python tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review, design failures and the recorded runs outside CI |
+| doc/ | the datasheet, the design review, design failures and the recorded runs outside CI |
