@@ -39,7 +39,9 @@ build/model_records/records.rst and the two plots below to doc/. The runs of 202
 
 The parameters come from build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt, which
 ``signoff sim signoff/yerzo.toml model --corner tt`` writes as the exact -G options that it gives
-Verilator. They were measured on the extracted core at tt, on mismatch sample 28. The records set
+Verilator. They were measured on the extracted core at tt, on mismatch sample 28, before SA2's NMOS dummy
+went to three quarters of the switch (doc/failures.rst), so the charge steps and the residual
+below are those of the earlier core. The records set
 VIN_V to 0, so the input sits at VREF. The figures that matter here:
 
 ==============================  =============
