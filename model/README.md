@@ -26,6 +26,9 @@ ngspice's d_cosim, built by Verilator through vlnggen.
 - Each opening of SA2 or SB2 leaves its step on the node that it held, and each closing after a
   gap the step that A2's drift in the gap put there. The first closing of SA2 after reset takes
   RELEASE_CA_V, because A2 sits on a rail in reset with AP floating.
+- Each amplifier's offset moves by CM1_V_PER_V or CM2_V_PER_V times the input common mode, which a
+  sine (CM_AMPLITUDE_V, CM_FREQUENCY_HZ, amplitude 0 by default) moves with VREF; OUT follows VREF
+  through the stage's pole. doc/model_records.rst uses it for CMRR against frequency.
 - In the low-power range every time constant is LP_SLOWDOWN times longer. The block benches run
   the fast range only, so this factor is the bias design's, not a measured one.
 
@@ -43,6 +46,7 @@ circuit as transistors. The defaults in the sources are its figures at tt.
 | STEP_CA_V, STEP_CB_V, GAP_CA_V, GAP_CB_V | clocked.sp, the macro clocked from sources | the held nodes 20 ns after the last edges of SA2 and SB2 |
 | RELEASE_CA_V | clocked.sp | N2 at the end of the first phase A, carried back to release through A2's own loop |
 | BIAS_DELAY_S, BIAS_TAU_S | clocked.sp | VNR at 20% and 80% of its level after PD falls |
+| CM1_V_PER_V, CM2_V_PER_V | phase_a.sp, AC of 1 V on VREF and the input together | OUT less VREF over G less the stage's own share, and N2 read as for VOS2 |
 
 ## Mismatch sample
 
