@@ -76,6 +76,13 @@ of a clean clone on 2026-12-24 (.ci/run, commit 0ffbd3c for the circuit rows). C
 3.3 V, 27 C, VDDD 1.2 V; ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
 
+The curves are drawn by committed scripts, and no waveform is kept: datasheet_wake.png and
+datasheet_loop.png by design/datasheet_plots.py from the records that the final CI run's
+wake_fast (tt, sample 1) and loop_fast (tt) wrote, on the current core; datasheet_null_loop.png
+by the same script from ``make null-loop-gains``; mismatch_histogram.png by
+design/runs/mc_report.py; model_cmrr.png and model_ripple.png by model/records.py; layout.png by
+layout/picture.py.
+
 Electrical characteristics
 --------------------------
 
