@@ -46,9 +46,12 @@ sequencer-bench:
 # DRAWN CORE
 layout: build/layout/yerzo_core.gds
 
+# The kit's PCell library writes its preprocessed sources to the temporary folder under fixed
+# names and removes them after import, so builds running side by side (planted faults in copies)
+# each get a folder of their own.
 build/layout/yerzo_core.gds: $(wildcard layout/*.py)
-	mkdir -p build/layout
-	cd layout && $(PYTHON) yerzo_core.py ../$@
+	mkdir -p build/layout/tmp
+	cd layout && TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) yerzo_core.py ../$@
 
 # the picture is committed; remake it after a layout change
 layout-picture: build/layout/yerzo_core.gds

@@ -10,6 +10,11 @@ Yerzo null loop through N1 and CB in the gain-of-10 stage, phase B frozen, fast 
 .include $ROOT/benches/include/stage.inc
 .include $ROOT/benches/include/noise_gain.inc
 
+* SOLVER
+* At ff_hot the operating point under Sparse 1.3 lands on a second solution with N1 and AOUT at
+* the rail; KLU finds the loop's own, as in the loop benches. The deck runs no .noise.
+.option klu
+
 Xcore inp inn out ph phr pd range vbp vbn vnr pd_h pd_hb range_h range_hb vdda vddd 0 n1_sw n1_amp yerzo_core
 
 * INJECTION AT THE MAIN NULL INPUT

@@ -185,3 +185,25 @@ Systematic residual offset from SA2's charge on CA
 - Run: offset_fast and offset_lp through signoff sim at tt, ss_cold and ff_hot, samples 1 and 2:
   fast range from +11 to +30 uV to -9.1 to +4.4 uV, low-power range from +9 to +32 uV to -0.7 to
   +6.5 uV.
+
+Planted faults whose layout build failed in CI
+----------------------------------------------
+
+- Symptom: in CI both layout faults (miller_cap_tenth, model_cb_tenth) stopped in their build,
+  one with "no attribute via_stack", the other with a missing via_stack_code.py, while the same
+  build passed alone.
+- Cause: the kit's PCell library writes each preprocessed PCell source to the temporary folder
+  under a fixed name, imports it and removes it. Two fault copies built side by side shared /tmp,
+  so one removed or rewrote the other's file mid-import.
+- Fix: the Makefile gives each build its own TMPDIR under build/layout/tmp. Three copies built at
+  once gave the same GDS.
+
+Second operating point of the fast null-loop bench
+--------------------------------------------------
+
+- Symptom: after SA2's dummy change, nullloop_fast at ff_hot found N1 and AOUT at 3.45 V and a
+  loop gain of -135 dB, and printed no margin.
+- Cause: ngspice's default solver, through gmin and source stepping, settled on a second solution
+  of the frozen-phase circuit with A2 at its rail.
+- Fix: the deck solves under KLU, as the loop benches do; it then reads 74.06 deg at ff_hot, the
+  same as before the change.
