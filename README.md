@@ -31,67 +31,46 @@ clock, releases the null reset after power-down and raises READY once the output
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/yerzo.toml` of `make check` in a
-clean clone of commit f6fe570 on 2026-12-24 (.ci/run), unless a row names another run. The
-circuit has not changed since that commit. In that run the drawn core, yerzo_core (A1, A2, the
-switch block with CA and CB, the four level shifters), is simulated from its extracted netlist
-(Magic, through signoff); the bias block, the output buffers and the sequencer's kit cells have
-no layout and come from their SPICE netlists, so signoff marks every deck that holds them "on
-the schematic". The rows of the null loops are command benches on the extracted core alone.
-Where a row holds at several corners or seeds the worst value is given. The real-number model
-does not exist yet, so no figure comes from it.
+doc/datasheet.rst is the datasheet; this table follows it. The figures come from the whole
+`signoff run signoff/yerzo.toml` of .ci/run in a clean clone of commit 087b08a on 2026-12-24,
+unless a row names another run. In that run the drawn core (A1, A2, the switch block with CA and
+CB, the four level shifters) is simulated from its extracted netlist; the bias block, the kit's
+buffers and the sequencer's kit cells come from their SPICE netlists, so signoff marks the decks
+that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and the seeds given.
 
-| Row | Limit | Figure | Where | Netlist |
+| Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| offset_fast, residual offset, fast range | within 100 uV | +29.6 uV (+1.0 to +29.6) | ff_hot sample 1; tt, ss_cold, ff_hot, 5 seeds each | extracted core |
-| offset_lp, residual offset, low-power range | within 100 uV | +31.8 uV (+9.1 to +31.8) | ff_hot sample 5; same 15 runs | extracted core |
-| offset stretch goal (gates nothing) | within 20 uV | missed in both ranges at ff_hot (+29.6 and +31.8 uV); met at tt and ss_cold | as above | extracted core |
-| function_tt, sequencer as transistors | within 100 uV | +13.7 uV | tt, nominal models | extracted core |
-| function_tt_seeded (own row), the same on mismatch samples | within 100 uV | +14.9 uV (+11.5 and +14.9) | tt samples 1 and 2 | extracted core |
-| function_tt_raw (own row), A1's offset before PHR release | at least 1 mV | 0.168 mV on sample 1, missed and listed; 2.133 mV on sample 2 | tt samples 1 and 2 | extracted core |
-| wake_fast_settle, PD to OUT less VREF within 0.2 mV, mean of each clock period | at most 20 us | 11.99 us (9.99 to 11.99) | tt, ss_cold and ff_hot sample 2; 3 corners, 3 seeds | extracted core |
-| wake_fast_ready, PD to READY | at most 20 us | 17.99 us | every run | extracted core |
-| ready_after_settle_fast | at least 0 us | 6.00 us | ff_hot sample 2 | extracted core |
-| ready_after_settle_lp | at least 0 us | 30.0 us | ff_hot and tt sample 2 | extracted core |
-| wake_lp_ready (stretch) | at most 80 us | 69.99 us | every run | extracted core |
-| gbw_fast | at least 5 MHz | 6.50 MHz (6.50 to 7.57) | ff_hot | extracted core |
-| pm_fast | at least 55 deg | 70.8 deg | ff_hot | extracted core |
-| pm_lp | at least 55 deg | 69.9 deg | ff_hot | extracted core |
-| null_amp_pm_fast, null_amp_pm_lp | at least 55 deg | 85.4 deg, 86.7 deg | ff_hot | extracted core alone |
-| null_loop_pm_fast, null_loop_pm_lp | at least 55 deg | 74.1 deg, 71.2 deg | ff_hot | extracted core alone |
-| loop, null-amplifier and null-loop signs (own rows, R13), real part of the loop gain at the lowest frequency | at least 1 | 5.2e6, 5367, 1800 (worst of each kind) | ff_hot | as their loops |
-| idd_fast, VDDA and IREF current | at most 0.5 mA | 0.312 mA | tt | extracted core |
-| idd_lp | at most 0.12 mA | 0.0936 mA | tt | extracted core |
-| idd_pd, power-down current | at most 1 uA | 0.0019 uA | ff_hot | extracted core |
-| noise_fast, .noise estimate with phase B frozen, no sampled or folded noise | reported | 86.4 nV/rtHz at 1 kHz (77.4 to 93.2) | tt; ss_cold and ff_hot | extracted core |
-| aout_cap (signoff/yerzo_core.toml), AOUT in reset, devices and wiring | at most 20 fF | 14.7 fF (13.9 to 14.7), of which 10.1 fF wiring | ss_cold; `signoff sim signoff/yerzo_core.toml aout_cap` at each corner | extracted core alone |
+| offset_fast | within 100 uV | -9.08 uV (-9.08 to +4.4) | offset_fast, 3 corners x 5 samples | extracted |
+| offset_lp | within 100 uV | +6.9 uV (-0.77 to +6.9) | offset_lp, 3 corners x 5 samples | extracted |
+| offset stretch, both ranges | within 20 uV | met (-9.08 and +6.9 uV) | as above | extracted |
+| function_tt | within 100 uV | -2.92 uV | function_tt, tt, sequencer as transistors | extracted |
+| function_tt_seeded (own) | within 100 uV | -5.15 uV (-5.15 and -1.67) | function_tt, tt samples 1 and 2 | extracted |
+| function_tt_raw (own) | at least 1 mV | 0.168 mV on sample 1, a listed miss; 2.133 mV on sample 2 | function_tt | extracted |
+| wake_fast_settle | at most 20 us | 11.99 us (9.99 to 11.99) | wake_fast, 3 corners x 3 samples | extracted |
+| wake_fast_ready | at most 20 us | 17.99 us | wake_fast | extracted |
+| ready_after_settle_fast, _lp | at least 0 us | 6.00 us, 30.0 us | wake_fast, wake_lp | extracted |
+| wake_lp_ready (stretch) | at most 80 us | 69.99 us | wake_lp | extracted |
+| gbw_fast | at least 5 MHz | 6.50 MHz (6.50 to 7.57) | loop_fast | extracted |
+| pm_fast, pm_lp | at least 55 deg | 70.8 deg, 69.9 deg | loop_fast, loop_lp | extracted |
+| null_amp_pm_fast, _lp | at least 55 deg | 85.4 deg, 86.7 deg | azloop_fast, azloop_lp | extracted core alone |
+| null_loop_pm_fast, _lp | at least 55 deg | 74.06 deg (signoff sim, after the KLU fix), 71.2 deg | nullloop_fast, nullloop_lp | extracted core alone |
+| loop, null-amplifier and null-loop signs (own) | at least 1 | 5.2e6, 5367, 1800 (worst of each kind) | the loop benches | as their loops |
+| idd_fast, idd_lp | 0.5 mA, 0.12 mA | 0.312 mA, 0.0936 mA | power_fast, power_lp, tt | extracted |
+| idd_pd | at most 1 uA | 1.9 nA | power_down, ff_hot | extracted |
+| noise_fast (.noise estimate) | reported | 86.4 nV/rtHz at 1 kHz (77.4 to 93.2) | noise_fast | extracted |
+| model_wake | within 15% | 0.0% at every corner | model, sample 28 | model against extracted |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | sequencer (Verilator, Icarus) | RTL and model |
+| flow_setup, flow_hold | at least 0 | 599.47 ns, 0.126 ns | sequencer_flow | routed sequencer |
+| flow_route, flow_antenna | 0 | 0, 0 | sequencer_flow | routed sequencer |
+| aout_cap (yerzo_core.toml) | at most 20 fF | 14.7 fF (13.9 to 14.7) | `signoff sim signoff/yerzo_core.toml aout_cap`, 3 corners, before SA2's dummy change | extracted core alone |
 
-signoff/yerzo_core.toml holds the drawn core to the kit's DRC (zero errors), LVS against
-cells/yerzo_core.spice and its blocks, and its AOUT row; its layout fault (a via left out on CB's
-top plate) is caught by LVS. The model, model_wake, the sequencer's own bench and reset test, its
-OpenROAD flow and two of the four planted faults are not built yet and are listed in
-signoff/pending. The runs outside CI (mismatch, input range, duty cycle, PD phase, device
-voltages, crossings) are in doc/.
-
-CPU time of each bench in that run, with 8 runs at a time on 8 cores (the time from a run's deck
-being written to its log's last write, by design/run_times.py):
-
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| function_tt | 3 | 586 s | 1674 s |
-| offset_fast | 15 | 402 s | 5299 s |
-| offset_lp | 15 | 369 s | 4921 s |
-| wake_fast | 9 | 175 s | 1444 s |
-| wake_lp | 9 | 175 s | 1419 s |
-| power_fast, power_lp, power_down | 3 | 368 s | 701 s |
-| AC and noise benches | 21 | 17 s | 177 s |
-| all | 75 | | 15635 s (261 core-minutes) |
-
-The whole spec check took 2308 s on 8 cores and CI as a whole 2327 s (39 minutes), against the
-30 minutes that the specification aims at. The extracted core runs about 2.4 times slower than
-its schematic did (6218 s for the same 75 runs): its netlist carries 1371 coupling and ground
-capacitors. The offset runs exceed the 2 minutes and the wake runs the 1 minute that the plan
-allows a run; function_tt stays inside its 10 minutes.
+In that run nullloop_fast at ff_hot stopped on a second operating point, and the two layout
+faults' builds collided in /tmp; both are mended in later commits (doc/failures.rst), which were
+not run through a whole CI before this landing. The spec check took 3060 s on 8 cores (51
+minutes for CI as a whole), against the 30 minutes aimed at; signoff/pending lists it. Of the
+runs, the 30 offset runs take about two thirds of the CPU time, each 6 to 7 minutes on the
+extracted core, whose netlist carries 1371 capacitors; function_tt takes up to 10 minutes and
+the model bench about 4 minutes a corner.
 
 ## Commands
 
