@@ -72,7 +72,7 @@ Every figure names its source:
   with its parameters simulated on the extracted core at the same corner.
 
 Unless a row says otherwise, CI figures come from the whole ``signoff run signoff/yerzo.toml``
-of a clean clone on 2026-12-24 (.ci/run, commit 0ffbd3c for the circuit rows). Corners: tt is
+of a clean clone on 2026-12-24 (.ci/run, commit 087b08a). Corners: tt is
 3.3 V, 27 C, VDDD 1.2 V; ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
 
@@ -95,11 +95,11 @@ Offset and wake-up
 ==================================  =============  ===============================  ===================================  =========
 Figure                              Limit          Value                            Runs                                 Source
 ==================================  =============  ===============================  ===================================  =========
-Residual input offset, fast range   within 100 uV  -9.1 uV (-9.1 to +4.4)           offset_fast, 3 corners x 2 samples   extracted
-Residual input offset, low power    within 100 uV  +6.5 uV (-0.7 to +6.5)           offset_lp, 3 corners x 2 samples     extracted
-Offset stretch goal, both ranges    within 20 uV   met (worst -9.1 and +6.5 uV)     as above                             extracted
-Offset, sequencer as transistors    within 100 uV  +13.7 uV                         function_tt, tt                      extracted
-Same on mismatch samples (own)      within 100 uV  +14.9 uV (+11.5, +14.9)          function_tt, tt samples 1 and 2      extracted
+Residual input offset, fast range   within 100 uV  -9.08 uV (-9.08 to +4.4)         offset_fast, 3 corners x 5 samples   extracted
+Residual input offset, low power    within 100 uV  +6.9 uV (-0.77 to +6.9)          offset_lp, 3 corners x 5 samples     extracted
+Offset stretch goal, both ranges    within 20 uV   met (worst -9.08 and +6.9 uV)    as above                             extracted
+Offset, sequencer as transistors    within 100 uV  -2.92 uV                         function_tt, tt                      extracted
+Same on mismatch samples (own)      within 100 uV  -5.15 uV (-5.15, -1.67)          function_tt, tt samples 1 and 2      extracted
 Settling after PD, fast range       20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples     extracted
 PD to READY, fast range             20 us          17.99 us                         wake_fast, every run                 extracted
 READY after settling, fast          at least 0     6.00 us                          wake_fast                            extracted
@@ -111,12 +111,9 @@ Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, 
 each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
 clock ripple at OUT is larger than that band, so a sample-by-sample test would never settle.
 
-The offset rows above come from ``signoff sim signoff/yerzo.toml offset_fast`` and
-``offset_lp`` at tt, ss_cold and ff_hot on mismatch samples 1 and 2, after SA2's dummy change
-(doc/failures.rst); CI runs samples 1 to 5. The rows of the function and wake-up come from the
-CI run named above, on the core before that change, which moved only the offsets. On 30
-samples at tt the fast range's residual is -3.2 uV mean, 1.6 uV sigma, -5.8 uV worst, from raw
-offsets of 870 uV sigma in A1 and 730 uV in A2 (doc/mismatch.rst). In doc/corner_runs.rst, on
+The rows above come from the final CI run on the current core, after SA2's dummy change
+(doc/failures.rst). On 30 samples at tt the fast range's residual is -3.2 uV mean, 1.6 uV sigma,
+-5.8 uV worst, from raw offsets of 870 uV sigma in A1 and 730 uV in A2 (doc/mismatch.rst). In doc/corner_runs.rst, on
 the earlier core, the residual moved by at most 3.5 uV between input common modes of 0.5 and
 1.5 V and by at most 4 uV between clock duty cycles of 40 and 60%, and READY never came before
 settling for PD falling at any of eight phases of the clock.

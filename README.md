@@ -66,7 +66,7 @@ that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and 
 
 In that run nullloop_fast at ff_hot stopped on a second operating point, and the two layout
 faults' builds collided in /tmp; both are mended in later commits (doc/failures.rst), which were
-not run through a whole CI before this landing. The spec check took 3060 s on 8 cores (51
+not run through a whole CI before this landing. The spec check took 3060 s on 8 cores (about 54
 minutes for CI as a whole), against the 30 minutes aimed at; signoff/pending lists it. Of the
 runs, the 30 offset runs take about two thirds of the CPU time, each 6 to 7 minutes on the
 extracted core, whose netlist carries 1371 capacitors; function_tt takes up to 10 minutes and
