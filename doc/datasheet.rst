@@ -140,7 +140,9 @@ Capacitance on A2's output AOUT, reset       at most 20    14.7 fF (13.9 to 14.7
 ===========================================  ============  ===============================  ============  ==========
 
 The main loop is measured in unity feedback with phase B frozen (A2 driving N1), into 10 pF
-in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
+in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot. In the final CI run
+nullloop_fast stopped on a second operating point at ff_hot; its 74.1 deg there comes from
+``signoff sim`` after the deck moved to KLU (doc/failures.rst).
 
 .. image:: datasheet_loop.png
    :width: 480
