@@ -207,3 +207,24 @@ Second operating point of the fast null-loop bench
   of the frozen-phase circuit with A2 at its rail.
 - Fix: the deck solves under KLU, as the loop benches do; it then reads 74.06 deg at ff_hot, the
   same as before the change.
+
+First cut of the model settled a period early
+---------------------------------------------
+
+- Symptom: the bench model's first cut, at tt on sample 28, settled at 9.99 us against the
+  transistors' 11.99 us (wake_error_pct -16.68, outside the 15% limit).
+- Cause: in reset A2 sits on a rail with AP floating, so its first closing after release throws N2
+  about 67 mV from its null. The model started phase A from the null itself.
+- Fix: the model takes that release step (RELEASE_CA_V), measured by benches/model/clocked.sp.
+- Run: the bench model through signoff sim at tt, ss_cold and ff_hot: 0.0% at each.
+
+AOUT bench without an operating point
+-------------------------------------
+
+- Symptom: benches/aout_cap.sp stopped in ngspice at tt on the extracted core, so the core's
+  aout_cap row had no figure.
+- Cause: under Sparse 1.3 the operating point in reset converged only through the transient
+  fallback, and the AC analysis's own operating point then failed at the bias's start-up node.
+- Fix: the deck solves under KLU, as the loop benches do.
+- Run: `signoff sim signoff/yerzo_core.toml aout_cap` at tt, ss_cold and ff_hot: 14.26, 14.71 and
+  13.95 fF, of which 10.06 fF wiring.

@@ -28,13 +28,17 @@ flow/bench.py runs the flow, reads its own reports and fails on any report that 
 
 ## Results
 
-From `signoff sim` of the bench sequencer_flow on 2026-12-24.
+From the bench sequencer_flow in the CI run of commit 087b08a on 2026-12-24 (.ci/run, clean clone),
+after the sequencer's range fix (doc/failures.rst):
 
 | figure | value |
 |---|---|
-| setup_slack_ns | 599.48 (slow) |
-| hold_slack_ns | 0.1152 (fast) |
+| setup_slack_ns | 599.47 |
+| hold_slack_ns | 0.1255 |
 | route_violations | 0 |
 | antenna_violations | 0 |
 
-The worst setup path is CLK through the PH gate to the PH output, launched on the falling edge. Every path into a register has more than 1500 ns. The worst hold path is the RANGE synchroniser (range_meta to range_sync) at the fast corner.
+In the first run, on the RTL before that fix (`signoff sim`, setup 599.48 ns, hold 0.1152 ns), the
+worst setup path was CLK through the PH gate to the PH output, launched on the falling edge, every
+path into a register had more than 1500 ns, and the worst hold path was the RANGE synchroniser
+(range_meta to range_sync) at the fast corner. The paths of the later run were not read.
