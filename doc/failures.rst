@@ -228,3 +228,15 @@ AOUT bench without an operating point
 - Fix: the deck solves under KLU, as the loop benches do.
 - Run: `signoff sim signoff/yerzo_core.toml aout_cap` at tt, ss_cold and ff_hot: 14.26, 14.71 and
   13.95 fF, of which 10.06 fF wiring.
+
+Whole-circuit run stopped under KLU
+-----------------------------------
+
+- Symptom: with .option klu added to benches/function_tt.sp, the nominal run at tt stopped at
+  10.0 us with "Timestep too small ... trouble with node iref_src". Mismatch samples 1 and 2 ran
+  through (-1.66 and -5.16 uV, as before).
+- Cause: not found. The run reaches the fourth clock period after release with the kit's logic
+  cells at transistor level, where the steps are smallest.
+- Fix: function_tt stays on Sparse 1.3. Only the offset and supply-current benches, whose
+  sequencer runs in d_cosim, take KLU with trapezoidal steps (doc/numerical_check.rst).
+- Run: `signoff sim signoff/yerzo.toml function_tt --corner tt` on the extracted core.
