@@ -113,7 +113,8 @@ clock ripple at OUT is larger than that band, so a sample-by-sample test would n
 
 The rows above come from the final CI run on the current core, after SA2's dummy change
 (doc/failures.rst). On 30 samples at tt the fast range's residual is -3.2 uV mean, 1.6 uV sigma,
--5.8 uV worst, from raw offsets of 870 uV sigma in A1 and 730 uV in A2 (doc/mismatch.rst). In doc/corner_runs.rst, on
+-5.8 uV worst, from raw offsets of 870 uV sigma in A1 and 730 uV in A2, and the low-power
+range's is +1.9 uV mean, 1.0 uV sigma, +4.5 uV worst (doc/mismatch.rst). In doc/corner_runs.rst, on
 the earlier core, the residual moved by at most 3.5 uV between input common modes of 0.5 and
 1.5 V and by at most 4 uV between clock duty cycles of 40 and 60%, and READY never came before
 settling for PD falling at any of eight phases of the clock.
@@ -246,15 +247,15 @@ Long records from the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make model-records`` (doc/model_records.rst) runs the model with the parameters that the bench
-``model`` measured at tt on sample 28 (on the core before SA2's dummy change), including each
+``model`` measured at tt on sample 28 (on the current core), including each
 amplifier's common-mode coefficient. These are model figures.
 
 - CMRR of the gain-of-10 stage, input-referred, with VREF and the input moving together by 0.5 V
   peak: 158.7 dB at 10 Hz in the fast range (155.4 dB low-power), 112 dB at 1.4 kHz, 70 dB at
   16 kHz and 25 dB at 440 kHz. Above a few kHz the figure is set by OUT following VREF through
   the stage's closed-loop pole, a property of the stage rather than of the input pairs.
-- Output ripple, input-referred peak lines: 4.06 uV at 500 kHz, 1.31 uV at 1 MHz and 0.51 uV at
-  1.5 MHz in the fast range; 4.53 uV at 100 kHz and 1.45 uV at 200 kHz in the low-power range.
+- Output ripple, input-referred peak lines: 4.10 uV at 500 kHz, 1.29 uV at 1 MHz and 0.52 uV at
+  1.5 MHz in the fast range; 4.55 uV at 100 kHz and 1.45 uV at 200 kHz in the low-power range.
   At OUT they are ten times larger (41 uV peak at the fast clock).
 
 .. image:: model_cmrr.png

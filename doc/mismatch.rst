@@ -6,16 +6,16 @@ offset_lp stimulus, which also print the null nodes) at tt on signoff's mismatch
 through ``signoff sim design/crossings.toml``, on the extracted core (yerzo_bias and the output
 buffers from their schematics). design/runs/mc_report.py reads the runs and writes the table and
 the histogram (build/mc/offset_mc.rst and build/mc/residual_histogram.png; the picture here is a
-copy of the latter, made by that script).
+copy of build/mc_all/residual_histogram.png, made by that script for the current core).
 
 Current core
 ------------
 
-After SA2's NMOS dummy went to three quarters of the switch (doc/failures.rst), the fast range was
-run again on all 30 samples on 2026-12-24 (380 to 558 s a sample;
-``design/runs/mc_report.py build/mc --samples 30 --ranges fast``). The low-power range was
-stopped after its first samples to leave the machine to CI, so it has no 30-sample record on this
-core; CI's offset_lp row runs it on samples 1 to 5 at three corners.
+After SA2's NMOS dummy went to three quarters of the switch (doc/failures.rst), both ranges were
+run again on all 30 samples on 2026-12-24. The fast range ran with gear on Sparse 1.3 (380 to
+558 s a sample), the low-power range after the offset decks moved to trapezoidal steps on KLU
+(doc/numerical_check.rst; 251 to 301 s a sample, seven side by side). The table is
+``design/runs/mc_report.py build/mc_all --samples 30``, on a folder that links the two runs.
 
 =====  ======================================  =======  =========  ==========  ==========  ============
 Range  Quantity                                Samples  Mean (uV)  Sigma (uV)  Worst (uV)  Worst sample
@@ -24,9 +24,15 @@ fast   A1 raw offset, OUT before PHR release   30       -168.2     869.6       -
 fast   A1 raw offset from N1 less VNR (check)  30       -167.4     868.7       -2132.2     2
 fast   A2 raw offset from N2 less VNR          30       61.1       729.5       1447.8      30
 fast   Residual offset                         30       -3.2       1.6         -5.8        8
+lp     A1 raw offset, OUT before PHR release   30       -133.6     983.5       -2335.4     2
+lp     A1 raw offset from N1 less VNR (check)  30       -133.2     991.8       -2363.7     2
+lp     A2 raw offset from N2 less VNR          30       39.5       759.8       1502.5      30
+lp     Residual offset                         30       1.9        1.0         4.5         17
 =====  ======================================  =======  =========  ==========  ==========  ============
 
-Every sample holds the residual within 100 uV and within the 20 uV stretch goal.
+Every sample holds the residual within 100 uV and within the 20 uV stretch goal, in both ranges.
+Sample 17, which missed the stretch goal in the low-power range on the earlier core (21.5 uV), is
+the worst there again at 4.5 uV.
 
 .. image:: mismatch_histogram.png
    :width: 300

@@ -35,14 +35,14 @@ Running the records
 ``make model-records`` runs model/records.py, which reads the model bench's parameter file,
 builds tb/yerzo_model_records_tb.sv (with tb/yerzo_model_recorder.sv, the model, its d_cosim top
 and the sequencer's RTL) with Verilator in two parts, runs them, and writes the tables to
-build/model_records/records.rst and the two plots below to doc/. The runs of 2026-12-24 took 54 and 68 s.
+build/model_records/records.rst and the two plots below to doc/. Its last run, on 2026-12-24, took 73 s.
 
 The parameters come from build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt, which
 ``signoff sim signoff/yerzo.toml model --corner tt`` writes as the exact -G options that it gives
-Verilator. They were measured on the extracted core at tt, on mismatch sample 28, before SA2's NMOS dummy
-went to three quarters of the switch (doc/failures.rst), so the charge steps and the residual
-below are those of the earlier core. The records set
-VIN_V to 0, so the input sits at VREF. The figures that matter here:
+Verilator. They were measured on the extracted core at tt, on mismatch sample 28, after SA2's
+NMOS dummy went to three quarters of the switch (doc/failures.rst), in a model bench run of
+284 s. That change moved STEP_CA_V from -85 to -30 uV and GAP_CA_V from 306 to 248 uV and left
+the common-mode terms as they were. The records set VIN_V to 0, so the input sits at VREF. The figures that matter here:
 
 ==============================  =============
 Parameter                       tt, sample 28
@@ -133,9 +133,10 @@ about 50 dB better, at 158.7 dB. The two are not like for like: the transistor r
 and ff_hot on nominal models, and the model is at tt on sample 28. The gap also says what the
 model leaves out. Its charge steps (STEP_CA_V, STEP_CB_V, GAP_CA_V, GAP_CB_V) are measured at one
 common mode only, while in the circuit they move with the voltage on the switched nodes, and
-they set the residual directly. The model's steady-state residual, 11.5 uV fast and 14.1 uV
-low-power, sits close to the transistors' +13.4 and +18.4 uV at tt (means of 30 samples,
-doc/mismatch.rst).
+they set the residual directly. The model's steady-state residual, -5.0 uV fast and -2.4 uV
+low-power (the ripple records' means over the gain), is 1.8 and 4.3 uV from the
+transistors' -3.2 and +1.9 uV at tt (means of 30 samples, doc/mismatch.rst). On the earlier core
+the two had agreed within 4 uV as well (model 11.5 and 14.1 uV, transistors 13.4 and 18.4 uV).
 
 Output ripple
 -------------
@@ -152,8 +153,8 @@ lies between them is at the level of rounding.
 =====  =======  ==========  =======  =======  =======  =======  ========
 Range  Clock    Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)  RMS (uV)
 =====  =======  ==========  =======  =======  =======  =======  ========
-fast   500 kHz  4.063       1.305    0.509    0.381    0.192    3.059
-lp     100 kHz  4.529       1.445    0.613    0.452    0.237    3.416
+fast   500 kHz  4.095       1.294    0.518    0.378    0.196    3.079
+lp     100 kHz  4.545       1.452    0.615    0.454    0.238    3.428
 =====  =======  ==========  =======  =======  =======  =======  ========
 
 In the plot the lines of the two ranges are moved 3% apart where harmonics coincide. At the
