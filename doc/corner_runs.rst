@@ -9,12 +9,12 @@ after the repairs R9 to R13; build/TARGET/runs holds each run's deck and log. Co
 of signoff/yerzo.toml: ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs.
 
-The input-range, duty-cycle, PD-phase and stress runs below were made before SA2's NMOS dummy
-went from half to three quarters of the switch (doc/failures.rst), which moved the residual
-offset at 1.0 V by about -10 to -28 uV and left the null loops and the timing as they were. They have
-not been run again since; the offsets below are those of the earlier core, and what they show
-(the change with common mode and duty cycle) is a difference between runs of the same core. Limits are the specification's: 100 uV residual offset,
-20 us to READY in the fast range, READY never before the output settles.
+The input-range and duty-cycle runs were made again on 2026-12-24 after SA2's NMOS dummy went
+from half to three quarters of the switch (doc/failures.rst), with the offset decks on
+trapezoidal steps and KLU (doc/numerical_check.rst). The PD-phase and stress runs were made
+before that change and not since; the change moved the residual offset and left the null loops
+and the timing as they were. Limits are the specification's: 100 uV residual offset, 20 us to
+READY in the fast range, READY never before the output settles.
 
 Input common mode (make input-range)
 ------------------------------------
@@ -26,19 +26,20 @@ Raw is A1's offset before PHR release; N1 and N2 less VNR are the stored nulls.
 =====  =======  ========  =============  ===========  ==============  ==============
 Range  Corner   VREF (V)  Residual (uV)  A1 raw (uV)  N1-VNR (mV)     N2-VNR (mV)
 =====  =======  ========  =============  ===========  ==============  ==============
-fast   ss_cold  0.5       +5.38          +19.28       -0.162          +0.021
-fast   ss_cold  1.5       +1.90          -8.30        +0.120          +0.049
-fast   ff_hot   0.5       +30.69         +86.59       -0.563          +0.149
-fast   ff_hot   1.5       +28.40         +22.60       +0.078          +0.144
-lp     ss_cold  0.5       +10.01         +59.04       -0.493          +0.011
-lp     ss_cold  1.5       +9.40          +30.10       -0.202          +0.013
-lp     ff_hot   0.5       +30.86         +126.07      -0.957          +0.115
-lp     ff_hot   1.5       +30.50         +74.30       -0.435          +0.104
+fast   ss_cold  0.5       -4.58          +19.28       -0.261          +0.038
+fast   ss_cold  1.5       -8.30          -8.30        +0.019          +0.066
+fast   ff_hot   0.5       +5.57          +86.59       -0.813          +0.191
+fast   ff_hot   1.5       +3.20          +22.60       -0.173          +0.186
+lp     ss_cold  0.5       +0.07          +59.04       -0.593          +0.028
+lp     ss_cold  1.5       -0.60          +30.10       -0.301          +0.030
+lp     ff_hot   0.5       +5.87          +126.07      -1.208          +0.157
+lp     ff_hot   1.5       +5.40          +74.30       -0.685          +0.146
 =====  =======  ========  =============  ===========  ==============  ==============
 
-All eight runs hold the residual within 100 uV. The ff_hot runs miss the 20 uV stretch goal
-(+28.4 to +30.9 uV), as offset_fast and offset_lp do at ff_hot at 1.0 V in CI; the common mode
-moves the residual by at most 3.5 uV. Each run took 280 to 348 s.
+All eight runs hold the residual within 100 uV and within the 20 uV stretch goal. The common
+mode moves the residual by at most 3.7 uV (fast range, ss_cold). Each run took 222 to 287 s,
+eight side by side. On the earlier core the same runs read +1.90 to +30.86 uV, and the ff_hot
+runs missed the stretch goal.
 
 Clock duty cycle (make duty)
 ----------------------------
@@ -49,19 +50,21 @@ models, design/runs/listing.py.
 ============  =======  ====  =============  ===========  ============  ==========
 Bench         Corner   Duty  Residual (uV)  Raw (uV)     Settled (us)  READY (us)
 ============  =======  ====  =============  ===========  ============  ==========
-offset_fast   ss_cold  0.4   +4.4           +1.8
-offset_fast   ss_cold  0.6   +0.4           +1.8
-offset_fast   ff_hot   0.4   +27.9          +37.9
-offset_fast   ff_hot   0.6   +26.9          +37.9
+offset_fast   ss_cold  0.4   -5.63          +1.8
+offset_fast   ss_cold  0.6   -9.7           +1.8
+offset_fast   ff_hot   0.4   +2.7           +37.9
+offset_fast   ff_hot   0.6   +1.7           +37.9
 wake_fast     ss_cold  0.4                               9.99          17.992
 wake_fast     ss_cold  0.6                               9.99          17.992
 wake_fast     ff_hot   0.4                               11.99         17.991
 wake_fast     ff_hot   0.6                               9.99          17.991
 ============  =======  ====  =============  ===========  ============  ==========
 
-Every run holds its limits: residual within 100 uV, READY at 17.99 us against 20 us, and READY
-6.0 to 8.0 us after the output settles. The 40% duty at ff_hot settles one clock period later
-than the 60% duty, which leaves 6.0 us between settling and READY, the least of these runs.
+Every run holds its limits: residual within 100 uV (and within the 20 uV stretch goal), READY at
+17.99 us against 20 us, and READY 6.0 to 8.0 us after the output settles. The duty cycle moves
+the residual by at most 4.1 uV (ss_cold). The 40% duty at ff_hot settles one clock period later
+than the 60% duty, which leaves 6.0 us between settling and READY, the least of these runs; the
+wake figures are the same as on the earlier core. Each run took 174 to 257 s.
 
 PD against the clock phase (make pd-phase)
 ------------------------------------------

@@ -128,7 +128,7 @@ Against the transistors
 -----------------------
 
 doc/corner_runs.rst (make input-range) found that moving VREF and the input from 0.5 to 1.5 V
-moves the residual by at most 3.5 uV, at least 109.1 dB at DC. The model's low-frequency end is
+moves the residual by at most 3.7 uV, at least 108.6 dB at DC. The model's low-frequency end is
 about 50 dB better, at 158.7 dB. The two are not like for like: the transistor runs are at ss_cold
 and ff_hot on nominal models, and the model is at tt on sample 28. The gap also says what the
 model leaves out. Its charge steps (STEP_CA_V, STEP_CB_V, GAP_CA_V, GAP_CB_V) are measured at one

@@ -31,8 +31,8 @@ PLOTTED_HARMONICS = 20
 MIN_RIPPLE_PERIODS = 64
 PNG_LIMIT = 60_000
 
-# doc/corner_runs.rst: VREF and the input at 0.5 and 1.5 V move the residual by at most 3.5 uV.
-TRANSISTOR_UV_PER_V = 3.5
+# doc/corner_runs.rst: VREF and the input at 0.5 and 1.5 V move the residual by at most 3.7 uV.
+TRANSISTOR_UV_PER_V = 3.7
 
 
 class RecordError(RuntimeError):
