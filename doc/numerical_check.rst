@@ -20,7 +20,7 @@ kept for every run.
 Integration method and solver of the offset benches
 ---------------------------------------------------
 
-The offset and supply-current benches override the configured method with trapezoidal
+The offset, supply-current and wake benches override the configured method with trapezoidal
 integration on the KLU solver (.option method=trap klu in each deck), to cut CI time. Each clock
 edge costs about 500 time steps of 25 to 40 ps while the non-overlap generator and the switches
 move, and the PSP models' evaluation takes about 80% of the CPU time. We ran offset_fast and
@@ -43,3 +43,10 @@ VREF from 22 to 62 us spread by less than 0.02 uV with either method (gear on KL
 KLU, from the runs' wrdata), so the mean does not drift with integration error at the edges. Trapezoidal steps are kept out of function_tt, where the kit's
 logic cells once lost a flop's state under trap at reltol=1e-3 (doc/failures.rst), and KLU is
 kept out of it too, since it stopped the nominal run at 10 us (doc/failures.rst).
+
+The wake benches (wake_fast and wake_lp) took the same override after a paired run through
+``signoff sim signoff/yerzo.toml wake_fast wake_lp --corner ff_hot`` on its three mismatch
+samples, once with the decks as they were and once with the override, six runs side by side each
+time. Every row read the same figures: settling 9.99 to 11.99 us, READY 17.99 us and 69.99 us,
+READY after settling 6.00 to 8.00 us and 30.0 to 40.0 us, with READY's time within 0.3 ns.
+The runs took 117 to 155 s against 162 to 210 s, and the six together 159 s against 214 s.
