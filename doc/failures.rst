@@ -237,6 +237,6 @@ Whole-circuit run stopped under KLU
   through (-1.66 and -5.16 uV, as before).
 - Cause: not found. The run reaches the fourth clock period after release with the kit's logic
   cells at transistor level, where the steps are smallest.
-- Fix: function_tt stays on Sparse 1.3. Only the offset and supply-current benches, whose
+- Fix: function_tt stays on Sparse 1.3. Only the offset, supply-current and wake benches, whose
   sequencer runs in d_cosim, take KLU with trapezoidal steps (doc/numerical_check.rst).
 - Run: `signoff sim signoff/yerzo.toml function_tt --corner tt` on the extracted core.

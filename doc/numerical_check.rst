@@ -17,8 +17,8 @@ reltol 1e-5               -41.31
 The change is -0.08 uV, far below the 100 uV limit and the 20 uV stretch goal, so reltol=1e-4 is
 kept for every run.
 
-Integration method and solver of the offset benches
----------------------------------------------------
+Integration method and solver of the clocked benches
+----------------------------------------------------
 
 The offset, supply-current and wake benches override the configured method with trapezoidal
 integration on the KLU solver (.option method=trap klu in each deck), to cut CI time. Each clock
