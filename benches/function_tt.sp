@@ -21,6 +21,11 @@ Yerzo whole circuit with the sequencer as transistors, fast range
 * The Yosys netlist of rtl/yerzo_sequencer.sv on sg13g2_stdcell, made by make.
 Xsequencer clk pd range wake3 wake2 wake1 wake0 seq_ph seq_phr seq_pd seq_range seq_ready vddd 0 yerzo_sequencer
 
+* SOLVER
+* Trapezoidal steps at reltol=1e-4 (doc/numerical_check.rst). KLU stays out, since it stopped
+* the nominal run at 10 us (doc/failures.rst).
+.option method=trap
+
 .control
 save out vref seq_phr ready
 tran 10n 62u uic

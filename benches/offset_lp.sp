@@ -10,7 +10,7 @@ Yerzo residual offset, low-power range
 
 * SOLVER
 * Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst). The kit's logic cells stay on gear in function_tt.
+* mean to 0.03 uV (doc/numerical_check.rst).
 .option method=trap klu
 
 * The null settles about 60 us after PD falls and READY rises near 80 us. The mean is taken over

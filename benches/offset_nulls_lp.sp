@@ -17,7 +17,7 @@ Vref vref 0 PWL(0 0 0.5u {vref_level})
 
 * SOLVER
 * Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst). The kit's logic cells stay on gear in function_tt.
+* mean to 0.03 uV (doc/numerical_check.rst).
 .option method=trap klu
 
 * The drawn core's devices carry no names to probe, so the null ratios are the block benches'

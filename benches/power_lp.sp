@@ -10,7 +10,7 @@ Yerzo supply current, low-power range
 
 * SOLVER
 * Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst). The kit's logic cells stay on gear in function_tt.
+* mean to 0.03 uV (doc/numerical_check.rst).
 .option method=trap klu
 
 * VDDA current plus the IREF pin's, which the product draws from VDDA too, averaged over the 20

@@ -40,9 +40,7 @@ offset_lp, ss       0                0                373 s         258 s
 The figures agree to 0.03 uV and the runs take about 30% less time (a quarter fewer time
 points and iterations). In offset_fast at tt and ss_cold, the 20 per-period means of OUT less
 VREF from 22 to 62 us spread by less than 0.02 uV with either method (gear on KLU and trap on
-KLU, from the runs' wrdata), so the mean does not drift with integration error at the edges. Trapezoidal steps are kept out of function_tt, where the kit's
-logic cells once lost a flop's state under trap at reltol=1e-3 (doc/failures.rst), and KLU is
-kept out of it too, since it stopped the nominal run at 10 us (doc/failures.rst).
+KLU, from the runs' wrdata), so the mean does not drift with integration error at the edges.
 
 The wake benches (wake_fast and wake_lp) took the same override after a paired run through
 ``signoff sim signoff/yerzo.toml wake_fast wake_lp --corner ff_hot`` on its three mismatch
@@ -50,3 +48,12 @@ samples, once with the decks as they were and once with the override, six runs s
 time. Every row read the same figures: settling 9.99 to 11.99 us, READY 17.99 us and 69.99 us,
 READY after settling 6.00 to 8.00 us and 30.0 to 40.0 us, with READY's time within 0.3 ns.
 The runs took 117 to 155 s against 162 to 210 s, and the six together 159 s against 214 s.
+
+function_tt, where the sequencer runs as the kit's transistors, takes trapezoidal steps on
+Sparse 1.3 (.option method=trap). KLU stopped its nominal run at 10 us (doc/failures.rst), and
+the kit's logic cells once lost a flop's state under trap at the default reltol of 1e-3, which
+is why the configuration holds reltol at 1e-4. Through ``signoff sim signoff/yerzo.toml
+function_tt --corner tt`` (nominal, samples 1 and 2, three runs side by side) trap read -2.90,
+-1.68 and -5.15 uV and READY at 17.99 us, against -2.92, -1.67 and -5.15 uV and 17.99 us in the
+CI run of commit 6052b22 on gear. The runs took 409 to 431 s, against 515 to 523 s for the same
+three on gear in an earlier run on this machine.
