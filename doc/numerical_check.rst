@@ -56,4 +56,4 @@ is why the configuration holds reltol at 1e-4. Through ``signoff sim signoff/yer
 function_tt --corner tt`` (nominal, samples 1 and 2, three runs side by side) trap read -2.90,
 -1.68 and -5.15 uV and READY at 17.99 us, against -2.92, -1.67 and -5.15 uV and 17.99 us in the
 CI run of commit 6052b22 on gear. The runs took 409 to 431 s, against 515 to 523 s for the same
-three on gear in an earlier run on this machine.
+three on gear in an earlier run on this machine, on the core before SA2's dummy change.
