@@ -72,7 +72,7 @@ Every figure names its source:
   with its parameters simulated on the extracted core at the same corner.
 
 Unless a row says otherwise, CI figures come from the whole ``signoff run signoff/yerzo.toml``
-of a clean clone on 2026-12-24 (.ci/run, commit 087b08a). Corners: tt is
+of a clean clone on 2026-12-25 (.ci/run, commit 71efcc6). Corners: tt is
 3.3 V, 27 C, VDDD 1.2 V; ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
 
@@ -95,11 +95,11 @@ Offset and wake-up
 ==================================  =============  ===============================  ===================================  =========
 Figure                              Limit          Value                            Runs                                 Source
 ==================================  =============  ===============================  ===================================  =========
-Residual input offset, fast range   within 100 uV  -9.08 uV (-9.08 to +4.4)         offset_fast, 3 corners x 5 samples   extracted
-Residual input offset, low power    within 100 uV  +6.9 uV (-0.77 to +6.9)          offset_lp, 3 corners x 5 samples     extracted
-Offset stretch goal, both ranges    within 20 uV   met (worst -9.08 and +6.9 uV)    as above                             extracted
-Offset, sequencer as transistors    within 100 uV  -2.92 uV                         function_tt, tt                      extracted
-Same on mismatch samples (own)      within 100 uV  -5.15 uV (-5.15, -1.67)          function_tt, tt samples 1 and 2      extracted
+Residual input offset, fast range   within 100 uV  -9.03 uV (-9.03 to +4.5)         offset_fast, 3 corners x 5 samples   extracted
+Residual input offset, low power    within 100 uV  +6.9 uV (-0.75 to +6.9)          offset_lp, 3 corners x 5 samples     extracted
+Offset stretch goal, both ranges    within 20 uV   met (worst -9.03 and +6.9 uV)    as above                             extracted
+Offset, sequencer as transistors    within 100 uV  -2.90 uV                         function_tt, tt                      extracted
+Same on mismatch samples (own)      within 100 uV  -5.15 uV (-5.15, -1.68)          function_tt, tt samples 1 and 2      extracted
 Settling after PD, fast range       20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples     extracted
 PD to READY, fast range             20 us          17.99 us                         wake_fast, every run                 extracted
 READY after settling, fast          at least 0     6.00 us                          wake_fast                            extracted
@@ -137,13 +137,11 @@ Phase margin, low-power range                at least 55   69.9 deg (69.9 to 72.
 A2's own loop through N2 and CA, margin      at least 55   85.4 deg fast, 86.7 deg low      azloop_*      extracted
 Null loop through N1 and CB, margin          at least 55   74.1 deg fast, 71.2 deg low      nullloop_*    extracted
 Loop signs at the lowest frequency (own)     at least 1    5.2e6, 5367, 1800                the above     extracted
-Capacitance on A2's output AOUT, reset       at most 20    14.7 fF (13.9 to 14.7)           aout_cap      extracted
+Capacitance on A2's output AOUT, reset       at most 20    14.71 fF (13.95 to 14.71)        aout_cap      extracted
 ===========================================  ============  ===============================  ============  ==========
 
 The main loop is measured in unity feedback with phase B frozen (A2 driving N1), into 10 pF
-in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot. In the final CI run
-nullloop_fast stopped on a second operating point at ff_hot; its 74.1 deg there comes from
-``signoff sim`` after the deck moved to KLU (doc/failures.rst).
+in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
 
 .. image:: datasheet_loop.png
    :width: 480
@@ -267,7 +265,8 @@ amplifier's common-mode coefficient. These are model figures.
 Open items
 ----------
 
-- CI on 8 cores takes longer than the 30 minutes aimed at (README.md gives the time per bench).
+- CI on 8 cores takes 39 minutes, longer than the 30 minutes aimed at; doc/ci_time.rst gives the
+  time per bench, three attempts and the floor of about 35 minutes.
 - The specification asks for LU.b and the wide-line spacings to be measured by a script of the
   project's own too; signoff's DRC checks them, and no own script is built.
 - function_tt_raw (own row) misses on mismatch sample 1, whose raw offset (0.17 mV) is under the

@@ -56,7 +56,7 @@ Findings of the plan review
      - The CPU budget covered one run, not the whole sign-off.
      - medium
      - Per-run limits of 2 minutes for an offset or power run, 1 minute for a wake run and 10 minutes for function_tt.
-     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 6218 s (104 core-minutes) and the spec check 983 s of wall time, inside the 150 core-minutes. The longest offset_lp run took 154 s and the wake runs up to 69 s, over the 2 minutes and 1 minute allowed a run; function_tt took up to 389 s, inside its 10 minutes. On the extracted core (CI of commit f6fe570): 75 runs took 15635 s (261 core-minutes) and the spec check 2308 s, over the 150 core-minutes; the longest offset run took 402 s and the wake runs 175 s, function_tt 586 s. The extracted netlist's 1371 capacitors make each run about 2.4 times slower; this stays open.
+     - One whole ``signoff run`` on 8 cores; the CPU time of each bench is in README.md. Result: 75 runs took 6218 s (104 core-minutes) and the spec check 983 s of wall time, inside the 150 core-minutes. The longest offset_lp run took 154 s and the wake runs up to 69 s, over the 2 minutes and 1 minute allowed a run; function_tt took up to 389 s, inside its 10 minutes. On the extracted core (CI of commit f6fe570): 75 runs took 15635 s (261 core-minutes) and the spec check 2308 s, over the 150 core-minutes; the longest offset run took 402 s and the wake runs 175 s, function_tt 586 s. The extracted netlist's 1371 capacitors make each run about 2.4 times slower; this stays open. After the offset, wake and function_tt decks moved to trapezoidal steps (KLU where it holds), the CI run of commit 71efcc6 used 212 core-minutes in the spec check and took 1850 s, the longest offset run 284 s, the wake runs up to 156 s and function_tt 501 s; doc/ci_time.rst keeps the attempts and the floor.
 
 Cases read against the plan later
 ---------------------------------

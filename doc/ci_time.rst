@@ -1,0 +1,72 @@
+CI time
+=======
+
+CI aims at 30 minutes on 8 cores. Nearly all of it is the spec check of signoff/yerzo.toml,
+which simulates the extracted core at three corners with the locked sample counts, and its three
+planted faults. The build, the Python tests and signoff/yerzo_core.toml take about a minute
+together (yerzo_core.toml 35 s).
+
+Where the time goes
+-------------------
+
+The table is from the CI run of commit 71efcc6 (.ci/run, clean clone, empty HOME, 2026-12-25),
+read from the start and end times of each run's files in build/signoff/yerzo/spec. Times are
+with eight runs side by side. That run took 2342 s in all: 1850 s for the spec check and 439 s
+for the faults.
+
+===============  ====  ============  ============
+Bench            Runs  Longest run   Core-minutes
+===============  ====  ============  ============
+offset_fast      15    251 s         54.9
+offset_lp        15    284 s         66.7
+function_tt      3     501 s         24.6
+wake_fast        9     156 s         21.3
+wake_lp          9     133 s         18.3
+model            3     243 s         11.6
+power_fast, _lp  2     290 s         9.2
+the rest         24    64 s          5.4
+===============  ====  ============  ============
+
+The spec check used 212 core-minutes, which cannot take less than 26.5 minutes on 8 cores. The
+three faults run side by side after it, and model_cb_tenth sets their time: it draws the layout
+again and runs the model bench at three corners, two at a time, and the transistor wake-up is
+most of each corner. So even with every core busy the whole time, CI needs about 35 minutes.
+Each clock edge costs about 500 time steps of 25 to 40 ps while the non-overlap generator and
+the switches move, and the PSP models' evaluation takes about 80% of the CPU time (ngspice's
+rusage), so a run's time follows the number of clock edges that it simulates.
+
+What sets the floor, and stays:
+
+- The locked rows ask for 5 mismatch samples at 3 corners in each range, 30 offset runs.
+- The specification takes the offset as the mean over 20 clock periods after the null settles,
+  62 us of simulation in the fast range and 300 us in the low-power range. The per-period means
+  are flat to 0.02 uV from 22 us (doc/numerical_check.rst), so 4 periods would give the same
+  figure at about half the cost, but the 20 periods are the specification's.
+- Every row simulates the extracted netlist, about 2.4 times slower than the schematic.
+
+The scheduler starts runs in the order of the rows, the locked ones first. function_tt's two
+mismatch samples belong to a row of the project's own, so they start last, at about 1340 s, and
+run with the cores otherwise idle for the last 280 s of the spec check.
+
+Attempts
+--------
+
+1. KLU in place of Sparse 1.3 on the long transients. On a 12 us copy of offset_fast (tt,
+   sample 1, four runs side by side) it took 63 s against 88 s, with the same figure over the
+   whole 62 us run (-1.96 uV). In function_tt it stopped the nominal run at 10 us
+   (doc/failures.rst), so function_tt stays on Sparse 1.3.
+2. Trapezoidal steps on KLU in the offset, supply-current and wake benches, with reltol at
+   1e-4 as configured. The figures agree with gear to 0.03 uV and the wake times to 0.3 ns, and
+   the runs take 27 to 30% less time with eight side by side (doc/numerical_check.rst). With
+   attempts 1 and 2, CI went from 3710 s (the landing of commit 61077b3) to 2517 s (commit
+   6052b22). The spec check took 3060 s in the CI run of commit 087b08a, before both, and
+   2034 s in that of 6052b22.
+3. Trapezoidal steps in function_tt, on Sparse 1.3, to shorten the tail that its last two runs
+   make. Its three figures moved by at most 0.02 uV (doc/numerical_check.rst). In the CI run of
+   commit 71efcc6 its longest run took 501 s against 632 s, the spec check 1850 s against
+   2034 s, and CI 2342 s against 2517 s.
+
+CI time stays above the 30 minutes aimed at, at 39 minutes, and signoff/pending lists it. What is
+left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the
+specification's 20-period mean fix. Running the two configurations side by side would save
+nothing, because yerzo_core.toml takes 35 s.

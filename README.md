@@ -32,7 +32,7 @@ clock, releases the null reset after power-down and raises READY once the output
 ## Results
 
 doc/datasheet.rst is the datasheet; this table follows it. The figures come from the whole
-`signoff run signoff/yerzo.toml` of .ci/run in a clean clone of commit 087b08a on 2026-12-24,
+`signoff run signoff/yerzo.toml` of .ci/run in a clean clone of commit 71efcc6 on 2026-12-25,
 unless a row names another run. In that run the drawn core (A1, A2, the switch block with CA and
 CB, the four level shifters) is simulated from its extracted netlist; the bias block, the kit's
 buffers and the sequencer's kit cells come from their SPICE netlists, so signoff marks the decks
@@ -40,11 +40,11 @@ that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and 
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| offset_fast | within 100 uV | -9.08 uV (-9.08 to +4.4) | offset_fast, 3 corners x 5 samples | extracted |
-| offset_lp | within 100 uV | +6.9 uV (-0.77 to +6.9) | offset_lp, 3 corners x 5 samples | extracted |
-| offset stretch, both ranges | within 20 uV | met (-9.08 and +6.9 uV) | as above | extracted |
-| function_tt | within 100 uV | -2.92 uV | function_tt, tt, sequencer as transistors | extracted |
-| function_tt_seeded (own) | within 100 uV | -5.15 uV (-5.15 and -1.67) | function_tt, tt samples 1 and 2 | extracted |
+| offset_fast | within 100 uV | -9.03 uV (-9.03 to +4.5) | offset_fast, 3 corners x 5 samples | extracted |
+| offset_lp | within 100 uV | +6.9 uV (-0.75 to +6.9) | offset_lp, 3 corners x 5 samples | extracted |
+| offset stretch, both ranges | within 20 uV | met (-9.03 and +6.9 uV) | as above | extracted |
+| function_tt | within 100 uV | -2.90 uV | function_tt, tt, sequencer as transistors | extracted |
+| function_tt_seeded (own) | within 100 uV | -5.15 uV (-5.15 and -1.68) | function_tt, tt samples 1 and 2 | extracted |
 | function_tt_raw (own) | at least 1 mV | 0.168 mV on sample 1, a listed miss; 2.133 mV on sample 2 | function_tt | extracted |
 | wake_fast_settle | at most 20 us | 11.99 us (9.99 to 11.99) | wake_fast, 3 corners x 3 samples | extracted |
 | wake_fast_ready | at most 20 us | 17.99 us | wake_fast | extracted |
@@ -53,7 +53,7 @@ that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and 
 | gbw_fast | at least 5 MHz | 6.50 MHz (6.50 to 7.57) | loop_fast | extracted |
 | pm_fast, pm_lp | at least 55 deg | 70.8 deg, 69.9 deg | loop_fast, loop_lp | extracted |
 | null_amp_pm_fast, _lp | at least 55 deg | 85.4 deg, 86.7 deg | azloop_fast, azloop_lp | extracted core alone |
-| null_loop_pm_fast, _lp | at least 55 deg | 74.06 deg (signoff sim, after the KLU fix), 71.2 deg | nullloop_fast, nullloop_lp | extracted core alone |
+| null_loop_pm_fast, _lp | at least 55 deg | 74.06 deg, 71.2 deg | nullloop_fast, nullloop_lp | extracted core alone |
 | loop, null-amplifier and null-loop signs (own) | at least 1 | 5.2e6, 5367, 1800 (worst of each kind) | the loop benches | as their loops |
 | idd_fast, idd_lp | 0.5 mA, 0.12 mA | 0.312 mA, 0.0936 mA | power_fast, power_lp, tt | extracted |
 | idd_pd | at most 1 uA | 1.9 nA | power_down, ff_hot | extracted |
@@ -62,15 +62,17 @@ that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and 
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | sequencer (Verilator, Icarus) | RTL and model |
 | flow_setup, flow_hold | at least 0 | 599.47 ns, 0.126 ns | sequencer_flow | routed sequencer |
 | flow_route, flow_antenna | 0 | 0, 0 | sequencer_flow | routed sequencer |
-| aout_cap (yerzo_core.toml) | at most 20 fF | 14.7 fF (13.9 to 14.7) | `signoff sim signoff/yerzo_core.toml aout_cap`, 3 corners, before SA2's dummy change | extracted core alone |
+| aout_cap (yerzo_core.toml) | at most 20 fF | 14.71 fF (13.95 to 14.71) | aout_cap, 3 corners, signoff/yerzo_core.toml in the same CI run | extracted core alone |
 
-In that run nullloop_fast at ff_hot stopped on a second operating point, and the two layout
-faults' builds collided in /tmp; both are mended in later commits (doc/failures.rst), which were
-not run through a whole CI before this landing. The spec check took 3060 s on 8 cores (about 54
-minutes for CI as a whole), against the 30 minutes aimed at; signoff/pending lists it. Of the
-runs, the 30 offset runs take about two thirds of the CPU time, each 6 to 7 minutes on the
-extracted core, whose netlist carries 1371 capacitors; function_tt takes up to 10 minutes and
-the model bench about 4 minutes a corner.
+The planted faults were caught in that run: miller_cap_tenth by pm_fast (1.42 deg), model_cb_tenth
+by model_wake (-20.0%) and ready_from_pd by sequencer_bench (156 failures). signoff/yerzo.toml ends
+SIGNOFF OPEN on function_tt_raw, a listed miss. signoff/yerzo_core.toml ends SIGNOFF PASS and catches
+its layout fault, cb_top_via_missing, by LVS.
+
+CI took 2342 s (39 minutes) on 8 cores, of which 1850 s for the spec check and 439 s for the
+faults, against the 30 minutes aimed at; signoff/pending lists it. doc/ci_time.rst gives the time
+of each bench, the three attempts that took CI down from 3710 s, and the floor of about 35 minutes
+that the locked sample counts and the 20-period offset mean leave on 8 cores.
 
 ## Commands
 

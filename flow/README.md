@@ -28,7 +28,7 @@ flow/bench.py runs the flow, reads its own reports and fails on any report that 
 
 ## Results
 
-From the bench sequencer_flow in the CI run of commit 087b08a on 2026-12-24 (.ci/run, clean clone),
+From the bench sequencer_flow in the CI run of commit 71efcc6 on 2026-12-25 (.ci/run, clean clone),
 after the sequencer's range fix (doc/failures.rst):
 
 | figure | value |
