@@ -9,12 +9,12 @@ after the repairs R9 to R13; build/TARGET/runs holds each run's deck and log. Co
 of signoff/yerzo.toml: ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs.
 
-The input-range and duty-cycle runs were made again on 2026-12-24 after SA2's NMOS dummy went
-from half to three quarters of the switch (doc/failures.rst), with the offset decks on
-trapezoidal steps and KLU (doc/numerical_check.rst). The PD-phase and stress runs were made
-before that change and not since; the change moved the residual offset and left the null loops
-and the timing as they were. Limits are the specification's: 100 uV residual offset, 20 us to
-READY in the fast range, READY never before the output settles.
+Every run below was made again on 2026-12-24 and 2026-12-25 after SA2's NMOS dummy went from
+half to three quarters of the switch (doc/failures.rst), with the offset and wake decks on
+trapezoidal steps and KLU (doc/numerical_check.rst). The change moved the residual offset; the
+PD-phase and stress runs came out the same as on the earlier core. Limits are the
+specification's: 100 uV residual offset, 20 us to READY in the fast range, READY never before
+the output settles.
 
 Input common mode (make input-range)
 ------------------------------------
@@ -88,7 +88,7 @@ PD falls (us)  after CLK rise (ns)  settled (us)  READY (us)  READY less settled
 
 READY never comes before settling; it follows settling by 8.00 us at every phase, because both
 are counted from the same clock edge after PD. The latest READY, 17.99 us, is for PD falling just
-after a rising edge. Each run took 178 to 223 s.
+after a rising edge. Each run took 148 to 161 s, eight side by side.
 
 Voltages across the devices (make stress)
 -----------------------------------------

@@ -116,8 +116,8 @@ The rows above come from the final CI run on the current core, after SA2's dummy
 -5.8 uV worst, from raw offsets of 870 uV sigma in A1 and 730 uV in A2, and the low-power
 range's is +1.9 uV mean, 1.0 uV sigma, +4.5 uV worst (doc/mismatch.rst). In doc/corner_runs.rst
 the residual moves by at most 3.7 uV between input common modes of 0.5 and 1.5 V and by at most
-4.1 uV between clock duty cycles of 40 and 60%, at ss_cold and ff_hot. On the earlier core, READY
-never came before settling for PD falling at any of eight phases of the clock.
+4.1 uV between clock duty cycles of 40 and 60%, at ss_cold and ff_hot, and READY never comes
+before settling for PD falling at any of eight phases of the clock.
 
 .. image:: mismatch_histogram.png
    :width: 300
