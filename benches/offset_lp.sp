@@ -7,11 +7,7 @@ Yerzo residual offset, low-power range
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/sequencer_rtl.inc
 .include $ROOT/benches/include/macro.inc
-
-* SOLVER
-* Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst).
-.option method=trap klu
+.include $ROOT/benches/include/clocked_solver.inc
 
 * The null settles about 60 us after PD falls and READY rises near 80 us. The mean is taken over
 * the 20 clock periods from 100 us.

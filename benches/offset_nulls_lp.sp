@@ -14,11 +14,7 @@ Vref vref 0 PWL(0 0 0.5u {vref_level})
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/sequencer_rtl.inc
 .include $ROOT/benches/include/macro.inc
-
-* SOLVER
-* Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst).
-.option method=trap klu
+.include $ROOT/benches/include/clocked_solver.inc
 
 * The drawn core's devices carry no names to probe, so the null ratios are the block benches'
 * figures at tt (main_amp_ac and null_amp_ac), within about 1% on a mismatch sample.

@@ -7,11 +7,7 @@ Yerzo supply current, fast range
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/sequencer_rtl.inc
 .include $ROOT/benches/include/macro.inc
-
-* SOLVER
-* Trapezoidal steps on KLU run this deck about a third faster than gear on Sparse, with the same
-* mean to 0.03 uV (doc/numerical_check.rst).
-.option method=trap klu
+.include $ROOT/benches/include/clocked_solver.inc
 
 * VDDA current plus the IREF pin's, which the product draws from VDDA too, averaged over the 20
 * clock periods after READY. The load and feedback currents come from the output stage and count.

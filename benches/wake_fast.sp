@@ -7,10 +7,7 @@ Yerzo wake-up from power-down, fast range
 .include $ROOT/benches/include/logic_pins.inc
 .include $ROOT/benches/include/sequencer_rtl.inc
 .include $ROOT/benches/include/macro.inc
-
-* SOLVER
-* Trapezoidal steps on KLU, as in the offset benches (doc/numerical_check.rst).
-.option method=trap klu
+.include $ROOT/benches/include/clocked_solver.inc
 
 * PD falls 10 ns after a rising CLK edge, the latest that READY can come. measure/wake.py reads
 * wake.txt for the settling and READY times, and takes the clock periods from its CLK column.

@@ -21,7 +21,7 @@ Integration method and solver of the clocked benches
 ----------------------------------------------------
 
 The offset, supply-current and wake benches override the configured method with trapezoidal
-integration on the KLU solver (.option method=trap klu in each deck), to cut CI time. Each clock
+integration on the KLU solver (benches/include/clocked_solver.inc, which each deck includes), to cut CI time. Each clock
 edge costs about 500 time steps of 25 to 40 ps while the non-overlap generator and the switches
 move, and the PSP models' evaluation takes about 80% of the CPU time. We ran offset_fast and
 offset_lp on the extracted core, mismatch sample 1, at tt and ss_cold, once as configured
