@@ -4,7 +4,7 @@ CI time
 CI aims at 30 minutes on 8 cores. Nearly all of it is the spec check of signoff/yerzo.toml,
 which simulates the extracted core at three corners with the locked sample counts, and its three
 planted faults. The build, the Python tests and signoff/yerzo_core.toml take about a minute
-together (yerzo_core.toml 35 s).
+together (the checks of yerzo_core.toml add up to 34 s in the CI run of 71efcc6).
 
 Where the time goes
 -------------------
@@ -69,4 +69,4 @@ Attempts
 CI time stays above the 30 minutes aimed at, at 39 minutes, and signoff/pending lists it. What is
 left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the
 specification's 20-period mean fix. Running the two configurations side by side would save
-nothing, because yerzo_core.toml takes 35 s.
+nothing, because the checks of yerzo_core.toml add up to 34 s.
