@@ -120,16 +120,19 @@ XMsb1_dp AP SB1_T AP VDDA sg13_hv_pmos w=1u l=0.5u           ; half-size dummy
 
 * SA2 AND SB2, DUMMIES ON N2 AND N1
 * Kept near minimum because their drains load AOUT, which must stay below 0.2% of CB.
-* With half-size dummies SA2 left about -85 uV on CA as it opened, which alpha2 carries into the
-* residual offset as about +26 uV; SA2's NMOS dummy is therefore three quarters of the switch.
+* A2's output is a few femtofarads at high impedance, so at each opening most of the channel
+* charge lands on CA or CB instead of splitting in half, and the PMOS, with 1.2 V of gate drive,
+* carries little channel charge. The dummies are therefore not half size. Their widths put the
+* step on CA and CB at each opening within 7 uV at tt, ss_cold and ff_hot, with A2 itself driving
+* AOUT (benches/blocks/switches_a2_tb.sp). The step on CA moves the residual by alpha2 times itself.
 XMsa2_n AOUT A_T N2 VSS sg13_hv_nmos w=0.6u l=0.6u         ; near minimum, 10 pF through a few kohm settles in 1 us
-XMsa2_p AOUT A_B N2 VDDA sg13_hv_pmos w=1.8u l=0.5u        ; three times the NMOS, so its hole charge at 1.2 V cancels the NMOS electron charge
-XMsa2_dn N2 A_D N2 VSS sg13_hv_nmos w=0.45u l=0.6u         ; three quarters, not half, to cancel SA2's net charge on CA
-XMsa2_dp N2 A_T N2 VDDA sg13_hv_pmos w=0.9u l=0.5u         ; half-size dummy
+XMsa2_p AOUT A_B N2 VDDA sg13_hv_pmos w=1.8u l=0.5u        ; three times the NMOS, for conduction with N2 near 1.2 V at ss_cold
+XMsa2_dn N2 A_D N2 VSS sg13_hv_nmos w=0.5u l=0.6u          ; absorbs the NMOS channel charge that lands on CA
+XMsa2_dp N2 A_T N2 VDDA sg13_hv_pmos w=2.1u l=0.5u         ; cancels the overlap charge left by both gates and the NMOS dummy
 XMsb2_n AOUT B_T N1 VSS sg13_hv_nmos w=0.6u l=0.6u         ; same as SA2
 XMsb2_p AOUT B_B N1 VDDA sg13_hv_pmos w=1.8u l=0.5u        ; same as SA2
-XMsb2_dn N1 B_D N1 VSS sg13_hv_nmos w=0.3u l=0.6u          ; half-size dummy
-XMsb2_dp N1 B_T N1 VDDA sg13_hv_pmos w=0.9u l=0.5u         ; half-size dummy
+XMsb2_dn N1 B_D N1 VSS sg13_hv_nmos w=0.5u l=0.6u          ; same as SA2
+XMsb2_dp N1 B_T N1 VDDA sg13_hv_pmos w=2.1u l=0.5u         ; same as SA2
 
 * SRA AND SRB, DUMMIES ON N2 AND N1
 XMsra_n VNR R_T N2 VSS sg13_hv_nmos w=2u l=0.6u            ; charges 10 pF from 0 V with margin inside 1 us

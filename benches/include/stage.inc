@@ -17,9 +17,9 @@ Viref_pin iref_src iref 0
 * vref_level is the stage's reference and the input's common mode. The supplies of
 * supplies_dc.inc and supplies_ramp.inc hold VREF at 1.0 V, so only a deck that drives VREF from
 * {vref_level} moves it.
-.param vref_level=1.0
+.param vref_level=1.0 rsource=10k
 Vin_signal inp_src vref {vin}
-Rsource inp_src inp 1k
+Rsource inp_src inp {rsource}
 * Each input pin carries 1 pF, for the routing to the sense network and the next pins on the
 * chip. With 30 fF of wiring alone, function_tt on mismatch sample 2 stopped at a clock edge with
 * 'timestep too small' at INP (doc/failures.rst).
