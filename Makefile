@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer flow layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc null-loop-gains \
-        model-lint model-records clean
+        model-lint model-records coupling clean
 
 all: sequencer layout summary
 
@@ -56,6 +56,12 @@ build/layout/yerzo_core.gds: $(wildcard layout/*.py)
 # the picture is committed; remake it after a layout change
 layout-picture: build/layout/yerzo_core.gds
 	$(PYTHON) layout/picture.py $< doc/layout.png --width 640 --height 640
+
+# coupling: every logic line's capacitance to the analog nets in the extracted core; fails when
+# one couples more than 1 fF to INP or INN
+coupling: build/layout/yerzo_core.gds
+	signoff extract signoff/yerzo_core.toml
+	$(PYTHON) measure/coupling.py build/extracted/yerzo_core.spice --limit INP=1 --limit INN=1
 
 # REAL-NUMBER MODEL
 # The model bench builds its own copy with each corner's parameters; this only checks the sources.
