@@ -1,13 +1,15 @@
-"""yerzo_switches: CA and CB side by side at the bottom, the NMOS row above them and the PMOS row
-turned over on top, both wired into one channel of Metal3 tracks between them (NMOS drops on
-Metal4, PMOS drops on Metal2, PMOS sources off VDDA on Metal5). The analog switches sit at the
-right end, with N2 and N1 on the lowest tracks between VSS shields."""
+"""yerzo_switches: CA and CB side by side at the bottom, the NMOS row above them and the PMOS row above
+that, each with its own channel of Metal3 tracks above it. The analog switches sit at the right end.
+In each channel the analog nets take the tracks nearest the row, then comes a VSS shield track, then
+the logic. Only the analog nets and the shield leave by Metal4 links at the right, and the logic is
+joined between the channels by Metal5 at the left end of its tracks."""
 import gdstk
 
 from parts import (Placed, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPVIA1, Mos, Row, drop,
                    hbar, label, pcell, rect, tap, via)
 
 PITCH = 0.7
+ANALOG = ("N2", "N1", "VNR", "AP", "INN", "INP")    # channel order from the row up
 
 # name, kind, w, l, source, gate, drain: the order along the rows
 DEVICES = [
@@ -160,17 +162,21 @@ def switches():
 
     n_nets = nets_of("n", "VSS")
     p_nets = nets_of("p", "VDDA")
-    special = ["N2", "N1", "VNR", "AP", "INN", "INP"]
     h_n = max(d[2] for d in DEVICES if d[1] == "n")
     h_p = max(d[2] for d in DEVICES if d[1] == "p")
 
-    def order(found):
-        return [n for n in special if n in found] + [n for n in found if n not in special]
+    def channel(found, y0):
+        analog = [net for net in ANALOG if net in found]
+        logic = [net for net in found if net not in ANALOG]
+        tracks = {net: y0 + i * PITCH for i, net in enumerate(analog)}
+        shield = y0 + len(analog) * PITCH
+        tracks.update({net: shield + (i + 1) * PITCH for i, net in enumerate(logic)})
+        return tracks, shield
 
     y_n = cap_top + 5.4
-    ch_n = {net: y_n + h_n + 2.0 + i * PITCH for i, net in enumerate(order(n_nets))}
+    ch_n, shield_n = channel(n_nets, y_n + h_n + 2.0)
     y_p = max(ch_n.values()) + 3.4
-    ch_p = {net: y_p + h_p + 2.0 + i * PITCH for i, net in enumerate(order(p_nets))}
+    ch_p, shield_p = channel(p_nets, y_p + h_p + 2.0)
 
     # ROWS
     def items(kind):
@@ -183,22 +189,73 @@ def switches():
 
     nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
     prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9)
-    # the links start at a fixed x, in the core's gap between A2 and A1
+
+    # LINKS: THE SHIELD, THEN THE ANALOG NETS, LOWEST TRACK FURTHEST RIGHT
+    # they start at a fixed x, in the core's gap between A2 and A1
     right = LINK_X0
     if max(nrow.right, prow.right) + 2.0 > right:
         raise ValueError("the rows run into the links")
-    links = [net for net in order(n_nets) if net in p_nets]
-    link_x = {net: right + i * PITCH for i, net in enumerate(links)}
+    links = [net for net in ANALOG[::-1] if net in n_nets and net in p_nets]
+    link_x = {net: right + (i + 1) * PITCH for i, net in enumerate(links)}
+    edge = right + (len(links) + 1) * PITCH + 0.5
+
+    # the output switches' gates come down to their tracks right of the rows, clear of the links
+    gate_x = {net: max(nrow.right, prow.right) + 1.5 + i * PITCH for i, net in enumerate(("A_T", "B_T", "A_B", "B_B"))}
+
+    # LOGIC JOINS
+    # Each logic net of both rows is joined on Metal5 near the left end of its tracks, at the first x
+    # from there where the Metal4 pads at both tracks clear every drop; the VDDA port's Metal5 at the
+    # left is kept clear for the core.
+    def boxes(layer):
+        return [polygon.bounding_box() for polygon in cell.polygons
+                if (polygon.layer, polygon.datatype) == layer]
+
+    def clear(box, others, space=0.21):
+        (x0, y0), (x1, y1) = box
+        return all(x0 >= b[1][0] + space or x1 <= b[0][0] - space or y0 >= b[1][1] + space or y1 <= b[0][1] - space
+                   for b in others)
+
+    metal4 = boxes(METAL4)
+    metal5 = [((-50.0, prow.bus_y - 0.5), (prow.devices[0].strip_x(0) + 0.5, prow.bus_y + 0.5))]
+    analog_start = min(x for net in ANALOG for row in (nrow, prow) for x in row.landed.get(net, []))
+    join_x = {}
+    for net in [net for net in n_nets if net in p_nets and net not in ANALOG]:
+        x = min(nrow.landed[net] + prow.landed[net])
+        while True:
+            pads = [((x - 0.2, y - 0.2), (x + 0.2, y + 0.2)) for y in (ch_n[net], ch_p[net])]
+            bar = ((x - 0.2, ch_n[net] - 0.2), (x + 0.2, ch_p[net] + 0.2))
+            own = [row.landed[net] for row in (nrow, prow)]
+            if (all(clear(pad, metal4) or any(abs(x - landed) < 1e-6 for landed in xs) for pad, xs in zip(pads, own))
+                    and clear(bar, metal5)):
+                break
+            x = round(x + 0.05, 3)
+            if x > analog_start - 3.0:
+                raise ValueError(f"no room to join {net} between the channels")
+        join_x[net] = x
+        metal5.append(bar)
+        for y in (ch_n[net], ch_p[net]):
+            via(cell, x, y, 3, 5)
+        rect(cell, METAL5, x - 0.15, ch_n[net], x + 0.15, ch_p[net])
+
+    # TRACKS AND SHIELDS
     for chan, row in ((ch_n, nrow), (ch_p, prow)):
         for net, y in chan.items():
             xs = list(row.landed.get(net, []))
+            for ends in (link_x, join_x):
+                if net in ends:
+                    xs.append(ends[net])
+            if net in gate_x and chan is ch_p:
+                xs.append(gate_x[net])
             if net in link_x:
-                xs.append(link_x[net])
                 via(cell, link_x[net], y, 3, 4)
             hbar(cell, METAL3, y, min(xs), max(xs))
     for net, x in link_x.items():
         rect(cell, METAL4, x - 0.15, ch_n[net] - 0.2, x + 0.15, ch_p[net] + 0.2)
-    edge = right + len(links) * PITCH + 0.5
+    for y in (shield_n, shield_p):
+        hbar(cell, METAL3, y, analog_start - 1.0, right)
+        via(cell, right, y, 3, 4)
+    hbar(cell, METAL3, nrow.bus_y, nrow.devices[-1].strip_x(0), right)
+    via(cell, right, nrow.bus_y, 3, 4)
 
     # OUTPUT SWITCHES: NMOS LEFT AND PMOS RIGHT OF AOUT, AS IN A2 ABOVE THEM
     y_g = max(ch_p.values()) + 4.5
@@ -206,6 +263,7 @@ def switches():
              "B_B": y_g + 7.1}
     y_aout = y_g + 4.0
     top_edge = y_g + 7.6
+    rect(cell, METAL4, right - 0.15, nrow.bus_y - 0.2, right + 0.15, top_edge)
     spec = {d[0]: d for d in DEVICES}
     aout_xs = [X_AOUT]
     for name, x in (("sa2_n", X_AOUT - 7.0), ("sb2_n", X_AOUT - 4.4), ("sa2_p", X_AOUT + 3.0),
@@ -215,9 +273,10 @@ def switches():
         gx, gy = device.gate_pad(cell)
         drop(cell, gx, gy, level[gate], bottom=3, top=4)
         via(cell, gx, level[gate], 4, 5)
-        hbar(cell, METAL5, level[gate], gx, link_x[gate])
-        via(cell, link_x[gate], level[gate], 4, 5)
-        rect(cell, METAL4, link_x[gate] - 0.15, ch_p[gate], link_x[gate] + 0.15, level[gate] + 0.2)
+        hbar(cell, METAL5, level[gate], gx, gate_x[gate])
+        via(cell, gate_x[gate], level[gate], 4, 5)
+        via(cell, gate_x[gate], ch_p[gate], 3, 4)
+        rect(cell, METAL4, gate_x[gate] - 0.15, ch_p[gate], gate_x[gate] + 0.15, level[gate] + 0.2)
         sx = device.strip_x(0)
         drop(cell, sx, device.source_y, level[source], bottom=3, top=4)
         via(cell, sx, level[source], 4, 5)
