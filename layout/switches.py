@@ -121,6 +121,12 @@ DEVICES = [
     ("srb_dp", "p", 1, 0.5, "N1", "R_T", "N1"),
 ]
 
+# The input switches go last in each row, each dummy ahead of its switch, so that no other drop lands
+# right of INP or INN and crosses their tracks. The group stands apart from the reset switches' drains
+# on N1 and N2, and each drain on INP or INN from the next gate pad.
+INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sb1_n", "sa1_dp", "sb1_dp", "sb1_p", "sa1_p")
+ANALOG_INPUTS = ("INP", "INN")
+INPUT_GAP = 2.0
 # SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
 OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
 X_AOUT = 124.0
@@ -180,11 +186,20 @@ def switches():
 
     # ROWS
     def items(kind):
-        out = []
-        for name, k, w, l, source, gate, drain in DEVICES:
-            if k != kind or name in OUTPUT_SWITCHES:
+        spec = {d[0]: d for d in DEVICES}
+        missing = [name for name in INPUT_SWITCHES if name not in spec]
+        if missing:
+            raise KeyError(f"no device {', '.join(missing)} in DEVICES")
+        names = [d[0] for d in DEVICES if d[0] not in OUTPUT_SWITCHES and d[0] not in INPUT_SWITCHES]
+        out, previous = [], None
+        for name in names + list(INPUT_SWITCHES):
+            _, k, w, l, source, gate, drain = spec[name]
+            if k != kind:
                 continue
-            out.append((unit(k, w, l), source, gate, drain))
+            first = name in INPUT_SWITCHES and not any(item[0].kind == k and item[4] for item in out)
+            options = {"before": INPUT_GAP} if previous in ANALOG_INPUTS or first else {}
+            out.append((unit(k, w, l), source, gate, drain, options))
+            previous = drain
         return out
 
     nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
