@@ -1,5 +1,6 @@
 """yerzo_switches: CA and CB side by side at the bottom, the NMOS row above them and the PMOS row above
-that, each with its own channel of Metal3 tracks above it. The analog switches sit at the right end.
+that, each with its own channel of Metal3 tracks above it. The analog switches sit at the right end,
+the input switches last.
 In each channel the analog nets take the tracks nearest the row, then comes a VSS shield track, then
 the logic. Only the analog nets and the shield leave by Metal4 links at the right, and the logic is
 joined between the channels by Metal5 at the left end of its tracks."""
@@ -126,7 +127,7 @@ DEVICES = [
 # on N1 and N2, and each drain on INP or INN from the next gate pad.
 INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sb1_n", "sa1_dp", "sb1_dp", "sb1_p", "sa1_p")
 ANALOG_INPUTS = ("INP", "INN")
-INPUT_GAP = 2.0
+INPUT_GAP = 3.0
 # SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
 OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
 X_AOUT = 124.0
@@ -185,21 +186,21 @@ def switches():
     ch_p, shield_p = channel(p_nets, y_p + h_p + 2.0)
 
     # ROWS
+    spec = {d[0]: d for d in DEVICES}
+
     def items(kind):
-        spec = {d[0]: d for d in DEVICES}
         missing = [name for name in INPUT_SWITCHES if name not in spec]
         if missing:
             raise KeyError(f"no device {', '.join(missing)} in DEVICES")
         names = [d[0] for d in DEVICES if d[0] not in OUTPUT_SWITCHES and d[0] not in INPUT_SWITCHES]
-        out, previous = [], None
+        out, previous, previous_drain = [], None, None
         for name in names + list(INPUT_SWITCHES):
             _, k, w, l, source, gate, drain = spec[name]
             if k != kind:
                 continue
-            first = name in INPUT_SWITCHES and not any(item[0].kind == k and item[4] for item in out)
-            options = {"before": INPUT_GAP} if previous in ANALOG_INPUTS or first else {}
-            out.append((unit(k, w, l), source, gate, drain, options))
-            previous = drain
+            apart = previous_drain in ANALOG_INPUTS or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
+            out.append((unit(k, w, l), source, gate, drain, {"before": INPUT_GAP} if apart else {}))
+            previous, previous_drain = name, drain
         return out
 
     nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
@@ -215,12 +216,13 @@ def switches():
     edge = right + (len(links) + 1) * PITCH + 0.5
 
     # the output switches' gates come down to their tracks right of the rows, clear of the links
-    gate_x = {net: max(nrow.right, prow.right) + 1.5 + i * PITCH for i, net in enumerate(("A_T", "B_T", "A_B", "B_B"))}
+    gates = [spec[name][5] for name in OUTPUT_SWITCHES]
+    gate_x = {net: max(nrow.right, prow.right) + 1.5 + i * PITCH for i, net in enumerate(gates)}
 
     # LOGIC JOINS
     # Each logic net of both rows is joined on Metal5 near the left end of its tracks, at the first x
-    # from there where the Metal4 pads at both tracks clear every drop; the VDDA port's Metal5 at the
-    # left is kept clear for the core.
+    # from there where the Metal4 pads at both tracks clear every drop. The core's Metal5 to the VDDA
+    # port at the left is kept clear.
     def boxes(layer):
         return [polygon.bounding_box() for polygon in cell.polygons
                 if (polygon.layer, polygon.datatype) == layer]
@@ -279,7 +281,6 @@ def switches():
     y_aout = y_g + 4.0
     top_edge = y_g + 7.6
     rect(cell, METAL4, right - 0.15, nrow.bus_y - 0.2, right + 0.15, top_edge)
-    spec = {d[0]: d for d in DEVICES}
     aout_xs = [X_AOUT]
     for name, x in (("sa2_n", X_AOUT - 7.0), ("sb2_n", X_AOUT - 4.4), ("sa2_p", X_AOUT + 3.0),
                     ("sb2_p", X_AOUT + 5.6)):
