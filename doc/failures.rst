@@ -240,3 +240,23 @@ Whole-circuit run stopped under KLU
 - Fix: function_tt stays on Sparse 1.3. Only the offset, supply-current and wake benches, whose
   sequencer runs in d_cosim, take KLU with trapezoidal steps (doc/numerical_check.rst).
 - Run: `signoff sim signoff/yerzo.toml function_tt --corner tt` on the extracted core.
+
+Phase line beside INP in the drawn core
+---------------------------------------
+
+- Symptom: in the extracted core ph_h coupled 12.2 fF to INP, more than its 10.5 fF to VSS, so
+  each 3.3 V edge put about 40 fC into INP. offset_fast's deck at tt on the nominal models read
+  -3.21 uV as drawn and -32.69 uV with that one capacitor deleted from the extracted netlist.
+  With 10 kohm of source in place of 1 kohm it read +106.4 uV as drawn and -32.39 uV without it.
+- Cause: each channel of the switch block listed the analog nets first and the logic right after
+  them at the same 0.7 um pitch, so PH_H's track lay next to INP's. Every net used by both rows
+  had its own Metal4 link at the right end, so PH_H ran the whole length of both channels and up
+  its link beside INP's, about 108 um of parallel wire in all.
+- Fix: a VSS shield track now separates the analog tracks from the logic in each channel, and a
+  VSS shield link stands beside the analog links. Only the analog nets take links. The logic is
+  joined between the rows on Metal5 at the left end of its tracks, and each logic track stops at
+  its last device. The input switches were moved to the end of the rows with room beside their
+  drains. Every logic line now couples at most 0.17 fF to INP or INN (doc/layout.rst).
+- Run: ``make coupling`` on the layouts of b451316 and abe4b52. offset_fast at tt with the
+  bench's 1 kohm source (``signoff sim signoff/yerzo.toml offset_fast --corner tt --samples 0``)
+  on the rerouted core: -27.23 uV.

@@ -15,11 +15,20 @@ Floorplan
 - The switch block (layout/switches.py) sits at the bottom: CA and CB side by side, each as two
   82 by 41 um MIM devices with their top plates joined on TopMetal1 and their bottom plates on
   VSS. Above them are the NMOS row and the PMOS row of the switch logic, each with its own
-  channel of Metal3 tracks, and the nets shared by both channels on Metal4 links at the right.
+  channel of Metal3 tracks above it.
+- The analog switches stand at the right end of both rows, and the input switches (SA1, SB1 and
+  their dummies) come last, so no other device lands right of INP or INN. The drains on INP and
+  INN, and the group's first device, have 3 um of extra room beside them.
+- In each channel the analog nets (N2, N1, VNR, AP, INN, INP) take the tracks nearest the row,
+  a VSS shield track follows, and the logic lies beyond it. The analog nets leave the channels on
+  Metal4 links at the right, beside a VSS shield link that runs from the NMOS row's VSS bus to the
+  block's top edge. Every logic net used by both rows is joined on Metal5 near the left end of
+  its tracks, and its tracks stop at its last device, well short of the links.
 - SA2 and SB2 stand apart above the channels, NMOS left and PMOS right of AOUT, directly under
   A2's output. AOUT is a single Metal4 drop from A2's lowest track onto a short Metal3 bar across
   the four drains. N1 and N2 leave the output switches on Metal5 to their links, and reach the
-  capacitors' top plates through TopVia1 straps beside the capacitors.
+  capacitors' top plates through TopVia1 straps beside the capacitors. The gates of SA2 and SB2
+  come in on Metal5 and drop to their tracks between the rows' right end and the links.
 - A2 (layout/null_amp.py) sits above the switch block on the left: the cascode row with AOUT at
   the bottom, the bottom sinks, the input pair as a two-row common centroid (A B over B A) in its
   own well with an n-tie ring, the null fingers interdigitated in a second well, and the VDDA row
@@ -32,6 +41,68 @@ Floorplan
 - At the top level, every vertical wire is on Metal4 and every horizontal one on Metal5, so the
   wires cross without vias. N1, N2, VNR, AP and the inputs rise through the gap between A2 and
   A1, the bias lines come in from the top edge, and the supplies run on trunks at the left edge.
+  No clocked line runs beside INP or INN at this level. They are crossed only by PD_H and PD_HB,
+  which do not move in operation.
+
+Coupling to the analog nets
+---------------------------
+
+A clocked line beside a high-impedance node injects charge at every edge, and at INP and INN the
+source resistance in front of the macro turns that charge into offset. ``make coupling`` extracts
+the core and prints, from the extracted netlist, the capacitance from every logic line to INP,
+INN, X1 (A1's first-stage output), N1, N2, AP and OUT, and each line's total to VSS
+(measure/coupling.py). The logic lines are the inner nets of the switch block and of the level
+shifters, whose names begin with xswitches\_ and xshift\_, and the shifters' own inputs and
+outputs. Each figure is the sum of the extracted capacitors between the two nets. The target
+fails when any line couples more than 1 fF to INP or INN.
+
+The tables give the lines that couple most, in fF, from ``make coupling`` on the extracted core.
+Before the analog and logic tracks were separated (layout of b451316), ph_h ran beside INP along
+both channels and up the links:
+
+====================  ======  ======  ======  ======  ======  ======  ======
+Line                     INP     INN      AP      N1      N2      X1     OUT
+====================  ======  ======  ======  ======  ======  ======  ======
+ph_h                   12.21    0.43    0.10    0.05    0.07    0.00    0.00
+xswitches_sb1_t         0.92    0.14    2.42    0.19    0.16    0.00    0.00
+xswitches_sa1_t         0.06    0.82    1.93    0.07    0.08    0.00    0.00
+xswitches_sb1_b         0.19    0.09    1.74    0.07    0.07    0.00    0.00
+xswitches_sa1_b         0.05    0.15    1.05    0.06    0.07    0.00    0.00
+xswitches_sb1_d         0.57    0.14    1.02    0.06    0.09    0.00    0.00
+xswitches_sa1_d         0.06    0.51    0.86    0.07    0.08    0.00    0.00
+xswitches_r_t           0.21    0.20    0.21    1.85    1.76    0.00    0.00
+xswitches_b_t           0.38    0.11    0.12    1.18    0.71    0.00    0.00
+xswitches_a_t           0.14    0.12    0.81    0.10    1.42    0.00    0.00
+pd_h                    0.05    0.09    0.09    0.04    0.08    0.11    0.00
+pd_hb                   0.23    0.04    0.00    0.00    0.00    0.00    0.00
+every logic line       16.55    4.02   11.97    7.59    8.97    0.11    0.00
+====================  ======  ======  ======  ======  ======  ======  ======
+
+As drawn now (layout of abe4b52):
+
+====================  ======  ======  ======  ======  ======  ======  ======
+Line                     INP     INN      AP      N1      N2      X1     OUT
+====================  ======  ======  ======  ======  ======  ======  ======
+ph_h                    0.00    0.00    0.00    0.00    0.00    0.00    0.00
+xswitches_sb1_t         0.11    0.12    2.57    0.12    0.18    0.00    0.00
+xswitches_sa1_t         0.00    0.08    2.20    0.17    0.10    0.00    0.00
+xswitches_sb1_b         0.13    0.00    1.68    0.04    0.05    0.00    0.00
+xswitches_sa1_b         0.17    0.10    1.04    0.04    0.05    0.00    0.00
+xswitches_sb1_d         0.00    0.00    1.17    0.03    0.18    0.00    0.00
+xswitches_sa1_d         0.00    0.00    0.72    0.10    0.06    0.00    0.00
+xswitches_r_t           0.00    0.00    0.00    1.80    1.69    0.00    0.00
+xswitches_b_t           0.00    0.00    0.00    1.14    0.65    0.00    0.00
+xswitches_a_t           0.00    0.00    0.00    0.05    1.32    0.00    0.00
+pd_h                    0.05    0.09    0.09    0.04    0.08    0.11    0.00
+pd_hb                   0.05    0.04    0.00    0.00    0.00    0.00    0.00
+every logic line        0.50    0.44    9.48    6.50    7.52    0.11    0.00
+====================  ======  ======  ======  ======  ======  ======  ======
+
+What is left on INP and INN is the input switches' own gates (sb1_b and sb1_t at SB1's drain,
+sa1_b and sa1_t at SA1's) and one crossing in each row, where the last switch's gate comes up
+through the other switch's input track. The couplings to AP, N1 and N2 are mostly between each
+switch's gate wiring and its own source and dummy, inside the device's footprint. pd_h and pd_hb
+cross the inputs at the top level but do not move in operation.
 
 Checks
 ------
