@@ -257,6 +257,7 @@ Phase line beside INP in the drawn core
   joined between the rows on Metal5 at the left end of its tracks, and each logic track stops at
   its last device. The input switches were moved to the end of the rows with room beside their
   drains. Every logic line now couples at most 0.17 fF to INP or INN (doc/layout.rst).
-- Run: ``make coupling`` on the layouts of b451316 and abe4b52. offset_fast at tt with the
-  bench's 1 kohm source (``signoff sim signoff/yerzo.toml offset_fast --corner tt --samples 0``)
-  on the rerouted core: -27.23 uV.
+- Run: offset_fast's deck at tt on the extracted core of b451316, as extracted and with the one
+  capacitor deleted, each with 1 and 10 kohm of source. ``make coupling`` on the layouts of b451316
+  and abe4b52. offset_fast at tt with the bench's 1 kohm source (``signoff sim signoff/yerzo.toml
+  offset_fast --corner tt --samples 0``) on the extracted core of abe4b52: -27.23 uV.

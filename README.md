@@ -91,7 +91,8 @@ Other make targets record runs outside CI: `level-shifter-crossings`, `block-cro
 `range-step`, `skew`, `reltol-check`, `gmid`, `input-range`, `duty`, `pd-phase`, `stress` and
 `mc`, `null-loop-gains` (doc/corner_runs.rst, doc/mismatch.rst, doc/datasheet.rst) and
 `model-records` (doc/model_records.rst). `make layout` draws the core into
-build/layout/yerzo_core.gds and `make layout-picture` redraws doc/layout.png. `make flow` takes the
+build/layout/yerzo_core.gds, `make layout-picture` redraws doc/layout.png and `make coupling`
+prints every logic line's coupling to the analog nets in the extracted core (doc/layout.rst). `make flow` takes the
 sequencer through the stock OpenROAD flow (flow/README.md), `make sequencer-bench` runs its
 testbench and reset test, and `python3 design/datasheet_plots.py` redraws the datasheet's curves
 from a signoff run in build/ and the null-loop sweep.
@@ -107,7 +108,7 @@ from a signoff run in build/ and the null-loop sweep.
 | flow/ | the sequencer's OpenROAD flow configuration, SDC and bench |
 | benches/ | plain ngspice decks for every row, and the block testbenches under benches/blocks/ |
 | layout/ | the gdstk script that draws yerzo_core from the kit's PCells, a file a block, and the picture script |
-| measure/ | the wake-up timing, device-voltage and offset-statistics measurements (product code, tested in tests/) |
+| measure/ | the wake-up timing, device-voltage, offset-statistics and coupling measurements (product code, tested in tests/) |
 | design/ | gm/ID sweeps and tables, the block runner, the crossing scripts and the reports of the runs outside CI |
 | tests/ | the Python tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
