@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Coupling capacitance from the core's logic lines to its analog nets, from an extracted netlist.
-
-The logic lines are every net whose name begins with xswitches_ or xshift_ (the inner nets of the
-switch block and the level shifters, all of them logic because the switch block's analog nets are
-its ports) and the shifters' own inputs and outputs (ph, phr, pd and range, each with its _h and _hb
-lines). A victim's figure is the sum of every capacitor between the two nets, in either order."""
+"""Coupling capacitance from the core's logic lines to its analog nets, from an extracted netlist."""
 import argparse
 import fnmatch
 import re
 import sys
 from pathlib import Path
 
+# The logic lines are the inner nets of the switch block and of the level shifters, and the shifters'
+# own inputs and outputs. Every inner net of the switch block is logic, since its analog nets are all
+# ports and take the core's names.
+RULE = ("Logic lines: every net named xswitches_* or xshift_*, and ph, phr, pd and range with their _h and _hb "
+        "lines. Each figure is the sum of every capacitor between the two nets, in either order, and the VSS "
+        "column also counts capacitors to node 0.")
 LOGIC = ("xswitches_*", "xshift_*", "ph", "ph_h", "ph_hb", "phr", "phr_h", "phr_hb", "pd", "pd_h", "pd_hb",
          "range", "range_h", "range_hb")
 VICTIMS = (("INP", "inp"), ("INN", "inn"), ("X1", "xmain_x1"), ("N1", "n1"), ("N2", "n2"), ("AP", "ap"),
@@ -184,7 +185,7 @@ def limit_list(texts, victims):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__, epilog=RULE)
     parser.add_argument("netlist")
     parser.add_argument("--cell", help="subcircuit to read when the netlist holds several")
     parser.add_argument("--victims", nargs="+", metavar="LABEL[=NET]",
