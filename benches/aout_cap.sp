@@ -11,8 +11,10 @@ Yerzo capacitance at AOUT in reset, core with its wiring
 * SOLVER
 * Under Sparse 1.3 the operating point in reset needs ngspice's transient fallback, and the AC
 * analysis's own operating point then fails at the bias's start-up node; KLU converges at once,
-* as it does for the loop benches. The deck runs no .noise, which KLU would break.
-.option klu
+* as it does for the loop benches. The deck runs no .noise, which KLU would break. With the
+* input-side dummies of SA1 and SB1 the operating point at tt failed again, through every gmin and
+* source step, until gmin was taken from 1e-12 down to 1e-14 S.
+.option klu gmin=1e-14
 
 .nodeset v(out)=1.0 v(inn)=1.0 v(inp)=1.0 v(aout)=1.2
 

@@ -357,6 +357,15 @@ class Row:
             self._land(drain, placed.strip_x(1), placed.drain_y)
             if source in shared:
                 shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(last if ng % 2 == 0 else last - 1)])
+            elif source == drain and ng == 1:
+                # a dummy on a signal net: its source joins the drain strip under the device, so no
+                # second drop of that net runs up beside the gate's drop
+                x0, x1 = placed.strip_x(0), placed.strip_x(1)
+                y_bus, y_strip = placed.source_y, placed._y(0)
+                rect(cell, METAL2, x1 - unit.STRIP / 2, min(y_bus, y_strip) - unit.BUS / 2,
+                     x1 + unit.STRIP / 2, max(y_bus, y_strip) + unit.BUS / 2)
+                rect(cell, VIA2, x1 - 0.095, y_bus - 0.095, x1 + 0.095, y_bus + 0.095)
+                rect(cell, METAL3, x0, y_bus - unit.BUS / 2, x1 + unit.STRIP / 2 + 0.05, y_bus + unit.BUS / 2)
             else:
                 sx = placed.strip_x(2) if ng >= 2 else placed.strip_x(0)
                 self._land(source, sx, placed.source_y, self.source_metal)

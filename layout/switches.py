@@ -104,6 +104,10 @@ DEVICES = [
     ("sb1_p", "p", 2, 0.5, "AP", "SB1_B", "INP"),
     ("sb1_dn", "n", 0.5, 0.6, "AP", "SB1_D", "AP"),
     ("sb1_dp", "p", 1, 0.5, "AP", "SB1_T", "AP"),
+    ("sa1_in_dn", "n", 0.5, 0.6, "INN", "SA1_D", "INN"),
+    ("sa1_in_dp", "p", 1, 0.5, "INN", "SA1_T", "INN"),
+    ("sb1_in_dn", "n", 0.5, 0.6, "INP", "SB1_D", "INP"),
+    ("sb1_in_dp", "p", 1, 0.5, "INP", "SB1_T", "INP"),
     ("sa2_n", "n", 0.6, 0.6, "N2", "A_T", "AOUT"),
     ("sa2_p", "p", 1.8, 0.5, "N2", "A_B", "AOUT"),
     ("sa2_dn", "n", 0.5, 0.6, "N2", "A_D", "N2"),
@@ -122,12 +126,13 @@ DEVICES = [
     ("srb_dp", "p", 1, 0.5, "N1", "R_T", "N1"),
 ]
 
-# The input switches go last in each row, each dummy ahead of its switch, so that no other drop lands
-# right of INP or INN and crosses their tracks. The group stands apart from the reset switches' drains
+# The input switches go last in each row, the dummies on AP ahead of their switch and those on INP
+# and INN right behind it, so that no other drop lands right of INP or INN and crosses their tracks. The group stands apart from the reset switches' drains
 # on N1 and N2, and each drain on INP or INN from the next gate pad.
-INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sb1_n", "sa1_dp", "sb1_dp", "sb1_p", "sa1_p")
+INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sa1_in_dn", "sb1_n", "sb1_in_dn",
+                  "sa1_dp", "sb1_dp", "sb1_p", "sb1_in_dp", "sa1_p", "sa1_in_dp")
 ANALOG_INPUTS = ("INP", "INN")
-INPUT_GAP = 3.0
+INPUT_GAP = 0.8
 # SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
 OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
 X_AOUT = 124.0
@@ -198,7 +203,8 @@ def switches():
             _, k, w, l, source, gate, drain = spec[name]
             if k != kind:
                 continue
-            apart = previous_drain in ANALOG_INPUTS or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
+            beside_input = previous_drain in ANALOG_INPUTS and previous_drain not in (source, drain)
+            apart = beside_input or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
             out.append((unit(k, w, l), source, gate, drain, {"before": INPUT_GAP} if apart else {}))
             previous, previous_drain = name, drain
         return out
@@ -209,8 +215,6 @@ def switches():
     # LINKS: THE SHIELD, THEN THE ANALOG NETS, LOWEST TRACK FURTHEST RIGHT
     # they start at a fixed x, in the core's gap between A2 and A1
     right = LINK_X0
-    if max(nrow.right, prow.right) + 2.0 > right:
-        raise ValueError("the rows run into the links")
     links = [net for net in ANALOG[::-1] if net in n_nets and net in p_nets]
     link_x = {net: right + (i + 1) * PITCH for i, net in enumerate(links)}
     edge = right + (len(links) + 1) * PITCH + 0.5
@@ -218,6 +222,8 @@ def switches():
     # the output switches' gates come down to their tracks right of the rows, clear of the links
     gates = [spec[name][5] for name in OUTPUT_SWITCHES]
     gate_x = {net: max(nrow.right, prow.right) + 1.5 + i * PITCH for i, net in enumerate(gates)}
+    if max(gate_x.values()) + PITCH > right:
+        raise ValueError("the rows and the output switches' gates run into the links")
 
     # LOGIC JOINS
     # Each logic net of both rows is joined on Metal5 near the left end of its tracks, at the first x
