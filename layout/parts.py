@@ -316,7 +316,7 @@ class Row:
     landed, so the block can draw each track from its first drop to its last."""
 
     def __init__(self, cell, x, y, items, tracks, flip=False, gap=1.0, shared=(), drop_metal=4,
-                 source_metal=4, bus_offset=0.0):
+                 source_metal=4, bus_offset=0.0, bused=(), shield_y=None):
         self.cell, self.tracks, self.flip = cell, tracks, flip
         self.drop_metal, self.source_metal = drop_metal, source_metal
         self.bus_offset = bus_offset
@@ -336,6 +336,7 @@ class Row:
             x += unit.width + gap
         self.right = x - gap
         shared_spans = {}
+        bus_points = {}
         for placed in self.devices:
             source, gate, drain = placed.nets
             unit = placed.unit
@@ -354,8 +355,8 @@ class Row:
             else:
                 gx, gy = placed.gate_pad(cell)
             self._land(gate, gx, gy)
-            self._land(drain, placed.strip_x(1), placed.drain_y)
             if source in shared:
+                self._land(drain, placed.strip_x(1), placed.drain_y)
                 shared_spans.setdefault(source, []).extend([placed.strip_x(0), placed.strip_x(last if ng % 2 == 0 else last - 1)])
             elif source == drain and ng == 1:
                 # a dummy on a signal net: its source joins the drain strip under the device, so no
@@ -366,10 +367,32 @@ class Row:
                      x1 + unit.STRIP / 2, max(y_bus, y_strip) + unit.BUS / 2)
                 rect(cell, VIA2, x1 - 0.095, y_bus - 0.095, x1 + 0.095, y_bus + 0.095)
                 rect(cell, METAL3, x0, y_bus - unit.BUS / 2, x1 + unit.STRIP / 2 + 0.05, y_bus + unit.BUS / 2)
+                if source in bused:
+                    bus_points.setdefault(source, []).extend([x0, x1 + unit.STRIP / 2 + 0.05])
+                else:
+                    self._land(drain, x1, placed.drain_y)
+            elif source in bused and ng == 1:
+                self._land(drain, placed.strip_x(1), placed.drain_y)
+                bus_points.setdefault(source, []).append(placed.strip_x(0))
             else:
+                self._land(drain, placed.strip_x(1), placed.drain_y)
                 sx = placed.strip_x(2) if ng >= 2 else placed.strip_x(0)
                 self._land(source, sx, placed.source_y, self.source_metal)
         self.source_y = self.devices[0].source_y
+        # A bused net's sources are joined under the devices on Metal3 and reach their track by one
+        # drop left of the first of them, so no drop of that net runs up beside a gate's drop.
+        # A Metal4 line tied to the channel's shield track at shield_y stands between that drop and
+        # the first device's gate drop.
+        for net, xs in bus_points.items():
+            x_drop = min(xs) - 2.0
+            hbar(cell, METAL3, self.source_y, x_drop, max(xs) - 0.15)
+            self._land(net, x_drop, self.source_y, self.source_metal)
+            if shield_y is not None:
+                x_shield = min(xs) - 1.375
+                y_low = self.source_y + (-0.4 if flip else 0.4)
+                rect(cell, METAL4, x_shield - 0.15, min(y_low, shield_y) - 0.2, x_shield + 0.15,
+                     max(y_low, shield_y) + 0.2)
+                via(cell, x_shield, shield_y, 3, 4)
         # with an offset, the shared bus runs clear of the other devices' own source buses, and
         # each shared source reaches it by a short Metal3 stub
         self.bus_y = self.source_y + (self.bus_offset if flip else -self.bus_offset)

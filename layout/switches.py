@@ -129,14 +129,14 @@ DEVICES = [
 # The input switches go last in each row, the dummies on AP ahead of their switch and those on INP
 # and INN right behind it, so that no other drop lands right of INP or INN and crosses their tracks. The group stands apart from the reset switches' drains
 # on N1 and N2, and each drain on INP or INN from the next gate pad.
-INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sa1_in_dn", "sb1_n", "sb1_in_dn",
-                  "sa1_dp", "sb1_dp", "sb1_p", "sb1_in_dp", "sa1_p", "sa1_in_dp")
+INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sb1_n", "sa1_in_dn", "sb1_in_dn",
+                  "sa1_dp", "sb1_dp", "sb1_p", "sa1_p", "sb1_in_dp", "sa1_in_dp")
 ANALOG_INPUTS = ("INP", "INN")
-INPUT_GAP = 0.8
+INPUT_GAP = 1.0
 # SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
 OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
 X_AOUT = 124.0
-LINK_X0 = 148.0
+LINK_X0 = 151.0
 # substrate and well ties of the output switches, which the core joins to its supply trunks
 TAPS = {}
 
@@ -203,14 +203,15 @@ def switches():
             _, k, w, l, source, gate, drain = spec[name]
             if k != kind:
                 continue
-            beside_input = previous_drain in ANALOG_INPUTS and previous_drain not in (source, drain)
-            apart = beside_input or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
+            apart = previous_drain in ANALOG_INPUTS or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
             out.append((unit(k, w, l), source, gate, drain, {"before": INPUT_GAP} if apart else {}))
             previous, previous_drain = name, drain
         return out
 
-    nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9)
-    prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9)
+    nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9, bused=("AP",),
+               shield_y=shield_n)
+    prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9, bused=("AP",),
+               shield_y=shield_p)
 
     # LINKS: THE SHIELD, THEN THE ANALOG NETS, LOWEST TRACK FURTHEST RIGHT
     # they start at a fixed x, in the core's gap between A2 and A1
