@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer flow layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc null-loop-gains \
-        model-lint model-records coupling clean
+        model-lint model-records ripple-record coupling clean
 
 all: sequencer layout summary
 
@@ -78,6 +78,9 @@ model-records: $(MODEL_PARAMETERS)
 
 build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt: | $(SEQ)/yerzo_sequencer build/layout/yerzo_core.gds
 	signoff sim signoff/yerzo.toml model --corner tt
+
+build/model_records/records.rst: $(MODEL_PARAMETERS)
+	$(MAKE) model-records
 
 # WHOLE CIRCUIT AT TT
 summary: sequencer
@@ -156,6 +159,14 @@ null-loop-gains:
 	signoff sim $(CROSSINGS) nullloop_gain_fast nullloop_gain_lp --corner tt,ss_cold,ff_hot \
 	  --at noise_gain=$(NOISE_GAINS) -j $(RUN_JOBS) --out build/null_loop_gains/runs
 	$(PYTHON) design/runs/listing.py build/null_loop_gains/runs --runs $$((2 * 3 * $(call count,$(NOISE_GAINS))))
+
+# ripple-record: OUT less VREF over the offset window of ripple_fast and ripple_lp at tt on the
+# extracted core, its clock lines beside the model's, and doc/ripple_record.png
+ripple-record: sequencer layout build/model_records/records.rst
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	signoff sim $(CROSSINGS) ripple_fast ripple_lp --corner tt --samples 0 -j 2 --out build/ripple_record/runs
+	$(PYTHON) design/runs/ripple_record.py build/ripple_record/runs --model build/model_records \
+	  --parameters $(MODEL_PARAMETERS) --table build/ripple_record/ripple.rst --plot doc/ripple_record.png
 
 # mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram
 # The sim's exit status is ignored so that a failed run reaches the report, which fails on it.

@@ -138,12 +138,12 @@ def cmrr_db(amplitude_v, error_v):
     return 20 * math.log10(amplitude_v / error_v)
 
 
-def ripple_lines(values, interval_s, clock_hz, harmonics):
+def ripple_lines(values, interval_s, clock_hz, harmonics, min_periods=MIN_RIPPLE_PERIODS):
     """The peak amplitude of the first harmonics of the clock in the samples less their mean."""
     periods = len(values) * interval_s * clock_hz
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < MIN_RIPPLE_PERIODS:
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < min_periods:
         raise RecordError(f"{len(values)} samples {interval_s:g} s apart hold {periods:g} periods of the clock, "
-                          f"not a whole number of at least {MIN_RIPPLE_PERIODS}")
+                          f"not a whole number of at least {min_periods}")
     periods = round(periods)
     if (harmonics + 1) * periods > len(values) // 2:
         raise RecordError(f"samples {interval_s:g} s apart resolve no harmonic {harmonics} of {clock_hz:g} Hz")

@@ -1,0 +1,48 @@
+Yerzo output ripple record, low-power range
+.param vin=0 clk_period=10u t_pd_fall=10.01u range_level=0 wake3=0 wake2=1 wake1=0 wake0=1
+.include $ROOT/cells/yerzo_core.spice
+.include $ROOT/cells/yerzo_analog.spice
+.include $ROOT/benches/include/supplies_ramp.inc
+.include $ROOT/benches/include/stage.inc
+.include $ROOT/benches/include/logic_pins.inc
+.include $ROOT/benches/include/sequencer_rtl.inc
+.include $ROOT/benches/include/macro.inc
+.include $ROOT/benches/include/clocked_solver.inc
+
+* offset_lp's circuit and window: the 20 clock periods from 100 us. ripple.txt holds OUT less
+* VREF from the last step at or before 100 us to the first at or after 300 us, on ngspice's own
+* steps, and design/runs/ripple_record.py resamples it.
+.control
+save out vref
+tran 20n 300u uic
+meas tran out_mean avg v(out) from=100u to=300u
+meas tran ref_mean avg v(vref) from=100u to=300u
+let vos = (out_mean - ref_mean) / 10 * 1e6
+let t_last = time[length(time) - 1]
+if t_last < 300u * 0.999
+  echo "error: the transient stopped at $&t_last s, before 300u"
+else
+  echo "vos_uv = $&vos"
+  echo "ripple_from_us = 100"
+  echo "ripple_to_us = 300"
+  echo "clock_period_us = 10"
+
+  * WINDOW
+  * A slice loses its scale, so the slices go to a plot of their own with the time as its scale.
+  let out_ref = v(out) - v(vref)
+  let first = floor(mean(time le 100u) * length(time) + 0.5) - 1
+  let last = length(time) - floor(mean(time ge 300u) * length(time) + 0.5)
+  if last > length(time) - 1
+    let last = length(time) - 1
+  end
+  let window_time = time[first, last]
+  let window_out = out_ref[first, last]
+  set record_plot = $curplot
+  setplot new
+  let time = {$record_plot}.window_time
+  let out_ref = {$record_plot}.window_out
+  setscale time
+  wrdata ripple.txt out_ref
+end
+.endc
+.end
