@@ -80,8 +80,8 @@ The curves are drawn by committed scripts, and no waveform is kept: datasheet_wa
 datasheet_loop.png by design/datasheet_plots.py from the records that the final CI run's
 wake_fast (tt, sample 1) and loop_fast (tt) wrote, on the current core; datasheet_null_loop.png
 by the same script from ``make null-loop-gains``; mismatch_histogram.png by
-design/runs/mc_report.py; model_cmrr.png and model_ripple.png by model/records.py; layout.png by
-layout/picture.py.
+design/runs/mc_report.py; model_cmrr.png and model_ripple.png by model/records.py;
+ripple_record.png by design/runs/ripple_record.py; layout.png by layout/picture.py.
 
 Electrical characteristics
 --------------------------
@@ -252,14 +252,35 @@ amplifier's common-mode coefficient. These are model figures.
   peak: 158.7 dB at 10 Hz in the fast range (155.4 dB low-power), 112 dB at 1.4 kHz, 70 dB at
   16 kHz and 25 dB at 440 kHz. Above a few kHz the figure is set by OUT following VREF through
   the stage's closed-loop pole, a property of the stage rather than of the input pairs.
-- Output ripple, input-referred peak lines: 4.10 uV at 500 kHz, 1.29 uV at 1 MHz and 0.52 uV at
-  1.5 MHz in the fast range; 4.55 uV at 100 kHz and 1.45 uV at 200 kHz in the low-power range.
-  At OUT they are ten times larger (41 uV peak at the fast clock).
+- Output ripple, input-referred peak lines: 10.2 uV at 500 kHz, 2.7 uV at 1 MHz and 1.8 uV at
+  1.5 MHz in the fast range; 10.3 uV at 100 kHz and 3.2 uV at 200 kHz in the low-power range.
+  At OUT they are ten times larger (101 uV peak at the fast clock). These come from a later
+  run than the CMRR, on the core of commit cf8adfa.
 
 .. image:: model_cmrr.png
    :width: 480
 
-.. image:: model_ripple.png
+The same lines on the extracted core come from ``make ripple-record``, which records OUT less
+VREF over the averaging window of offset_fast and offset_lp at tt on the nominal models. In the
+table below the model rows are ``make model-records`` (tt, sample 28) and the extracted rows are
+ripple_fast and ripple_lp of ``make ripple-record``, both run on 2026-12-25 on the core of
+commit cf8adfa. Lines are input-referred peaks.
+
+=====  =======  =========  ==========  =======  =======  =======  =======
+Range  Clock    Record     Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)
+=====  =======  =========  ==========  =======  =======  =======  =======
+fast   500 kHz  model      10.162      2.747    1.785    0.750    0.678
+fast   500 kHz  extracted  57.224      33.126   25.159   17.212   14.780
+lp     100 kHz  model      10.282      3.157    2.135    0.913    0.832
+lp     100 kHz  extracted  14.447      8.954    7.689    4.850    4.763
+=====  =======  =========  ==========  =======  =======  =======  =======
+
+The transistors' lines are 5.6 times the model's at the fast clock and 1.4 times at the
+low-power clock. Most of their ripple is one step of OUT at the start of each phase B, which the
+model does not have (doc/model_records.rst). At OUT the fast range's record spans 2.17 mV peak to
+peak, more than the 1 mV of out_ripple_fast, and the low-power range's 0.68 mV.
+
+.. image:: ripple_record.png
    :width: 480
 
 Open items

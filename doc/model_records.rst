@@ -134,7 +134,7 @@ and ff_hot on nominal models, and the model is at tt on sample 28. The gap also 
 model leaves out. Its charge steps (STEP_CA_V, STEP_CB_V, GAP_CA_V, GAP_CB_V) are measured at one
 common mode only, while in the circuit they move with the voltage on the switched nodes, and
 they set the residual directly. The model's steady-state residual, -5.0 uV fast and -2.4 uV
-low-power (the ripple records' means over the gain), is 1.8 and 4.3 uV from the
+low-power (the earlier run's ripple records' means over the gain), is 1.8 and 4.3 uV from the
 transistors' -3.2 and +1.9 uV at tt (means of 30 samples, doc/mismatch.rst). On the earlier core
 the two had agreed within 4 uV as well (model 11.5 and 14.1 uV, transistors 13.4 and 18.4 uV).
 
@@ -147,19 +147,80 @@ spectrum, less the mean, divided by G, gives the lines below as peak amplitudes 
 input. The model is exactly periodic by then, so every line falls on a clock harmonic, and what
 lies between them is at the level of rounding.
 
+The lines below come from a later run of ``make model-records`` than the CMRR table, on
+2026-12-25 on the core of commit cf8adfa (half-size dummies on SA1 and SB1), in 203 s with the
+model bench. That bench, at tt on sample 28 as before, moved STEP_CA_V from -30 to -22.6 uV and
+GAP_CA_V from 248 to 155.9 uV.
+
 .. image:: model_ripple.png
    :width: 560
 
 =====  =======  ==========  =======  =======  =======  =======  ========
 Range  Clock    Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)  RMS (uV)
 =====  =======  ==========  =======  =======  =======  =======  ========
-fast   500 kHz  4.095       1.294    0.518    0.378    0.196    3.079
-lp     100 kHz  4.545       1.452    0.615    0.454    0.238    3.428
+fast   500 kHz  10.162      2.747    1.785    0.750    0.678    7.597
+lp     100 kHz  10.282      3.157    2.135    0.913    0.832    7.823
 =====  =======  ==========  =======  =======  =======  =======  ========
 
 In the plot the lines of the two ranges are moved 3% apart where harmonics coincide. At the
-output these are ten times larger, 41 uV peak at the fast clock. The ripple comes from the charge
+output these are ten times larger, 101 uV peak at the fast clock. The ripple comes from the charge
 steps on CB and CA at each switch edge and from N1's correction in each phase B.
+
+Ripple on the extracted core
+----------------------------
+
+``make ripple-record`` takes the same lines from the transistors. Its benches, ripple_fast and
+ripple_lp in design/crossings.toml, are offset_fast and offset_lp with the same includes, so the
+macro sits in the gain-of-10 stage with 10 kohm at INP and its core is simulated from the
+extracted netlist. They write OUT less VREF over the window that the offset decks average, the
+20 clock periods from 22 us in the fast range and from 100 us in the low-power range.
+
+ngspice's time steps are uneven and crowd at the switch edges, so design/runs/ripple_record.py
+first takes the mean of the piecewise-linear record over each of 200 equal cells a clock period.
+A spike narrower than a cell keeps its area that way, and the mean of the cells is the deck's own
+.meas average, which the script requires to agree within 0.01 uV at the input. The cells then go
+through ripple_lines of model/records.py, as the model's samples do, over the 20 periods, and are
+divided by the stage's nominal gain of 10. The model's lines are read from build/model_records.
+
+The target runs both benches at tt on the nominal models, two at a time, writes
+build/ripple_record/ripple.rst and draws ripple_record.png, model and extracted lines side by
+side. When build/model_records holds no records it runs ``make model-records`` first. Its run
+on 2026-12-25 on the core of commit cf8adfa took 212 s with the model's records in place.
+
+.. image:: ripple_record.png
+   :width: 560
+
+=====  =======  =========  ==========  =======  =======  =======  =======
+Range  Clock    Record     Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)
+=====  =======  =========  ==========  =======  =======  =======  =======
+fast   500 kHz  model      10.162      2.747    1.785    0.750    0.678
+fast   500 kHz  extracted  57.224      33.126   25.159   17.212   14.780
+lp     100 kHz  model      10.282      3.157    2.135    0.913    0.832
+lp     100 kHz  extracted  14.447      8.954    7.689    4.850    4.763
+=====  =======  =========  ==========  =======  =======  =======  =======
+
+The model rows are the model's run above (tt, sample 28). The extracted rows are ripple_fast and
+ripple_lp of the same day's ``make ripple-record`` (tt, nominal models, same core), whose
+residual offsets over the window are -21.86 uV (fast) and +3.50 uV (low-power).
+
+What it shows:
+
+- The transistors' ripple is 5.6 times the model's at the fast clock and 1.4 times at the
+  low-power clock, and it falls much more slowly with the harmonic, so at the 5th harmonic the
+  ratios are 22 and 5.7.
+- It is the ripple's own and not a drift of the null. The mean of each period at OUT stays
+  within 0.1 uV over the 20 periods in both ranges.
+- Most of it is one event a period, at the start of phase B (CLK falling). In the fast range OUT
+  falls by about 2 mV, to 1.83 mV below VREF within 0.1 us, and recovers with a time constant of
+  about 0.25 us. Phase A starts with a rise of about 0.3 mV. In the low-power range the fall is
+  about 0.6 mV and the recovery about four times slower. Peak to peak at OUT the records span
+  2.17 mV (fast) and 0.68 mV (low-power), so the fast range exceeds the 1 mV of out_ripple_fast.
+- The model moves OUT only through N1, with its charge steps settled. The event at phase B is
+  not in it, and has not yet been traced to a block. offset_fast at tt with 1 kohm at INP (the
+  row offset_fast_1k, run alone by signoff sim on the same core) gives 0.72 mV peak to peak at
+  OUT against 2.17 mV with 10 kohm, so it grows with the source resistance at INP.
+- The two records differ in mismatch, because the model's parameters are measured on sample 28
+  and the transistor runs use the nominal models.
 
 What the model leaves out
 -------------------------

@@ -90,7 +90,7 @@ signed off. While rows or parts are pending it ends SIGNOFF OPEN.
 Other make targets record runs outside CI: `level-shifter-crossings`, `block-crossings`,
 `range-step`, `skew`, `reltol-check`, `gmid`, `input-range`, `duty`, `pd-phase`, `stress` and
 `mc`, `null-loop-gains` (doc/corner_runs.rst, doc/mismatch.rst, doc/datasheet.rst) and
-`model-records` (doc/model_records.rst). `make layout` draws the core into
+`model-records` and `ripple-record` (doc/model_records.rst). `make layout` draws the core into
 build/layout/yerzo_core.gds, `make layout-picture` redraws doc/layout.png and `make coupling`
 prints every logic line's coupling to the analog nets in the extracted core (doc/layout.rst). `make flow` takes the
 sequencer through the stock OpenROAD flow (flow/README.md), `make sequencer-bench` runs its
