@@ -369,6 +369,10 @@ class Row:
                 rect(cell, METAL3, x0, y_bus - unit.BUS / 2, x1 + unit.STRIP / 2 + 0.05, y_bus + unit.BUS / 2)
                 if source in bused:
                     bus_points.setdefault(source, []).extend([x0, x1 + unit.STRIP / 2 + 0.05])
+                    # with no drop on it, the drain's own Metal3 bus is under the minimum area
+                    y_drain = placed.drain_y
+                    rect(cell, METAL3, x1 - 0.45, y_drain - unit.BUS / 2, x1 + unit.STRIP / 2 + 0.05,
+                         y_drain + unit.BUS / 2)
                 else:
                     self._land(drain, x1, placed.drain_y)
             elif source in bused and ng == 1:
