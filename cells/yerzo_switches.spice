@@ -112,18 +112,18 @@ XMsb1_drv3_p SB1_D SB1_T VDDA VDDA sg13_hv_pmos w=2u l=0.5u   ; rated length
 * Every edge of SA1 and SB1 moves about 1 fC of channel charge, into INP and out of INN at once,
 * which the source impedance turns into a differential step of about 2 mV for tens of
 * nanoseconds. Half-size dummies on the INP and INN sides as well as on AP take that charge back.
-XMsa1_n INN SA1_T AP VSS sg13_hv_nmos w=1u l=0.6u            ; still on with a 1.5 V input at VDDA 3.0 V
-XMsa1_p INN SA1_B AP VDDA sg13_hv_pmos w=2u l=0.5u           ; carries the upper half of the input range
-XMsa1_dn AP SA1_D AP VSS sg13_hv_nmos w=0.5u l=0.6u          ; half-size dummy
-XMsa1_dp AP SA1_T AP VDDA sg13_hv_pmos w=1u l=0.5u           ; half-size dummy
-XMsa1_in_dn INN SA1_D INN VSS sg13_hv_nmos w=0.5u l=0.6u     ; half-size dummy on the input side
-XMsa1_in_dp INN SA1_T INN VDDA sg13_hv_pmos w=1u l=0.5u      ; half-size dummy on the input side
-XMsb1_n INP SB1_T AP VSS sg13_hv_nmos w=1u l=0.6u            ; same as SA1
-XMsb1_p INP SB1_B AP VDDA sg13_hv_pmos w=2u l=0.5u           ; same as SA1
-XMsb1_dn AP SB1_D AP VSS sg13_hv_nmos w=0.5u l=0.6u          ; half-size dummy
-XMsb1_dp AP SB1_T AP VDDA sg13_hv_pmos w=1u l=0.5u           ; half-size dummy
-XMsb1_in_dn INP SB1_D INP VSS sg13_hv_nmos w=0.5u l=0.6u     ; half-size dummy on the input side
-XMsb1_in_dp INP SB1_T INP VDDA sg13_hv_pmos w=1u l=0.5u      ; half-size dummy on the input side
+XMsa1_n INN SA1_T AP VSS sg13_hv_nmos w=0.6u l=0.6u            ; still on with a 1.5 V input at VDDA 3.0 V
+XMsa1_p INN SA1_B AP VDDA sg13_hv_pmos w=1.2u l=0.5u           ; carries the upper half of the input range
+XMsa1_dn AP SA1_D AP VSS sg13_hv_nmos w=0.3u l=0.6u          ; half-size dummy
+XMsa1_dp AP SA1_T AP VDDA sg13_hv_pmos w=0.6u l=0.5u           ; half-size dummy
+XMsa1_in_dn INN SA1_D INN VSS sg13_hv_nmos w=0.3u l=0.6u     ; half-size dummy on the input side
+XMsa1_in_dp INN SA1_T INN VDDA sg13_hv_pmos w=0.6u l=0.5u      ; half-size dummy on the input side
+XMsb1_n INP SB1_T AP VSS sg13_hv_nmos w=0.6u l=0.6u            ; same as SA1
+XMsb1_p INP SB1_B AP VDDA sg13_hv_pmos w=1.2u l=0.5u           ; same as SA1
+XMsb1_dn AP SB1_D AP VSS sg13_hv_nmos w=0.3u l=0.6u          ; half-size dummy
+XMsb1_dp AP SB1_T AP VDDA sg13_hv_pmos w=0.6u l=0.5u           ; half-size dummy
+XMsb1_in_dn INP SB1_D INP VSS sg13_hv_nmos w=0.3u l=0.6u     ; half-size dummy on the input side
+XMsb1_in_dp INP SB1_T INP VDDA sg13_hv_pmos w=0.6u l=0.5u      ; half-size dummy on the input side
 
 * SA2 AND SB2, DUMMIES ON N2 AND N1
 * Kept near minimum because their drains load AOUT, which must stay below 0.2% of CB.

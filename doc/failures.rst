@@ -261,3 +261,38 @@ Phase line beside INP in the drawn core
   capacitor deleted, each with 1 and 10 kohm of source. ``make coupling`` on the layouts of b451316
   and abe4b52. offset_fast at tt with the bench's 1 kohm source (``signoff sim signoff/yerzo.toml
   offset_fast --corner tt --samples 0``) on the extracted core of abe4b52: -27.23 uV.
+
+Hidden systematic offset of SA2's charge on CA
+----------------------------------------------
+
+- Symptom: on the schematic offset_fast read -34.5 uV at tt with 1 kohm of source and -36.2 uV
+  with 10 kohm, where the extracted core read -3.2 uV. The extracted figure rested on the
+  coupling of the previous entry, which cancelled it.
+- Cause: a record of the offset deck at 2 ns steps around the phase edges (tt, schematic) showed
+  the offset at each phase's end, -38.5 and -39.5 uV, set by N2's step of +106 uV as SA2 opens,
+  carried into phase B by alpha2. SA2's NMOS dummy had been widened to three quarters of the
+  switch on the coupled core, and the switch testbench with A2 driving AOUT read +112 uV on CA
+  at tt (+88 and +131 uV at ss_cold and ff_hot). With half-size dummies it read +35, +37 and
+  +21 uV: the PMOS, at 1.2 V, carries little channel charge, and most of the NMOS charge lands on
+  the hold capacitor because AOUT is a small node at high impedance.
+- Fix: both dummies of SA2 and SB2 sized from the switch testbench at tt, ss_cold and ff_hot
+  (NMOS 0.5 um, PMOS 2.1 um), which puts each opening step within 7 uV at all three.
+- Run: benches/blocks/switches_a2_tb.sp at tt, ss_cold and ff_hot for each choice; offset_fast
+  and offset_lp on the schematic at the three corners with 10 kohm: -5.1 to -2.7 uV and -1.2 to
+  +2.3 uV.
+
+Output spikes from the input switches
+-------------------------------------
+
+- Symptom: with the previous fix, offset_fast on the schematic with 10 kohm at INP showed OUT
+  spanning 2.52 mV peak to peak at tt (2.02 and 3.05 mV at ss_cold and ff_hot), against the
+  1 mV of the ripple row.
+- Cause: the record showed INP falling by 0.96 mV and INN rising by 1.02 mV within 2 ns of the
+  A phase's start, decaying with the pins' 10 ns, and the reverse at the B phase's start. SB1's
+  channel charge went into INP as it opened while SA1 drew charge from INN as it closed, a
+  differential kick that A1 carried to OUT with the gain of ten. SA1 and SB1 had dummies on AP
+  only.
+- Fix: half-size dummies on the INP side of SB1 and the INN side of SA1 as well. OUT then spanned
+  0.10, 0.08 and 0.11 mV at tt, ss_cold and ff_hot (schematic, 10 kohm).
+- Run: offset_fast at tt on the schematic with no, half-size, three-quarter and full-size
+  dummies on the input side: 2.52, 0.10, 1.24 and 2.58 mV.

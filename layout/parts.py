@@ -385,18 +385,18 @@ class Row:
         self.source_y = self.devices[0].source_y
         # A bused net's sources are joined under the devices on Metal3 and reach their track by one
         # drop left of the first of them, so no drop of that net runs up beside a gate's drop.
-        # A Metal4 line tied to the channel's shield track at shield_y stands between that drop and
-        # the first device's gate drop.
+        # Metal4 lines tied to the channel's shield track at shield_y stand on both sides of that
+        # drop, between it and the drops of the devices beside it.
         for net, xs in bus_points.items():
             x_drop = min(xs) - 2.0
             hbar(cell, METAL3, self.source_y, x_drop, max(xs) - 0.15)
             self._land(net, x_drop, self.source_y, self.source_metal)
             if shield_y is not None:
-                x_shield = min(xs) - 1.375
                 y_low = self.source_y + (-0.4 if flip else 0.4)
-                rect(cell, METAL4, x_shield - 0.15, min(y_low, shield_y) - 0.2, x_shield + 0.15,
-                     max(y_low, shield_y) + 0.2)
-                via(cell, x_shield, shield_y, 3, 4)
+                for x_shield in (x_drop - 0.625, x_drop + 0.625):
+                    rect(cell, METAL4, x_shield - 0.15, min(y_low, shield_y) - 0.2, x_shield + 0.15,
+                         max(y_low, shield_y) + 0.2)
+                    via(cell, x_shield, shield_y, 3, 4)
         # with an offset, the shared bus runs clear of the other devices' own source buses, and
         # each shared source reaches it by a short Metal3 stub
         self.bus_y = self.source_y + (self.bus_offset if flip else -self.bus_offset)

@@ -54,12 +54,6 @@ DEVICES = [
     ("b_drv2_p", "p", 2, 0.5, "VDDA", "B_B", "B_T"),
     ("b_drv3_n", "n", 1, 0.6, "VSS", "B_T", "B_D"),
     ("b_drv3_p", "p", 2, 0.5, "VDDA", "B_T", "B_D"),
-    ("r_drv1_n", "n", 1, 0.6, "VSS", "RESET_ON", "R_B"),
-    ("r_drv1_p", "p", 2, 0.5, "VDDA", "RESET_ON", "R_B"),
-    ("r_drv2_n", "n", 1, 0.6, "VSS", "R_B", "R_T"),
-    ("r_drv2_p", "p", 2, 0.5, "VDDA", "R_B", "R_T"),
-    ("r_drv3_n", "n", 1, 0.6, "VSS", "R_T", "R_D"),
-    ("r_drv3_p", "p", 2, 0.5, "VDDA", "R_T", "R_D"),
     ("ina_n1", "n", 1, 0.6, "VSS", "B_T", "INPUT_A"),
     ("ina_n2", "n", 1, 0.6, "VSS", "HOLD", "INPUT_A"),
     ("ina_n3", "n", 1, 0.6, "VSS", "WAIT_A", "INPUT_A"),
@@ -96,43 +90,55 @@ DEVICES = [
     ("sb1_drv2_p", "p", 2, 0.5, "VDDA", "SB1_B", "SB1_T"),
     ("sb1_drv3_n", "n", 1, 0.6, "VSS", "SB1_T", "SB1_D"),
     ("sb1_drv3_p", "p", 2, 0.5, "VDDA", "SB1_T", "SB1_D"),
-    ("sa1_n", "n", 1, 0.6, "AP", "SA1_T", "INN"),
-    ("sa1_p", "p", 2, 0.5, "AP", "SA1_B", "INN"),
-    ("sa1_dn", "n", 0.5, 0.6, "AP", "SA1_D", "AP"),
-    ("sa1_dp", "p", 1, 0.5, "AP", "SA1_T", "AP"),
-    ("sb1_n", "n", 1, 0.6, "AP", "SB1_T", "INP"),
-    ("sb1_p", "p", 2, 0.5, "AP", "SB1_B", "INP"),
-    ("sb1_dn", "n", 0.5, 0.6, "AP", "SB1_D", "AP"),
-    ("sb1_dp", "p", 1, 0.5, "AP", "SB1_T", "AP"),
-    ("sa1_in_dn", "n", 0.5, 0.6, "INN", "SA1_D", "INN"),
-    ("sa1_in_dp", "p", 1, 0.5, "INN", "SA1_T", "INN"),
-    ("sb1_in_dn", "n", 0.5, 0.6, "INP", "SB1_D", "INP"),
-    ("sb1_in_dp", "p", 1, 0.5, "INP", "SB1_T", "INP"),
+    ("r_drv1_n", "n", 1, 0.6, "VSS", "RESET_ON", "R_B"),
+    ("r_drv1_p", "p", 2, 0.5, "VDDA", "RESET_ON", "R_B"),
+    ("r_drv2_n", "n", 1, 0.6, "VSS", "R_B", "R_T"),
+    ("r_drv2_p", "p", 2, 0.5, "VDDA", "R_B", "R_T"),
+    ("r_drv3_n", "n", 1, 0.6, "VSS", "R_T", "R_D"),
+    ("r_drv3_p", "p", 2, 0.5, "VDDA", "R_T", "R_D"),
+    ("sa1_n", "n", 0.6, 0.6, "AP", "SA1_T", "INN"),
+    ("sa1_p", "p", 1.2, 0.5, "AP", "SA1_B", "INN"),
+    ("sa1_dn", "n", 0.3, 0.6, "AP", "SA1_D", "AP"),
+    ("sa1_dp", "p", 0.6, 0.5, "AP", "SA1_T", "AP"),
+    ("sb1_n", "n", 0.6, 0.6, "AP", "SB1_T", "INP"),
+    ("sb1_p", "p", 1.2, 0.5, "AP", "SB1_B", "INP"),
+    ("sb1_dn", "n", 0.3, 0.6, "AP", "SB1_D", "AP"),
+    ("sb1_dp", "p", 0.6, 0.5, "AP", "SB1_T", "AP"),
+    ("sa1_in_dn", "n", 0.3, 0.6, "INN", "SA1_D", "INN"),
+    ("sa1_in_dp", "p", 0.6, 0.5, "INN", "SA1_T", "INN"),
+    ("sb1_in_dn", "n", 0.3, 0.6, "INP", "SB1_D", "INP"),
+    ("sb1_in_dp", "p", 0.6, 0.5, "INP", "SB1_T", "INP"),
     ("sa2_n", "n", 0.6, 0.6, "N2", "A_T", "AOUT"),
     ("sa2_p", "p", 1.8, 0.5, "N2", "A_B", "AOUT"),
-    ("sa2_dn", "n", 0.5, 0.6, "N2", "A_D", "N2"),
-    ("sa2_dp", "p", 2.1, 0.5, "N2", "A_T", "N2"),
     ("sb2_n", "n", 0.6, 0.6, "N1", "B_T", "AOUT"),
     ("sb2_p", "p", 1.8, 0.5, "N1", "B_B", "AOUT"),
-    ("sb2_dn", "n", 0.5, 0.6, "N1", "B_D", "N1"),
-    ("sb2_dp", "p", 2.1, 0.5, "N1", "B_T", "N1"),
+    ("sa2_dn", "n", 0.5, 0.6, "N2", "A_D", "N2"),
+    ("sa2_dp", "p", 2.1, 0.5, "N2", "A_T", "N2"),
     ("sra_n", "n", 2, 0.6, "N2", "R_T", "VNR"),
     ("sra_p", "p", 2, 0.5, "N2", "R_B", "VNR"),
     ("sra_dn", "n", 1, 0.6, "N2", "R_D", "N2"),
     ("sra_dp", "p", 1, 0.5, "N2", "R_T", "N2"),
+    ("sb2_dn", "n", 0.5, 0.6, "N1", "B_D", "N1"),
+    ("sb2_dp", "p", 2.1, 0.5, "N1", "B_T", "N1"),
     ("srb_n", "n", 2, 0.6, "N1", "R_T", "VNR"),
     ("srb_p", "p", 2, 0.5, "N1", "R_B", "VNR"),
     ("srb_dn", "n", 1, 0.6, "N1", "R_D", "N1"),
     ("srb_dp", "p", 1, 0.5, "N1", "R_T", "N1"),
 ]
 
-# The input switches go last in each row, the dummies on AP ahead of their switch and those on INP
-# and INN right behind it, so that no other drop lands right of INP or INN and crosses their tracks. The group stands apart from the reset switches' drains
-# on N1 and N2, and each drain on INP or INN from the next gate pad.
+# The reset drivers, whose lines are still in operation, stand left of the N2 group. The input
+# switches go last in each row, the dummies on AP ahead of their switch and those on INP and INN
+# right behind it, so that no other drop lands right of INP or INN and crosses their tracks. The
+# group stands apart from the reset switches' drains on N1 and N2, and each drain on INP or INN
+# from the next gate pad.
 INPUT_SWITCHES = ("sa1_dn", "sb1_dn", "sa1_n", "sb1_n", "sa1_in_dn", "sb1_in_dn",
                   "sa1_dp", "sb1_dp", "sb1_p", "sa1_p", "sb1_in_dp", "sa1_in_dp")
 ANALOG_INPUTS = ("INP", "INN")
-INPUT_GAP = 1.0
+INPUT_GAP = 1.2
+# N1, N2 and AP each leave a row by one drop, left of the first device on them and shielded from its
+# gate (parts.Row), so each group of devices on them stands apart from the one before.
+BUSED = ("AP", "N1", "N2")
+BUSED_GAP = 1.8
 # SA2 and SB2 stand apart, above the channels and right under A2's output, so AOUT is a short bar
 OUTPUT_SWITCHES = ("sa2_n", "sb2_n", "sa2_p", "sb2_p")
 X_AOUT = 124.0
@@ -198,19 +204,21 @@ def switches():
         if missing:
             raise KeyError(f"no device {', '.join(missing)} in DEVICES")
         names = [d[0] for d in DEVICES if d[0] not in OUTPUT_SWITCHES and d[0] not in INPUT_SWITCHES]
-        out, previous, previous_drain = [], None, None
+        out, previous, previous_drain, previous_source = [], None, None, None
         for name in names + list(INPUT_SWITCHES):
             _, k, w, l, source, gate, drain = spec[name]
             if k != kind:
                 continue
             apart = previous_drain in ANALOG_INPUTS or (name in INPUT_SWITCHES and previous not in INPUT_SWITCHES)
-            out.append((unit(k, w, l), source, gate, drain, {"before": INPUT_GAP} if apart else {}))
-            previous, previous_drain = name, drain
+            group_start = source in BUSED and source != previous_source
+            before = max(INPUT_GAP if apart else 0.0, BUSED_GAP if group_start else 0.0)
+            out.append((unit(k, w, l), source, gate, drain, {"before": before} if before else {}))
+            previous, previous_drain, previous_source = name, drain, source
         return out
 
-    nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.5, shared=("VSS",), bus_offset=0.9, bused=("AP",),
+    nrow = Row(cell, 1.0, y_n, items("n"), ch_n, gap=1.3, shared=("VSS",), bus_offset=0.9, bused=BUSED,
                shield_y=shield_n)
-    prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9, bused=("AP",),
+    prow = Row(cell, 1.0, y_p, items("p"), ch_p, gap=1.5, shared=("VDDA",), bus_offset=0.9, bused=BUSED,
                shield_y=shield_p)
 
     # LINKS: THE SHIELD, THEN THE ANALOG NETS, LOWEST TRACK FURTHEST RIGHT
@@ -278,7 +286,9 @@ def switches():
     for y in (shield_n, shield_p):
         hbar(cell, METAL3, y, analog_start - 1.0, right)
         via(cell, right, y, 3, 4)
-    hbar(cell, METAL3, nrow.bus_y, nrow.devices[-1].strip_x(0), right)
+    # the shield link meets the NMOS row's VSS bus, which ends at the last device on VSS
+    last_vss = [device for device in nrow.devices if device.nets[0] == "VSS"][-1]
+    hbar(cell, METAL3, nrow.bus_y, last_vss.strip_x(0), right)
     via(cell, right, nrow.bus_y, 3, 4)
 
     # OUTPUT SWITCHES: NMOS LEFT AND PMOS RIGHT OF AOUT, AS IN A2 ABOVE THEM
@@ -348,10 +358,17 @@ def switches():
         rect(cell, METAL3, x - 0.15, y_n - 3.2, x + 0.15, nrow.bus_y)
     rect(cell, NWELL, 0.2, y_p - 3.7, right + 0.2, y_p + h_p + 1.0)
     tap(cell, "n", 0.5, y_p - 3.4, right - 0.3, y_p - 2.6, lift=1)
-    for device in [d for d in prow.devices if d.nets[0] == "VDDA"][::8]:
-        x = device.strip_x(0)
-        via(cell, x, y_p - 3.0, 1, 3)
-        rect(cell, METAL3, x - 0.15, y_p - 3.0, x + 0.15, prow.bus_y)
+    # Each tie's stack sits high in the tie, clear of the NMOS channel's top track, and a stack that
+    # would meet a landing on that track moves to the next device.
+    top_net = max(ch_n, key=ch_n.get)
+    landings = nrow.landed.get(top_net, [])
+    ties = [d.strip_x(0) for d in prow.devices if d.nets[0] == "VDDA"]
+    for start in range(0, len(ties), 8):
+        for x in ties[start:start + 8]:
+            if all(abs(x - landing) > 0.8 for landing in landings):
+                via(cell, x, y_p - 2.8, 1, 3)
+                rect(cell, METAL3, x - 0.15, y_p - 2.8, x + 0.15, prow.bus_y)
+                break
     rect(cell, THICKGATEOX, 0.3, y_n - 0.62, right, y_n + h_n + 0.62)
     rect(cell, THICKGATEOX, 0.3, y_p - 0.62, right, y_p + h_p + 0.62)
 
