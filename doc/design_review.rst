@@ -155,3 +155,73 @@ names the extracted core.
        up. With A1's inputs swapped on a scratch copy loop_lp read -2155 with a 252.9 degree
        margin, which the sign row fails; with a null pair's gates swapped the loops collapsed to
        +6e-9 to +6e-8, which the bound of 1 fails.
+
+Findings of the review of the built macro
+-----------------------------------------
+
+These seven came from reading the landed macro as a whole and from offset_fast's deck at tt on the
+extracted core, on the extracted core less one coupling capacitor, and on the schematic, each
+with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R14
+     - Wake settling is dated at whole clock periods, so model_wake resolves one period (17 to
+       20% of the settling time) against its 15% limit.
+     - medium
+     - The band crossing is to be interpolated on the logarithm of each period's error.
+     - Not run yet; open.
+   * - R15
+     - The class-A output stage lifts OUT only about 0.39 V above VREF into the rated load in the
+       low-power range, and no bench loads it.
+     - high
+     - A class-AB output stage, with swing and margin rows at both ends of the swing.
+     - Not run yet; open.
+   * - R16
+     - A RANGE change on a live loop kicks OUT by 68.8 mV and re-arms READY before any run shows
+       that OUT has settled.
+     - high
+     - The sequencer is to hold both output switches through the bias transient and count READY
+       from the re-null.
+     - Not run yet; open.
+   * - R17
+     - PD is the sequencer's only reset, so READY can power up high if PD is low at power-up.
+     - medium
+     - The pin table is to state that PD must be held high until VDDA, VDDD and CLK are up.
+     - Not run yet; open. The reset test already starts with PD high.
+   * - R18
+     - The level shifters kick their internal nodes 0.5 V below VSS at every edge, so gates see
+       up to 4.10 V.
+     - high
+     - SHIFTER_FIX
+     - SHIFTER_RUN
+   * - R19
+     - The model's CMRR is about 50 dB better than the transistors'.
+     - medium
+     - The model is to take its charge steps at 0.5 and 1.5 V of common mode.
+     - Not run yet; open.
+   * - R20
+     - The drawn core coupled ph_h 12.2 fF into INP, so the offset depended on the source
+       impedance (+106.4 uV at tt with 10 kohm) and the extracted figures rested on a coupling
+       that hid a systematic -33 uV of the schematic.
+     - high
+     - The switch block's channels put a VSS shield track between the analog and logic tracks,
+       only the analog nets take links, and N1, N2 and AP leave each row by one drop between VSS
+       shields. The -33 uV was SA2's step on CA (+106 uV at each opening, carried by alpha2); both
+       dummies of SA2 and SB2 were resized on the switch testbench with A2 driving AOUT (NMOS
+       0.5 um, PMOS 2.1 um). SA1 and SB1 got half-size dummies on INP and INN as well, which took
+       OUT's spikes from 2.5 mV to 0.1 mV peak to peak. The offset decks drive INP through
+       10 kohm; rows of the project's own hold 1 kohm on the nominal models, and OUT's peak to
+       peak at most 1 mV.
+     - ``make coupling`` on the final layout: every logic line and floating piece at most 0.76 fF
+       to INP and 0.70 fF to INN (12.21 fF before). A record of offset_fast's deck at tt with
+       10 kohm at 2 ns steps over 22 to 42 us: schematic -1.04 uV, extracted +0.31 uV, OUT 0.15
+       and 0.13 mV peak to peak (before: -36.2 uV, +106.4 uV and 24 mV). The whole run's figures
+       at every corner are in README.md.

@@ -10,8 +10,10 @@ from pathlib import Path
 # own inputs and outputs. Every inner net of the switch block is logic, since its analog nets are all
 # ports and take the core's names.
 RULE = ("Logic lines: every net named xswitches_* or xshift_*, and ph, phr, pd and range with their _h and _hb "
-        "lines. Each figure is the sum of every capacitor between the two nets, in either order, and the VSS "
-        "column also counts capacitors to node 0.")
+        "lines. A floating piece of metal, which the extraction ties to ground through a resistor named Rfloat, "
+        "is listed as a line too, since it carries a clocked line's edges on to whatever lies beside it. Each "
+        "figure is the sum of every capacitor between the two nets, in either order, and the VSS column also "
+        "counts capacitors to node 0.")
 LOGIC = ("xswitches_*", "xshift_*", "ph", "ph_h", "ph_hb", "phr", "phr_h", "phr_hb", "pd", "pd_h", "pd_hb",
          "range", "range_h", "range_hb")
 VICTIMS = (("INP", "inp"), ("INN", "inn"), ("X1", "xmain_x1"), ("N1", "n1"), ("N2", "n2"), ("AP", "ap"),
@@ -56,9 +58,9 @@ def cards(path):
 
 
 def read(path, cell=None):
-    """The nets of one subcircuit (or of a deck with none) and its capacitance between each pair of
-    nets, keyed by the pair as a frozenset of lower-case names."""
-    nets, pairs = set(), {}
+    """The nets of one subcircuit (or of a deck with none), its capacitance between each pair of
+    nets, keyed by the pair as a frozenset of lower-case names, and its floating nets."""
+    nets, pairs, floating = set(), {}, set()
     inside, seen_cell, subcircuits = None, False, 0
     for line_number, text in cards(path):
         where = f"{path}:{line_number}"
@@ -110,6 +112,8 @@ def read(path, cell=None):
             if len(words) < count + 1:
                 raise CouplingError(f"{where}: '{text}' has fewer than {count} nets")
             nets.update(word.lower() for word in words[1:count + 1])
+            if first.startswith("rfloat"):
+                floating.update(word.lower() for word in words[1:3] if word.lower() not in GROUND)
         else:
             raise CouplingError(f"{where}: can't read '{text}'")
     if inside is not None:
@@ -118,7 +122,7 @@ def read(path, cell=None):
         raise CouplingError(f"{path} has no subcircuit {cell}")
     if not pairs:
         raise CouplingError(f"{path} holds no capacitor between two nets")
-    return nets, pairs
+    return nets, pairs, frozenset(floating)
 
 
 # TABLE
@@ -126,12 +130,12 @@ def is_logic(net):
     return any(fnmatch.fnmatchcase(net, pattern) for pattern in LOGIC)
 
 
-def table(nets, pairs, victims=VICTIMS):
+def table(nets, pairs, floating=frozenset(), victims=VICTIMS):
     """Rows of (line, {victim label: fF}, fF to ground), worst coupling to the inputs first."""
     absent = [net for _, net in victims if net not in nets]
     if absent:
         raise CouplingError(f"no net {', '.join(absent)} in the netlist")
-    lines = sorted(net for net in nets if is_logic(net))
+    lines = sorted(net for net in nets if is_logic(net) or net in floating)
     if not lines:
         raise CouplingError("no logic line in the netlist")
     rows = []

@@ -106,3 +106,15 @@ def test_no_capacitor(tmp_path):
     path.write_text(".subckt core INP VSS\nX0 INP VSS VSS VSS sg13_hv_nmos w=1u l=1u\n.ends core\n")
     with pytest.raises(coupling.CouplingError, match="no capacitor"):
         coupling.read(path)
+
+
+def test_floating_metal_is_a_line():
+    found = rows(CASES / "coupling_floating.spice")
+    to, ground = found["net_107_025_97_85_m3"]
+    assert to["INP"] == pytest.approx(13.6)
+    assert ground == pytest.approx(5.0)
+    assert found["xswitches_sb1_t"][0]["INP"] == pytest.approx(0.3)
+
+
+def test_floating_metal_over_the_limit_fails():
+    assert coupling.main([str(CASES / "coupling_floating.spice"), "--limit", "INP=1"]) != 0
