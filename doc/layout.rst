@@ -16,14 +16,21 @@ Floorplan
   82 by 41 um MIM devices with their top plates joined on TopMetal1 and their bottom plates on
   VSS. Above them are the NMOS row and the PMOS row of the switch logic, each with its own
   channel of Metal3 tracks above it.
-- The analog switches stand at the right end of both rows, and the input switches (SA1, SB1 and
-  their dummies) come last, so no other device lands right of INP or INN. The drains on INP and
-  INN, and the group's first device, have 3 um of extra room beside them.
+- The analog switches stand at the right end of both rows, grouped by the held node: the reset
+  drivers, whose lines do not move in operation, then the devices on N2, those on N1, and last
+  the input switches (SA1, SB1 and their dummies on AP, INP and INN), so no other device lands
+  right of INP or INN. The drains on INP and INN stand 1.2 um further from the next gate.
 - In each channel the analog nets (N2, N1, VNR, AP, INN, INP) take the tracks nearest the row,
   a VSS shield track follows, and the logic lies beyond it. The analog nets leave the channels on
   Metal4 links at the right, beside a VSS shield link that runs from the NMOS row's VSS bus to the
-  block's top edge. Every logic net used by both rows is joined on Metal5 near the left end of
-  its tracks, and its tracks stop at its last device, well short of the links.
+  block's top edge and ties both shield tracks. Every logic net used by both rows is joined on
+  Metal5 near the left end of its tracks, and its tracks stop at its last device, well short of
+  the links.
+- N1, N2 and AP do not drop from each device. The sources of each group are joined by a Metal3
+  bus under the devices (a dummy's source and drain meet there too), and the bus rises to its
+  track by one Metal4 drop left of the group, with a Metal4 line tied to the shield track on
+  either side of it (layout/parts.py, Row). A dummy on INP or INN joins its source to its drain
+  under the device in the same way, so the only drop beside its gate is its drain's.
 - SA2 and SB2 stand apart above the channels, NMOS left and PMOS right of AOUT, directly under
   A2's output. AOUT is a single Metal4 drop from A2's lowest track onto a short Metal3 bar across
   the four drains. N1 and N2 leave the output switches on Metal5 to their links, and reach the
