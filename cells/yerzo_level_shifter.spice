@@ -26,8 +26,10 @@ XMkeep_set NODE_SET NODE_RESET VSS VSS sg13_hv_nmos w=1u l=0.6u        ; full-sw
 XMkeep_reset NODE_RESET NODE_SET VSS VSS sg13_hv_nmos w=1u l=0.6u      ; mirror of the set side
 
 * OUTPUT BUFFERS
-XMout_n OUT NODE_SET VSS VSS sg13_hv_nmos w=1u l=0.6u       ; rated length for the full VDDA swing
-XMout_p OUT NODE_SET VDDA VDDA sg13_hv_pmos w=2u l=0.5u     ; rated length, twice the NMOS width for even edges
-XMoutb_n OUT_B NODE_RESET VSS VSS sg13_hv_nmos w=1u l=0.6u  ; same as the OUT buffer
-XMoutb_p OUT_B NODE_RESET VDDA VDDA sg13_hv_pmos w=2u l=0.5u ; same as the OUT buffer
+* The loads couple the far edge of the other output into a held output, so the buffers are sized
+* to hold it within 0.05 V of its rail; their gates also steady NODE_SET and NODE_RESET.
+XMout_n OUT NODE_SET VSS VSS sg13_hv_nmos w=2u l=0.6u             ; rated length for the full VDDA swing
+XMout_p OUT NODE_SET VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=2      ; rated length, twice the NMOS width for even edges
+XMoutb_n OUT_B NODE_RESET VSS VSS sg13_hv_nmos w=2u l=0.6u        ; same as the OUT buffer
+XMoutb_p OUT_B NODE_RESET VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=2 ; same as the OUT buffer
 .ends yerzo_level_shifter

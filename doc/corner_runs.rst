@@ -96,27 +96,24 @@ Voltages across the devices (make stress)
 stress_wake_fast (wake_fast with every inner node saved) at ff_hot on the schematic, whose
 device names the listing needs; measure/stress.py lists every sg13_hv device whose gate-source,
 gate-drain or drain-source voltage passes 3.3 V at any simulator time point, with its size.
-The full listing is build/stress/device_stress.rst; its summary, for the datasheet:
+The full listing is build/stress/device_stress.rst. The run below was made on 2026-12-25 after
+the level shifter's redesign (doc/failures.rst); its summary, for the datasheet:
 
-- 151 of the 208 sg13_hv devices see more than 3.3 V between two terminals at 3.6 V: 96 in the
-  switch block, 31 in the level shifters, 12 in A2, 9 in the bias block and 3 in A1. 148 of them
-  see it gate to source or gate to drain. Every one of those with its gate on the full VDDA swing
-  is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths to which the kit's 3.3 V rating
-  applies.
-- The largest peaks, 3.8 to 4.1 V, are in the level shifters. In the same record NODE_SET of
-  the PD shifter reaches -0.50 V at 2.013 us, 3 ns after PD starts to fall: as the pull-down
-  turns off, its gate-drain capacitance kicks the low internal node below VSS, and the
-  current-limited pull-up lifts it only later, so the cross-coupled PMOS and the output
-  inverter's gates see up to 4.10 V. The same kick puts 3.6 to 3.76 V gate to drain on
-  the pull-down NMOS themselves, which are 0.45 um long because their gates swing only to VDDD;
-  these seven are the only devices under the rated length that pass 3.3 V (drain to source and
-  gate to drain, never gate to source).
-- In the switch block the output switches SA2 and SB2 see up to 3.80 V gate to drain at the
-  clock edges, and the sampling switches 3.53 V.
+- 151 of the 224 sg13_hv devices see more than 3.3 V between two terminals at 3.6 V: 96 in the
+  switch block, 32 in the level shifters, 11 in A2, 9 in the bias block and 3 in A1. Every one
+  with its gate on the full VDDA swing is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the
+  lengths to which the kit's 3.3 V rating applies.
+- The level shifters' devices see at most 3.664 V, which is VDDA + 0.064 V. Their internal nodes
+  no longer leave the rails by more than a few tens of millivolts, and the 0.45 um pull-downs sit
+  under their cascodes, so none of them appears in the listing. The earlier shifter reached
+  4.10 V, from a 0.5 V undershoot of NODE_SET below VSS.
+- The largest peaks are now in the switch block: 3.918 V drain to source on the NMOS of the
+  phase NOR gates (xmwb_n2, xmwa_n2) and 3.886 V gate to source on xmina_n3, the same as on the
+  earlier core.
 
-No limit of the specification bounds these voltages. They are stated in the datasheet as they
-stand; a level shifter with a clamp on its internal nodes would remove the 0.5 V undershoot and
-is not built.
+No limit of the specification bounds these voltages. The level shifters are bounded by the
+project's row shifter_over_vdda (level_shifters bench, extracted core), and the switch block's
+peaks are stated in the datasheet as they stand.
 
 Block and level-shifter crossings
 ---------------------------------
@@ -128,5 +125,6 @@ after the repairs; their tables are doc/block_crossings.rst and doc/level_shifte
   0.4 to 1.2 ns at every crossing (27.5 to 41.4 ns before R9), and A1's null ratio alpha1 is
   0.100 to 0.101 in both ranges (0.100 to 0.120 before R11). The lowest fast-range GBW of A1
   alone is 5.60 MHz, at ff, 85 C, 3.0 V with passives opposed.
-- Level shifter: 32 crossings, none failing, worst delay 3.89 ns; the table came out unchanged,
-  as the level shifter was not changed by R9 to R13.
+- Level shifter: 32 crossings, none failing. After the redesign of 2026-12-25 the worst delay is
+  7.51 ns (3.89 ns before), the least margin 2.37 (ss, -40 C, VDDD 1.08 V, VDDA 3.6 V; 2.42 at
+  sf), and no device sees more than VDDA + 0.055 V.

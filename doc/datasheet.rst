@@ -180,16 +180,15 @@ clock folds down are not in it.
 Voltage across the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 3.6 V and 85 C through a wake-up (``make stress``, schematic), 151 of the 208 sg13_hv
+At 3.6 V and 85 C through a wake-up (``make stress``, schematic), 151 of the 224 sg13_hv
 devices see more than 3.3 V between two terminals at some time. Every device whose gate swings
 the full VDDA has at least the kit's rated length for 3.3 V (0.6 um NMOS, 0.5 um PMOS).
 
-- The level shifters' internal nodes dip about 0.5 V below VSS for a fraction of a nanosecond as
-  a pull-down turns off, so their cross-coupled PMOS and output inverters see up to 4.10 V gate
-  to source.
-- The level shifters' pull-down NMOS are 0.45 um long, because their gates swing only to VDDD;
-  they see up to 3.76 V gate to drain and 3.67 V drain to source, and under 1.5 V gate to source.
-- The output switches SA2 and SB2 see up to 3.80 V gate to drain at the clock edges.
+- The level shifters' devices see at most VDDA + 0.064 V in that run, and at most VDDA + 0.086 V
+  in the level_shifters bench on the extracted core at ff_hot, against the project's bound of
+  VDDA + 0.1 V.
+- The switch block's phase NOR gates see up to 3.92 V drain to source and 3.89 V gate to source
+  at the clock edges.
 
 The full listing is made by ``make stress`` (build/stress/device_stress.rst), and
 doc/corner_runs.rst summarises it.

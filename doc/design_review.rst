@@ -155,3 +155,29 @@ names the extracted core.
        up. With A1's inputs swapped on a scratch copy loop_lp read -2155 with a 252.9 degree
        margin, which the sign row fails; with a null pair's gates swapped the loops collapsed to
        +6e-9 to +6e-8, which the bound of 1 fails.
+
+Findings of the device-voltage review
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R18
+     - The level shifters kicked their internal nodes 0.5 V below VSS at every edge, so gates saw up
+       to 4.10 V and the 0.45 um pull-downs 3.76 V gate to drain.
+     - high
+     - Cascodes (gate at VDDD, 0.6 um) on the pull-downs, cross-coupled NMOS keepers on the
+       nodes, narrower pull-ups and wider output buffers; IN_B runs between the node tracks and
+       PD_HB's vertical moved 1.5 um away from PD_H (doc/failures.rst). The row
+       shifter_over_vdda holds the peak at VDDA + 0.1 V and shifter_margin the margin at 2.
+     - level_shifters bench on the extracted core: 0.0564 V over VDDA at tt, 0.0323 V at ss_cold,
+       0.0856 V at ff_hot, margin 5.56, 3.41 and 7.55. ``make level-shifter-crossings``
+       (schematic): 32 crossings pass, least margin 2.37, worst delay 7.51 ns, at most 0.055 V
+       over VDDA. ``make stress`` (schematic, ff_hot): shifter devices at most 3.664 V, 151 of
+       224 devices above 3.3 V, the largest 3.918 V in the switch block.

@@ -240,3 +240,43 @@ Whole-circuit run stopped under KLU
 - Fix: function_tt stays on Sparse 1.3. Only the offset, supply-current and wake benches, whose
   sequencer runs in d_cosim, take KLU with trapezoidal steps (doc/numerical_check.rst).
 - Run: `signoff sim signoff/yerzo.toml function_tt --corner tt` on the extracted core.
+
+Level shifters' internal nodes below VSS
+----------------------------------------
+
+- Symptom: ``make stress`` at ff_hot showed NODE_SET of the PD shifter at -0.50 V 3 ns after PD
+  began to fall. The cross-coupled PMOS and the output buffers saw up to 4.10 V gate to source at
+  every edge, and the 0.45 um pull-downs 3.76 V gate to drain.
+- Cause: a record of one shifter at 2 ps steps at ff_hot showed two kicks on the node that is low
+  and about to rise. With its pull-down turning off and its pull-up still off, the node floats.
+  The pull-down's own gate edge (40 ps from the kit buffer) first took it to -0.20 V, then the
+  other node's 3.6 V fall through the gate capacitance of the conducting pull-up took it to
+  -0.50 V, where the drain junction clamped it. Separately, IN_B dipped 0.21 V below VSS at the
+  inverter's input edge while NODE_RESET sat at VDDA, which put 3.81 V across the reset
+  pull-down. In the drawn core, NODE_SET and NODE_RESET ran on adjacent tracks (3.5 fF between
+  them), and PD_H and PD_HB on verticals 1 um apart (7.1 fF), which kicked a held output past VDDA.
+- Fix: each pull-down works through a cascode (gate at VDDD, 0.6 um), cross-coupled NMOS keepers
+  hold the low node, the pull-ups are narrower (0.3/1.8 um) and the output buffers twice as wide.
+  IN_B runs between the two node tracks, and PD_HB's vertical in yerzo_core moved from x = -24 to
+  -22.5 um. The operating point of the AC benches needed the shifters' nodes held at their levels
+  (next entry).
+- Run: a scratch deck of one shifter with the kit buffer at ff_hot, then the level_shifters bench
+  on the extracted core (``signoff sim signoff/yerzo.toml level_shifters``) at ff_hot: 0.0856 V
+  over VDDA at worst, against 0.50 V below VSS on the nodes before.
+
+Operating point of the AC benches with latching level shifters
+--------------------------------------------------------------
+
+- Symptom: with the keepers in the level shifters, loop_fast and loop_lp at tt and aout_cap at tt
+  stopped with "DC solution failed", and loop_lp and nullloop_lp at ff_hot settled with N2 near
+  0.76 V instead of VNR. The schematic and the earlier drawn core converged.
+- Cause: a nodeset lasts only for the first iterations. Each shifter is now a full latch, which
+  gmin stepping flipped or left undecided, and the bias block then came up off.
+- Fix: benches/include/nodeset_shifters.inc holds NODE_SET and NODE_RESET of each shifter at their
+  own levels through 10 kohm, which carries no current once the node has settled there. 1 Mohm and
+  above still lost azloop_lp at tt, and an rshunt of 1e15 ohm on every node moved the held null
+  nodes.
+- Run: ``signoff sim signoff/yerzo.toml`` of the seven frozen-phase benches at tt, ss_cold and
+  ff_hot, and ``signoff run signoff/yerzo_core.toml`` (SIGNOFF PASS). In that run azloop_fast at tt
+  and nullloop_fast at ff_hot still failed their operating point, so this entry stays open.
+

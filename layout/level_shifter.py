@@ -14,8 +14,8 @@ def level_shifter():
     cascode = Mos("n", 4.8, 0.6, 2)
     keep = Mos("n", 1, 0.6)
     up = Mos("p", 0.3, 1.8)
-    out_n = Mos("n", 1, 0.6)
-    out_p = Mos("p", 2, 0.5)
+    out_n = Mos("n", 2, 0.6)
+    out_p = Mos("p", 4, 0.5, 2)
 
     # NMOS columns: inverter, set stack, set keeper, reset stack, reset keeper, OUT and OUT_B buffers
     top = 10.0
@@ -48,7 +48,9 @@ def level_shifter():
     vddd_y = p_inv.source_y
 
     # NET TRACKS
-    track = {"IN": 4.2, "IN_B": 4.8, "NODE_SET": 5.4, "NODE_RESET": 6.0}
+    # IN_B runs between NODE_RESET and NODE_SET: side by side they coupled 3.5 fF, which kicked the
+    # low node below VSS as the other fell.
+    track = {"IN": 4.2, "NODE_RESET": 4.8, "IN_B": 5.4, "NODE_SET": 6.0}
     gate = {}
     for name, device in [("inv_n", n_inv), ("inv_p", p_inv), ("set", n_set), ("reset", n_reset),
                          ("c_set", c_set), ("c_reset", c_reset), ("k_set", k_set), ("k_reset", k_reset),
@@ -96,11 +98,11 @@ def level_shifter():
         to_track("NODE_RESET", *gate[name])
     hbar(cell, METAL3, track["NODE_RESET"], gate["up_set"][0], gate["outb_p"][0])
 
-    # OUTPUTS: each buffer's drains joined by one Metal4 line
+    # OUTPUTS: each buffer's drains joined by one Metal4 line, the port at the height that the core expects
     for n_dev, p_dev, name in [(n_out, p_out, "OUT"), (n_outb, p_outb, "OUT_B")]:
         x = n_dev.strip_x(1)
         drop(cell, x, n_dev.drain_y, p_dev.drain_y)
-        label(cell, METAL4, name, x, (n_dev.drain_y + p_dev.drain_y) / 2, size=0.3)
+        label(cell, METAL4, name, x, 4.5, size=0.3)
 
     # WELLS AND TIES
     # One thick-oxide region over both rows, so the devices' own rims do not leave gaps under 0.86 um.

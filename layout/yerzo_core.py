@@ -21,7 +21,7 @@ TOP = 289.0                     # core ports from the bias block come in along t
 
 # LEFT-EDGE VERTICALS
 X_VDDA, X_VSS, X_VDDD = -28.0, -29.0, -30.0
-X_PD_H, X_PD_HB = -25.0, -24.0
+X_PD_H, X_PD_HB = -25.0, -22.5    # 2.5 um apart: at 1 um they coupled 7 fF, and each edge kicked the held line past its rail
 # GAP BETWEEN A2 AND A1: bias lines from the top edge, PD_HB across to A1
 X_VBP, X_VBN, X_PD_HB_GAP = 157.4, 158.1, 156.7
 

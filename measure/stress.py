@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Peak gate-source, gate-drain and drain-source voltages of every sg13_hv device in the macro."""
+"""Peak voltages between the terminals of every sg13_hv device in the macro, against a fixed limit
+or against VDDA at each time point."""
 import argparse
 import os
 import re
@@ -54,6 +55,14 @@ class Stress:
 
     def over(self, limit=LIMIT_V):
         return max(abs(self.vgs), abs(self.vgd), abs(self.vds)) > limit
+
+
+@dataclass(frozen=True)
+class Headroom:
+    device: Device
+    pair: str
+    over: float
+    at: float
 
 
 # SPICE READING
@@ -153,8 +162,21 @@ def flatten(subcircuits, top, cell_name=""):
     return devices
 
 
-def nets_of(devices):
-    return sorted({net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)} - GROUND)
+def of_cell(devices, cell):
+    chosen = [device for device in devices if device.cell == cell.lower()]
+    if not chosen:
+        raise StressError(f"no sg13_hv device sits directly in {cell}")
+    return chosen
+
+
+def nets_of(devices, flat=None):
+    """Every net but ground; with flat (an instance's path), the nets below that instance are named
+    as in its flat extracted netlist."""
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)} - GROUND
+    if flat:
+        prefix = flat.lower() + "."
+        nets = {prefix + net[len(prefix):].replace(".", "_") if net.startswith(prefix) else net for net in nets}
+    return sorted(nets)
 
 
 # RECORD
@@ -204,6 +226,22 @@ def node_voltages(names, values):
     return voltages
 
 
+def flat_names(net):
+    """The net's name as the record may hold it: as given, then with the levels below each instance
+    joined by underscores, as in a flat extracted netlist (xcore.x1.n becomes xcore.x1_n)."""
+    parts = net.split(".")
+    return [".".join(parts[:k]) + ("." if k else "") + "_".join(parts[k:]) for k in range(len(parts) - 1, -1, -1)]
+
+
+def wave(voltages, net, device, length):
+    if net in GROUND:
+        return np.zeros(length)
+    for name in flat_names(net):
+        if name in voltages:
+            return voltages[name]
+    raise StressError(f"the record has no voltage of net {net}, a terminal of {device.name}")
+
+
 # STRESS
 def peak(difference):
     """The value of largest magnitude, with its sign, and its index."""
@@ -217,11 +255,7 @@ def stresses(devices, voltages, time):
     ground = np.zeros(len(time))
 
     def volts(device, net):
-        if net in GROUND:
-            return ground
-        if net not in voltages:
-            raise StressError(f"the record has no voltage of net {net}, a terminal of {device.name}")
-        return voltages[net]
+        return ground if net in GROUND else wave(voltages, net, device, len(time))
 
     found = []
     for device in devices:
@@ -229,6 +263,34 @@ def stresses(devices, voltages, time):
         peaks = [peak(gate - source), peak(gate - drain), peak(drain - source)]
         worst = max(peaks, key=lambda pair: abs(pair[0]))
         found.append(Stress(device, *(value for value, _ in peaks), float(time[worst[1]])))
+    return found
+
+
+# HEADROOM
+PAIRS = ("gs", "gd", "ds", "gb", "db", "sb")
+
+
+def headroom(devices, voltages, time, supply, start=0.0):
+    """For each device, the largest voltage between any two of its four terminals less the supply's
+    voltage at the same time point, from start on, with the pair (g, d, s, b) and the time."""
+    if supply not in voltages:
+        raise StressError(f"the record has no voltage of the supply {supply}")
+    if time[-1] <= start:
+        raise StressError(f"the record ends at {time[-1]:g} s, not after the start at {start:g} s")
+    kept = time >= start
+    time = time[kept]
+    voltages = {net: values[kept] for net, values in voltages.items()}
+    found = []
+    for device in devices:
+        terminal = {letter: wave(voltages, net, device, len(time))
+                    for letter, net in zip("dgsb", (device.drain, device.gate, device.source, device.bulk))}
+        best = None
+        for pair in PAIRS:
+            difference = np.abs(terminal[pair[0]] - terminal[pair[1]]) - voltages[supply]
+            index = int(np.argmax(difference))
+            if best is None or difference[index] > best.over:
+                best = Headroom(device, pair, float(difference[index]), float(time[index]))
+        found.append(best)
     return found
 
 
@@ -261,28 +323,47 @@ def devices_of(top, cells):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=["nets", "check"], help="nets: write the .save list; check: judge a record")
+    parser.add_argument("command", choices=["nets", "check", "headroom"],
+                        help="nets: write the .save list; check: list the devices above the limit; "
+                             "headroom: print the largest voltage across two terminals less the supply's")
     parser.add_argument("--top", default=str(ROOT / "benches" / "include" / "macro.inc"), help="file with the macro's instance")
     parser.add_argument("--cells", nargs="+", default=sorted(map(str, (ROOT / "cells").glob("*.spice"))))
+    parser.add_argument("--cell", help="only the devices placed directly in this subcircuit")
+    parser.add_argument("--supply", default="vdda", help="headroom: the supply net the voltages are set against")
+    parser.add_argument("--start", type=number, default=0.0, help="headroom: time from which the record is judged (1u, 380n)")
     parser.add_argument("--out", help="nets: the include to write")
-    parser.add_argument("--raw", help="check: binary raw file (default $SIGNOFF_DIR/stress.raw)")
+    parser.add_argument("--flat", help="nets: instance whose inner nets are named as in its flat extracted netlist")
+    parser.add_argument("--raw", help="check, headroom: binary raw file (default $SIGNOFF_DIR/stress.raw)")
     parser.add_argument("--table", help="check: RST table to write (default $SIGNOFF_DIR/device_stress.rst)")
     args = parser.parse_args(argv)
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         devices = devices_of(args.top, args.cells)
+        if args.cell:
+            devices = of_cell(devices, args.cell)
         if args.command == "nets":
             if not args.out:
                 raise StressError("nets needs --out")
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.out).write_text("".join(f".save v({net})\n" for net in nets_of(devices)))
-            print(f"{len(nets_of(devices))} nets of {len(devices)} devices in {args.out}")
+            nets = nets_of(devices, args.flat)
+            Path(args.out).write_text("".join(f".save v({net})\n" for net in nets))
+            print(f"{len(nets)} nets of {len(devices)} devices in {args.out}")
             return 0
         names, values = read_raw(args.raw or run / "stress.raw")
-        found = stresses(devices, node_voltages(names, values), time_of(names, values))
+        voltages, time = node_voltages(names, values), time_of(names, values)
+        if args.command == "headroom":
+            found = headroom(devices, voltages, time, args.supply.lower(), args.start)
+        else:
+            found = stresses(devices, voltages, time)
     except StressError as error:
-        print(f"stress check failed: {error}", file=sys.stderr)
+        print(f"stress {args.command} failed: {error}", file=sys.stderr)
         return 1
+    if args.command == "headroom":
+        worst = max(found, key=lambda item: item.over)
+        print(f"largest against {args.supply}: {worst.device.name} {worst.pair} at {worst.at * 1e9:.3f} ns")
+        print(f"headroom_devices = {len(found)}")
+        print(f"over_{args.supply.lower()}_v = {worst.over:.4f}")
+        return 0
     over = [item for item in found if item.over()]
     conditions = f"corner {os.environ['SIGNOFF_CORNER']}" if "SIGNOFF_CORNER" in os.environ else "record " + str(args.raw)
     Path(args.table or run / "device_stress.rst").write_text(table(over, len(found), conditions))

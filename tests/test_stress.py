@@ -167,3 +167,118 @@ def test_check_fails_on_a_missing_net(tmp_path, capsys):
                         "--table", str(tmp_path / "table.rst")]) == 1
     assert "net y" in capsys.readouterr().err
     assert not (tmp_path / "table.rst").exists()
+
+
+# HEADROOM
+# Cells with a bulk of its own, so that a pair with the bulk can be the largest.
+HEADROOM_CELLS = """.subckt stack D G S B VDDA VSS
+XMtop D G S B sg13_hv_nmos w=1u l=0.6u
+XMload D VSS VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+.ends stack
+"""
+
+
+def headroom_devices(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(HEADROOM_CELLS)
+    top = tmp_path / "top.inc"
+    top.write_text("Xdut d g s b vdda 0 stack\n")
+    return stress.devices_of(top, [cells])
+
+
+def headroom_of(tmp_path, waves, start=0.0):
+    names = ["time", *(f"v({net})" for net in waves)]
+    raw = write_raw(tmp_path / "headroom.raw", names, [np.arange(5) * 1e-9, *waves.values()])
+    names, values = stress.read_raw(raw)
+    found = stress.headroom(headroom_devices(tmp_path), stress.node_voltages(names, values),
+                            stress.time_of(names, values), "vdda", start)
+    return {item.device.name: item for item in found}
+
+
+QUIET = {"d": [1.0] * 5, "g": [1.0] * 5, "s": [0.5] * 5, "b": [0.0] * 5, "vdda": [3.0] * 5}
+
+
+def test_gate_to_bulk_less_the_supply_at_that_time(tmp_path):
+    waves = dict(QUIET, g=[1.0, 1.0, 3.4, 1.0, 1.0], b=[0.0, 0.0, -0.2, 0.0, 0.0])
+    found = headroom_of(tmp_path, waves)
+    top = found["xdut.xmtop"]
+    assert (top.pair, top.over, top.at) == ("gb", pytest.approx(0.6), pytest.approx(2e-9))
+
+
+def test_a_dip_below_ground_counts_with_its_magnitude(tmp_path):
+    waves = dict(QUIET, d=[1.0, 1.0, 1.0, -0.25, 1.0])
+    load = headroom_of(tmp_path, waves)["xdut.xmload"]
+    assert load.pair in ("ds", "db") and load.over == pytest.approx(0.25)
+    assert load.at == pytest.approx(3e-9)
+
+
+def test_the_supply_is_taken_at_the_same_time_point(tmp_path):
+    waves = dict(QUIET, vdda=[3.0, 3.0, 2.0, 3.0, 3.0], g=[1.0, 1.0, 2.5, 1.0, 1.0])
+    top = headroom_of(tmp_path, waves)["xdut.xmtop"]
+    assert (top.pair, top.over, top.at) == ("gb", pytest.approx(0.5), pytest.approx(2e-9))
+
+
+@pytest.mark.parametrize("first, second", [(3.3, 3.5), (3.5, 3.3)])
+def test_the_larger_of_two_peaks_is_kept_in_either_order(tmp_path, first, second):
+    waves = dict(QUIET, g=[1.0, first, 1.0, second, 1.0])
+    top = headroom_of(tmp_path, waves)["xdut.xmtop"]
+    assert top.over == pytest.approx(0.5)
+    assert top.at == pytest.approx((1 if first > second else 3) * 1e-9)
+
+
+def test_the_record_before_the_start_is_left_out(tmp_path):
+    waves = dict(QUIET, g=[4.0, 1.0, 1.0, 3.2, 1.0])
+    top = headroom_of(tmp_path, waves, start=2e-9)["xdut.xmtop"]
+    assert top.over == pytest.approx(0.2)
+    with pytest.raises(stress.StressError, match="ends at"):
+        headroom_of(tmp_path, waves, start=5e-9)
+
+
+def test_flat_extracted_names_are_found(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(HEADROOM_CELLS + ".subckt core D G S B VDDA VSS\nXinner D G S B VDDA VSS stack\n.ends core\n")
+    top = tmp_path / "top.inc"
+    top.write_text("Xcore d g s b vdda 0 core\n")
+    devices = stress.devices_of(top, [cells])
+    assert stress.nets_of(devices, flat="xcore") == ["b", "d", "g", "s", "vdda"]
+    assert stress.flat_names("xcore.xinner.mid") == ["xcore.xinner.mid", "xcore.xinner_mid", "xcore_xinner_mid"]
+    waves = dict(QUIET, d=[1.0, 1.0, 3.6, 1.0, 1.0])
+    raw = write_raw(tmp_path / "flat.raw", ["time", *(f"v({net})" for net in waves)], [np.arange(5) * 1e-9, *waves.values()])
+    names, values = stress.read_raw(raw)
+    found = stress.headroom(devices, stress.node_voltages(names, values), stress.time_of(names, values), "vdda")
+    assert max(item.over for item in found) == pytest.approx(0.6)
+
+
+def test_a_missing_supply_or_net_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="supply vdda"):
+        headroom_of(tmp_path, {name: wave for name, wave in QUIET.items() if name != "vdda"})
+    with pytest.raises(stress.StressError, match="net b"):
+        headroom_of(tmp_path, {name: wave for name, wave in QUIET.items() if name != "b"})
+
+
+def test_only_the_cell_asked_for(tmp_path):
+    devices = headroom_devices(tmp_path)
+    assert [item.name for item in stress.of_cell(devices, "stack")] == ["xdut.xmtop", "xdut.xmload"]
+    with pytest.raises(stress.StressError, match="no sg13_hv device"):
+        stress.of_cell(devices, "yerzo_level_shifter")
+
+
+def test_headroom_command_prints_its_figure(tmp_path, capsys):
+    headroom_devices(tmp_path)
+    waves = dict(QUIET, g=[1.0, 3.45, 1.0, 1.0, 1.0])
+    raw = write_raw(tmp_path / "cmd.raw", ["time", *(f"v({net})" for net in waves)], [np.arange(5) * 1e-9, *waves.values()])
+    arguments = ["headroom", "--top", str(tmp_path / "top.inc"), "--cells", str(tmp_path / "cells.spice"),
+                 "--cell", "stack", "--raw", str(raw)]
+    assert stress.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "headroom_devices = 2" in printed and "over_vdda_v = 0.4500" in printed
+    (tmp_path / "cmd.raw").write_bytes(b"garbled")
+    assert stress.main(arguments) == 1
+    assert "not a binary raw file" in capsys.readouterr().err
+
+
+def test_the_bench_saves_every_shifter_net_as_extracted():
+    saved = (ROOT / "benches" / "include" / "save_shifters.inc").read_text().split("\n")
+    devices = stress.of_cell(stress.devices_of(ROOT / "benches" / "include" / "macro.inc",
+                                               sorted((ROOT / "cells").glob("*.spice"))), "yerzo_level_shifter")
+    assert [line for line in saved if line] == [f".save v({net})" for net in stress.nets_of(devices, "xmacro.xcore")]

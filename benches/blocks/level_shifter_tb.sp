@@ -17,6 +17,19 @@ RIN in_src in 1k
 * SHIFTER
 Xdut in out out_b vddd vdda 0 yerzo_level_shifter
 
+* MARGIN
+* Two more shifters, IN high and IN low, with NODE_SET held at VDDA/2 and NODE_RESET at VSS. The set
+* pull-up is fully on in both and the set pull-down only in the first, so the first's current
+* less the second's is the pull-down's. They have a VDDA of their own, since their output buffers
+* draw current with NODE_SET at half VDDA.
+VDDA_margin vdda_margin 0 {vdd}
+Xmargin_on vddd margin_on_out margin_on_out_b vddd vdda_margin 0 yerzo_level_shifter
+Xmargin_off 0 margin_off_out margin_off_out_b vddd vdda_margin 0 yerzo_level_shifter
+Vset_on xmargin_on.node_set 0 {vdd/2}
+Vreset_on xmargin_on.node_reset 0 0
+Vset_off xmargin_off.node_set 0 {vdd/2}
+Vreset_off xmargin_off.node_reset 0 0
+
 * LOADS
 * OUT drives an inverter and a NOR3 input in the switch block, OUT_B one inverter.
 XCout out 0 cparasitic c=5f
@@ -29,8 +42,17 @@ XMload3_n load3 out_b 0 0 sg13_hv_nmos w=1u l=0.6u
 XMload3_p load3 out_b vload vload sg13_hv_pmos w=2u l=0.5u
 
 .control
-save v(in) v(out) v(out_b) i(VDDA) v(half) v(half_d)
-tran 0.05n 700n
+op
+let i_pull_up = i(vset_off)
+let i_pull_down = i(vset_off) - i(vset_on)
+let margin = i_pull_down / i_pull_up
+echo "margin = $&margin"
+
+* The shifter's own nets go to stress.raw, which measure/stress.py headroom reads.
+save v(in) v(out) v(out_b) i(VDDA) v(half) v(half_d) v(vdda) v(vddd)
+save v(xdut.in_b) v(xdut.mid_set) v(xdut.mid_reset) v(xdut.node_set) v(xdut.node_reset)
+tran 0.02n 700n
+write stress.raw
 
 * THRESHOLDS
 let vh = v(half)[0]

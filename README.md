@@ -62,6 +62,8 @@ that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and 
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | sequencer (Verilator, Icarus) | RTL and model |
 | flow_setup, flow_hold | at least 0 | 599.47 ns, 0.126 ns | sequencer_flow | routed sequencer |
 | flow_route, flow_antenna | 0 | 0, 0 | sequencer_flow | routed sequencer |
+| shifter_over_vdda (own) | at most 0.1 V | 0.0856 V (0.0323 to 0.0856) | level_shifters, `signoff sim` at tt, ss_cold and ff_hot, extracted core of the redesigned shifter | extracted |
+| shifter_margin (own) | at least 2 | 3.41 (3.41 to 7.55) | as above | extracted |
 | aout_cap (yerzo_core.toml) | at most 20 fF | 14.71 fF (13.95 to 14.71) | aout_cap, 3 corners, signoff/yerzo_core.toml in the same CI run | extracted core alone |
 
 The planted faults were caught in that run: miller_cap_tenth by pm_fast (1.42 deg), model_cb_tenth
