@@ -200,8 +200,15 @@ with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have 
      - The level shifters kick their internal nodes 0.5 V below VSS at every edge, so gates see
        up to 4.10 V.
      - high
-     - SHIFTER_FIX
-     - SHIFTER_RUN
+     - Cascodes (gate at VDDD, 0.6 um) on the pull-downs, cross-coupled NMOS keepers on the
+       nodes, narrower pull-ups and wider output buffers; IN_B runs between the node tracks and
+       PD_HB's vertical moved 1.5 um away from PD_H (doc/failures.rst). The row
+       shifter_over_vdda holds the peak at VDDA + 0.1 V and shifter_margin the margin at 2.
+     - level_shifters bench on the extracted core: 0.0564 V over VDDA at tt, 0.0323 V at ss_cold,
+       0.0856 V at ff_hot, margin 5.56, 3.41 and 7.55. ``make level-shifter-crossings``
+       (schematic): 32 crossings pass, least margin 2.37, worst delay 7.51 ns, at most 0.055 V
+       over VDDA. ``make stress`` (schematic, ff_hot): shifter devices at most 3.664 V, 151 of
+       224 devices above 3.3 V, the largest 3.918 V in the switch block.
    * - R19
      - The model's CMRR is about 50 dB better than the transistors'.
      - medium
