@@ -61,7 +61,9 @@ INN, X1 (A1's first-stage output), N1, N2, AP and OUT, and each line's total to 
 (measure/coupling.py). The logic lines are the inner nets of the switch block and of the level
 shifters, whose names begin with xswitches\_ and xshift\_, and the shifters' own inputs and
 outputs. Each figure is the sum of the extracted capacitors between the two nets. The target
-fails when any line couples more than 1 fF to INP or INN.
+fails when any line couples more than 1 fF to INP or INN. A floating piece of metal, which the
+extraction ties to ground through a resistor named Rfloat, is listed as a line as well, because it
+carries the edges of the lines beside it on to the analog nets.
 
 The tables give the lines that couple most, in fF, from ``make coupling`` on the extracted core.
 Before the analog and logic tracks were separated (layout of b451316), ph_h ran beside INP along
@@ -85,31 +87,39 @@ pd_hb                   0.23    0.04    0.00    0.00    0.00    0.00    0.00
 every logic line       16.55    4.02   11.97    7.59    8.97    0.11    0.00
 ====================  ======  ======  ======  ======  ======  ======  ======
 
-As drawn now (layout of abe4b52):
+As drawn now (layout of c07a3ce). The column order follows the table above; the floating piece
+of metal in A1 (net_209_8_219) is listed as a line and couples at most 0.11 fF to any of them.
 
 ====================  ======  ======  ======  ======  ======  ======  ======
 Line                     INP     INN      AP      N1      N2      X1     OUT
 ====================  ======  ======  ======  ======  ======  ======  ======
 ph_h                    0.00    0.00    0.00    0.00    0.00    0.00    0.00
-xswitches_sb1_t         0.11    0.12    2.57    0.12    0.18    0.00    0.00
-xswitches_sa1_t         0.00    0.08    2.20    0.17    0.10    0.00    0.00
-xswitches_sb1_b         0.13    0.00    1.68    0.04    0.05    0.00    0.00
-xswitches_sa1_b         0.17    0.10    1.04    0.04    0.05    0.00    0.00
-xswitches_sb1_d         0.00    0.00    1.17    0.03    0.18    0.00    0.00
-xswitches_sa1_d         0.00    0.00    0.72    0.10    0.06    0.00    0.00
-xswitches_r_t           0.00    0.00    0.00    1.80    1.69    0.00    0.00
-xswitches_b_t           0.00    0.00    0.00    1.14    0.65    0.00    0.00
-xswitches_a_t           0.00    0.00    0.00    0.05    1.32    0.00    0.00
+xswitches_sb1_t         0.76    0.50    0.39    0.21    0.17    0.00    0.00
+xswitches_sa1_t         0.32    0.70    0.34    0.13    0.15    0.00    0.00
+xswitches_sb1_b         0.41    0.00    0.15    0.04    0.05    0.00    0.00
+xswitches_sa1_b         0.31    0.38    0.11    0.04    0.05    0.00    0.00
+xswitches_sb1_d         0.35    0.22    0.25    0.08    0.12    0.00    0.00
+xswitches_sa1_d         0.23    0.32    0.21    0.09    0.11    0.00    0.00
+xswitches_r_t           0.00    0.00    0.00    0.32    0.49    0.00    0.00
+xswitches_b_t           0.00    0.00    0.00    0.37    0.11    0.00    0.00
+xswitches_a_t           0.00    0.00    0.00    0.05    0.67    0.00    0.00
 pd_h                    0.05    0.09    0.09    0.04    0.08    0.11    0.00
-pd_hb                   0.05    0.04    0.00    0.00    0.00    0.00    0.00
-every logic line        0.50    0.44    9.48    6.50    7.52    0.11    0.00
+pd_hb                   0.05    0.05    0.00    0.00    0.00    0.00    0.00
+every logic line        2.47    2.26    1.54    2.16    3.36    0.17    0.05
 ====================  ======  ======  ======  ======  ======  ======  ======
 
-What is left on INP and INN is the input switches' own gates (sb1_b and sb1_t at SB1's drain,
-sa1_b and sa1_t at SA1's) and one crossing in each row, where the last switch's gate comes up
-through the other switch's input track. The couplings to AP, N1 and N2 are mostly between each
-switch's gate wiring and its own source and dummy, inside the device's footprint. pd_h and pd_hb
-cross the inputs at the top level but do not move in operation.
+What is left on INP and INN is the input switches' own gates and their dummies on the input
+side, each below 1 fF. They balance at every phase edge: at the start of phase A the lines that
+fall and the lines that rise leave about -0.8 fC on INP and on INN alike, which A1 rejects as
+common mode, and the record of offset_fast's deck at tt (extracted, 10 kohm) shows -0.78 and
+-0.77 fC. A2's output switches still couple to N1 and N2 by up to 0.67 fF (a_t to N2). In the same
+record N1 steps by +43 uV as SB2 opens and N2 by -5.6 uV as SA2 opens, against -0.7 and -1.3 uV
+on the schematic; the step on CB moves A1's offset in phase A by about 4 uV. pd_h and
+pd_hb cross the inputs at the top level but do not move in operation.
+
+During this layout the NMOS channel's shield track was found floating: the shield link met the
+NMOS row's VSS bus only where that bus had ended. It carried every clocked line beside it on to
+INP (13.6 fF) until it was tied, and the coupling table now lists any floating metal.
 
 Checks
 ------
