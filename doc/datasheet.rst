@@ -251,10 +251,10 @@ amplifier's common-mode coefficient. These are model figures.
   peak: 158.7 dB at 10 Hz in the fast range (155.4 dB low-power), 112 dB at 1.4 kHz, 70 dB at
   16 kHz and 25 dB at 440 kHz. Above a few kHz the figure is set by OUT following VREF through
   the stage's closed-loop pole, a property of the stage rather than of the input pairs.
-- Output ripple, input-referred peak lines: 10.2 uV at 500 kHz, 2.7 uV at 1 MHz and 1.8 uV at
-  1.5 MHz in the fast range; 10.3 uV at 100 kHz and 3.2 uV at 200 kHz in the low-power range.
-  At OUT they are ten times larger (101 uV peak at the fast clock). These come from a later
-  run than the CMRR, on the core of commit cf8adfa.
+- Output ripple, input-referred peak lines: 3.20 uV at 500 kHz, 0.22 uV at 1 MHz and 0.56 uV at
+  1.5 MHz in the fast range; 3.35 uV at 100 kHz and 0.27 uV at 200 kHz in the low-power range.
+  At OUT they are ten times larger (32 uV peak at the fast clock). These come from the run of
+  ``make model-records`` on the core of commit c07a3ce.
 
 .. image:: model_cmrr.png
    :width: 480
@@ -263,21 +263,20 @@ The same lines on the extracted core come from ``make ripple-record``, which rec
 VREF over the averaging window of offset_fast and offset_lp at tt on the nominal models. In the
 table below the model rows are ``make model-records`` (tt, sample 28) and the extracted rows are
 ripple_fast and ripple_lp of ``make ripple-record``, both run on 2026-12-25 on the core of
-commit cf8adfa. Lines are input-referred peaks.
+commit c07a3ce. Lines are input-referred peaks.
 
 =====  =======  =========  ==========  =======  =======  =======  =======
 Range  Clock    Record     Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)
 =====  =======  =========  ==========  =======  =======  =======  =======
-fast   500 kHz  model      10.162      2.747    1.785    0.750    0.678
-fast   500 kHz  extracted  57.224      33.126   25.159   17.212   14.780
-lp     100 kHz  model      10.282      3.157    2.135    0.913    0.832
-lp     100 kHz  extracted  14.447      8.954    7.689    4.850    4.763
+fast   500 kHz  model      3.200       0.222    0.564    0.050    0.215
+fast   500 kHz  extracted  3.900       1.642    0.848    0.884    0.395
+lp     100 kHz  model      3.349       0.265    0.672    0.063    0.263
+lp     100 kHz  extracted  2.667       0.291    0.573    0.199    0.238
 =====  =======  =========  ==========  =======  =======  =======  =======
 
-The transistors' lines are 5.6 times the model's at the fast clock and 1.4 times at the
-low-power clock. Most of their ripple is one step of OUT at the start of each phase B, which the
-model does not have (doc/model_records.rst). At OUT the fast range's record spans 2.17 mV peak to
-peak, more than the 1 mV of out_ripple_fast, and the low-power range's 0.68 mV.
+At the clock the two agree within a factor of 1.3 in both ranges; the transistors' higher
+harmonics are larger, from the input switches' short spikes at OUT, which the model does not
+have (doc/model_records.rst).
 
 .. image:: ripple_record.png
    :width: 480

@@ -35,26 +35,28 @@ Running the records
 ``make model-records`` runs model/records.py, which reads the model bench's parameter file,
 builds tb/yerzo_model_records_tb.sv (with tb/yerzo_model_recorder.sv, the model, its d_cosim top
 and the sequencer's RTL) with Verilator in two parts, runs them, and writes the tables to
-build/model_records/records.rst and the two plots below to doc/. Its last run, on 2026-12-24, took 73 s.
+build/model_records/records.rst and the two plots below to doc/. Its last run, on 2026-12-25, took
+203 s with the model bench.
 
 The parameters come from build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt, which
 ``signoff sim signoff/yerzo.toml model --corner tt`` writes as the exact -G options that it gives
-Verilator. They were measured on the extracted core at tt, on mismatch sample 28, after SA2's
-NMOS dummy went to three quarters of the switch (doc/failures.rst), in a model bench run of
-284 s. That change moved STEP_CA_V from -85 to -30 uV and GAP_CA_V from 306 to 248 uV and left
-the common-mode terms as they were. The records set VIN_V to 0, so the input sits at VREF. The figures that matter here:
+Verilator. They were measured on the extracted core of commit c07a3ce at tt, on mismatch sample 28, with
+the redrawn switch block and the resized dummies of SA1, SB1, SA2 and SB2 (doc/failures.rst).
+Against the earlier core that moved STEP_CA_V from -30 to -2.2 uV, STEP_CB_V to +47 uV and
+GAP_CA_V from 248 to -5.8 uV. The records set VIN_V to 0, so the input sits at VREF. The figures
+that matter here:
 
 ==============================  =============
 Parameter                       tt, sample 28
 ==============================  =============
-CM1_V_PER_V                     +199.1 uV/V
-CM2_V_PER_V                     -2.43 uV/V
-Stage's share, beta - 1/G       -230.0 uV/V
-STAGE_GAIN (G)                  9.97476
+CM1_V_PER_V                     +200.6 uV/V
+CM2_V_PER_V                     -3.88 uV/V
+Stage's share, beta - 1/G       -231.1 uV/V
+STAGE_GAIN (G)                  9.97465
 STAGE_FEEDBACK (beta)           0.100023
-TAU_STAGE_S                     0.1998 us
-Null loop gain at DC            2842
-A2's own loop gain at DC        8382
+TAU_STAGE_S                     0.1979 us
+Null loop gain at DC            2862
+A2's own loop gain at DC        8464
 ==============================  =============
 
 Each model is woken from power-down and left for 200 clock periods, far longer than the six or so
@@ -79,21 +81,21 @@ CMRR against frequency
 =========  =========  ==================  ===============  =======  ================  =============
 Frequency  Fast (dB)  Fast CM1, CM2 (dB)  Fast stage (dB)  LP (dB)  LP CM1, CM2 (dB)  LP stage (dB)
 =========  =========  ==================  ===============  =======  ================  =============
-10 Hz      158.7      142.8               141.5            155.4    139.7             138.4
-23 Hz      157.5      141.7               140.4            149.7    134.5             133.2
-52 Hz      154.0      138.4               137.1            141.4    127.9             126.5
-120 Hz     147.4      132.5               131.2            129.9    120.8             119.2
-270 Hz     138.2      125.8               124.4            116.7    113.7             111.1
-610 Hz     126.1      118.8               117.0            102.7    106.7             100.9
-1.4 kHz    112.2      111.6               108.2            88.3     99.5              87.9
-3.2 kHz    98.0       104.4               96.9             74.0     92.3              73.9
-7.2 kHz    83.9       97.4                83.7             60.1     85.4              60.1
-16 kHz     70.1       90.5                70.1             46.9     79.2              46.9
-37 kHz     55.8       83.5                55.8             35.0     74.6              35.0
-85 kHz     42.6       77.4                42.6             27.1     73.8              27.1
-190 kHz    32.2       74.0                32.2             22.6     76.3              22.6
-440 kHz    25.2       74.3                25.2             20.5     81.5              20.5
-1 MHz      21.4       77.7                21.4             20.1     88.2              20.1
+10 Hz      158.7      142.8               141.5            155.3    139.7             138.4
+23 Hz      157.5      141.7               140.4            149.5    134.5             133.1
+52 Hz      153.9      138.4               137.1            141.3    127.9             126.5
+120 Hz     147.3      132.5               131.2            129.9    120.7             119.1
+270 Hz     138.2      125.8               124.4            116.8    113.7             111.1
+610 Hz     126.2      118.8               117.0            102.8    106.6             100.9
+1.4 kHz    112.3      111.6               108.2            88.4     99.4              88.0
+3.2 kHz    98.1       104.4               96.9             74.1     92.3              74.0
+7.2 kHz    84.0       97.4                83.8             60.2     85.4              60.2
+16 kHz     70.2       90.5                70.2             47.0     79.2              47.0
+37 kHz     55.9       83.5                55.9             35.1     74.5              35.1
+85 kHz     42.7       77.4                42.6             27.2     73.7              27.2
+190 kHz    32.2       74.0                32.2             22.7     76.2              22.7
+440 kHz    25.3       74.2                25.3             20.6     81.4              20.6
+1 MHz      21.5       77.6                21.5             20.1     88.0              20.1
 =========  =========  ==================  ===============  =======  ================  =============
 
 The columns "CM1, CM2" hold the amplifiers' terms alone and "stage" the stage's term alone.
@@ -102,9 +104,9 @@ They add as phasors, so the first column of each range is not their sum in dB.
 What it shows:
 
 - Below about 1 kHz the null loop holds both terms that reach A1's input down by its gain of
-  2842. A1's term alone (199 uV/V, 74.0 dB unnulled) would leave 143 dB, and the stage's term
+  2862. A1's term alone (201 uV/V, 74.0 dB unnulled) would leave 143 dB, and the stage's term
   alone 141.5 dB. They are of opposite sign, so what is left at 10 Hz is their difference of
-  31 uV/V over the loop gain, 158.7 dB in the fast range and 155.4 dB in the low-power range.
+  31 uV/V over the loop gain, 158.7 dB in the fast range and 155.3 dB in the low-power range.
   These numbers put the floor at 159.3 dB.
 - A2's term is nulled by A2's own loop through N2 at every clock period, and what phase B adds
   to it is the sine's movement over one phase. A run with CM2 at zero moved no entry by more than
@@ -147,10 +149,7 @@ spectrum, less the mean, divided by G, gives the lines below as peak amplitudes 
 input. The model is exactly periodic by then, so every line falls on a clock harmonic, and what
 lies between them is at the level of rounding.
 
-The lines below come from a later run of ``make model-records`` than the CMRR table, on
-2026-12-25 on the core of commit cf8adfa (half-size dummies on SA1 and SB1), in 203 s with the
-model bench. That bench, at tt on sample 28 as before, moved STEP_CA_V from -30 to -22.6 uV and
-GAP_CA_V from 248 to 155.9 uV.
+The lines below come from the same run as the CMRR table.
 
 .. image:: model_ripple.png
    :width: 560
@@ -158,12 +157,12 @@ GAP_CA_V from 248 to 155.9 uV.
 =====  =======  ==========  =======  =======  =======  =======  ========
 Range  Clock    Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)  RMS (uV)
 =====  =======  ==========  =======  =======  =======  =======  ========
-fast   500 kHz  10.162      2.747    1.785    0.750    0.678    7.597
-lp     100 kHz  10.282      3.157    2.135    0.913    0.832    7.823
+fast   500 kHz  3.200       0.222    0.564    0.050    0.215    2.311
+lp     100 kHz  3.349       0.265    0.672    0.063    0.263    2.434
 =====  =======  ==========  =======  =======  =======  =======  ========
 
 In the plot the lines of the two ranges are moved 3% apart where harmonics coincide. At the
-output these are ten times larger, 101 uV peak at the fast clock. The ripple comes from the charge
+output these are ten times larger, 32 uV peak at the fast clock. The ripple comes from the charge
 steps on CB and CA at each switch edge and from N1's correction in each phase B.
 
 Ripple on the extracted core
@@ -178,14 +177,15 @@ extracted netlist. They write OUT less VREF over the window that the offset deck
 ngspice's time steps are uneven and crowd at the switch edges, so design/runs/ripple_record.py
 first takes the mean of the piecewise-linear record over each of 200 equal cells a clock period.
 A spike narrower than a cell keeps its area that way, and the mean of the cells is the deck's own
-.meas average, which the script requires to agree within 0.01 uV at the input. The cells then go
+.meas average, which the script requires to agree within 0.05 uV at the input (ngspice keeps
+about seven digits of a measure). The cells then go
 through ripple_lines of model/records.py, as the model's samples do, over the 20 periods, and are
 divided by the stage's nominal gain of 10. The model's lines are read from build/model_records.
 
 The target runs both benches at tt on the nominal models, two at a time, writes
 build/ripple_record/ripple.rst and draws ripple_record.png, model and extracted lines side by
 side. When build/model_records holds no records it runs ``make model-records`` first. Its run
-on 2026-12-25 on the core of commit cf8adfa took 212 s with the model's records in place.
+on 2026-12-25 on the core of commit c07a3ce took about 210 s with the model's records in place.
 
 .. image:: ripple_record.png
    :width: 560
@@ -193,32 +193,26 @@ on 2026-12-25 on the core of commit cf8adfa took 212 s with the model's records 
 =====  =======  =========  ==========  =======  =======  =======  =======
 Range  Clock    Record     Clock (uV)  2x (uV)  3x (uV)  4x (uV)  5x (uV)
 =====  =======  =========  ==========  =======  =======  =======  =======
-fast   500 kHz  model      10.162      2.747    1.785    0.750    0.678
-fast   500 kHz  extracted  57.224      33.126   25.159   17.212   14.780
-lp     100 kHz  model      10.282      3.157    2.135    0.913    0.832
-lp     100 kHz  extracted  14.447      8.954    7.689    4.850    4.763
+fast   500 kHz  model      3.200       0.222    0.564    0.050    0.215
+fast   500 kHz  extracted  3.900       1.642    0.848    0.884    0.395
+lp     100 kHz  model      3.349       0.265    0.672    0.063    0.263
+lp     100 kHz  extracted  2.667       0.291    0.573    0.199    0.238
 =====  =======  =========  ==========  =======  =======  =======  =======
 
 The model rows are the model's run above (tt, sample 28). The extracted rows are ripple_fast and
-ripple_lp of the same day's ``make ripple-record`` (tt, nominal models, same core), whose
-residual offsets over the window are -21.86 uV (fast) and +3.50 uV (low-power).
+ripple_lp of the same day's ``make ripple-record`` (tt, nominal models, core of commit c07a3ce),
+whose residual offsets over the window are +0.31 uV (fast) and +3.43 uV (low-power).
 
 What it shows:
 
-- The transistors' ripple is 5.6 times the model's at the fast clock and 1.4 times at the
-  low-power clock, and it falls much more slowly with the harmonic, so at the 5th harmonic the
-  ratios are 22 and 5.7.
-- It is the ripple's own and not a drift of the null. The mean of each period at OUT stays
-  within 0.1 uV over the 20 periods in both ranges.
-- Most of it is one event a period, at the start of phase B (CLK falling). In the fast range OUT
-  falls by about 2 mV, to 1.83 mV below VREF within 0.1 us, and recovers with a time constant of
-  about 0.25 us. Phase A starts with a rise of about 0.3 mV. In the low-power range the fall is
-  about 0.6 mV and the recovery about four times slower. Peak to peak at OUT the records span
-  2.17 mV (fast) and 0.68 mV (low-power), so the fast range exceeds the 1 mV of out_ripple_fast.
-- The model moves OUT only through N1, with its charge steps settled. The event at phase B is
-  not in it, and has not yet been traced to a block. offset_fast at tt with 1 kohm at INP (the
-  row offset_fast_1k, run alone by signoff sim on the same core) gives 0.72 mV peak to peak at
-  OUT against 2.17 mV with 10 kohm, so it grows with the source resistance at INP.
+- At the clock the two records agree within a factor of 1.3 in both ranges (3.90 against
+  3.20 uV fast, 2.67 against 3.35 uV low-power). The transistors' higher harmonics are up to
+  17 times the model's (4x, fast), because the input switches' edges still reach OUT as short
+  spikes that the model, which moves OUT only through N1, does not have.
+- On the core before the switch block was redrawn (commit cf8adfa) the extracted clock line was
+  57.2 uV in the fast range, 5.6 times the model's, from a 2 mV step of OUT at each phase B's
+  start. That step was the NMOS channel's floating shield track carrying the input switches'
+  gate edges onto INP (doc/layout.rst); with the shield tied it is gone.
 - The two records differ in mismatch, because the model's parameters are measured on sample 28
   and the transistor runs use the nominal models.
 

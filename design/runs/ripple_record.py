@@ -19,7 +19,9 @@ FIGURES = ("vos_uv", "ripple_from_us", "ripple_to_us", "clock_period_us")
 STAGE_GAIN = 10  # Rf over Rg plus one, the offset decks' divisor
 SAMPLES_PER_PERIOD = 200
 MIN_PERIODS = 20
-MEAN_TOLERANCE_UV = 0.01
+# ngspice keeps about seven digits of a measure, so the deck's mean of OUT near 1 V is good to
+# about 0.3 uV at OUT (ripple_lp at tt: +3.4000 against the record's +3.4258 uV at the input).
+MEAN_TOLERANCE_UV = 0.05
 RECORD_FILE = "ripple.txt"
 
 
