@@ -42,6 +42,9 @@ else
   let time = {$record_plot}.window_time
   let out_ref = {$record_plot}.window_out
   setscale time
+  * wrdata prints eleven digits by default, which at 24 us merged steps of under a femtosecond
+  * into one time (wake_fast, ff_hot, sample 1), so the record takes sixteen.
+  set numdgt=15
   wrdata ripple.txt out_ref
 end
 .endc

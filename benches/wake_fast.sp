@@ -28,6 +28,9 @@ else
   echo "n1_vnr_release_mv = $&n1_mv"
   echo "n2_vnr_release_mv = $&n2_mv"
   echo "t_release_us = $&release_us"
+  * wrdata prints eleven digits by default, which at 24 us merged steps of under a femtosecond
+  * into one time (wake_fast, ff_hot, sample 1), so the record takes sixteen.
+  set numdgt=15
   wrdata wake.txt out vref ready pd clk
 end
 .endc

@@ -336,3 +336,28 @@ Operating point of the AC benches with latching level shifters
   ff_hot, and ``signoff run signoff/yerzo_core.toml`` (SIGNOFF PASS). In that run azloop_fast at tt
   and nullloop_fast at ff_hot still failed their operating point, so this entry stays open.
 
+
+Time step at a clock edge in function_tt, again
+-----------------------------------------------
+
+- Symptom: in the CI run of commit 2b80e69, function_tt on mismatch sample 2 stopped at 17.0 us,
+  0.6 ns into a CLK edge, with 'timestep too small' at CLK (time step 1.25e-20 s). Under gear
+  steps instead of trapezoidal ones, sample 2 went through and sample 1 stopped at the same edge.
+- Cause: the same as in the earlier entry, not found; the run is the one with the kit's logic
+  transistors on CLK, now beside the redrawn switch block and the cascoded level shifters.
+- Fix: function_tt gives CLK 100 fF of route in place of 50 fF and takes gear steps.
+- Run: ``signoff sim signoff/yerzo.toml function_tt --corner tt --samples 2`` on copies of the
+  project: trap as it was, gear alone, gear with 50 fF more on CLK, and gear with itl4 at 50.
+  Only the third ran all three runs through (+0.5, +2.4 and -1.51 uV).
+
+Repeated times in the wake record
+---------------------------------
+
+- Symptom: in the same CI run the wake measurement of wake_fast at ff_hot on sample 1 failed with
+  'time does not increase'.
+- Cause: near 24 us ngspice took steps of under a femtosecond, and wrdata printed the time with
+  eleven digits, so three rows carried the same time.
+- Fix: every deck that writes a record with wrdata sets numdgt to 15 first. The measurement still
+  refuses a time that does not increase.
+- Run: wake_fast at ff_hot on samples 1 and 2 through signoff sim: settling 9.99 us, READY
+  17.99 us and READY after settling 8.00 us on both.

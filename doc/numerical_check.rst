@@ -57,3 +57,9 @@ function_tt --corner tt`` (nominal, samples 1 and 2, three runs side by side) tr
 -1.68 and -5.15 uV and READY at 17.99 us, against -2.92, -1.67 and -5.15 uV and 17.99 us in the
 CI run of commit 6052b22 on gear. The runs took 409 to 431 s, against 515 to 523 s for the same
 three on gear in an earlier run on this machine, on the core before SA2's dummy change.
+
+On the core with the redrawn switch block and the cascoded level shifters, function_tt is back on
+gear. Under trap mismatch sample 2 stopped at the CLK edge at 17 us (CI run of commit 2b80e69),
+and under gear sample 1 stopped at the same edge. With 50 fF more on CLK and gear, a ``signoff
+sim signoff/yerzo.toml function_tt --corner tt --samples 2`` on a copy ran all three through:
++0.5 uV nominal, +2.4 and -1.51 uV on samples 1 and 2, READY at 17.99 us.

@@ -41,6 +41,9 @@ let t_last = time[length(time) - 1]
 if t_last < 34u * 0.999
   echo "error: the transient stopped at $&t_last s, before 34u"
 else
+  * wrdata prints eleven digits by default, which at 24 us merged steps of under a femtosecond
+  * into one time (wake_fast, ff_hot, sample 1), so the record takes sixteen.
+  set numdgt=15
   wrdata wake.txt out vref ready pd clk
 end
 .endc
