@@ -9,31 +9,36 @@ together (the checks of yerzo_core.toml add up to 34 s in the CI run of 71efcc6)
 Where the time goes
 -------------------
 
-The table is from the CI run of commit 71efcc6 (.ci/run, clean clone, empty HOME, 2026-12-25),
+The table is from the CI run of commit 5e5ea11 (.ci/run, clean clone, empty HOME, 2026-12-25),
 read from the start and end times of each run's files in build/signoff/yerzo/spec. Times are
-with eight runs side by side. That run took 2342 s in all: 1850 s for the spec check and 439 s
+with eight runs side by side. That run took 2490 s in all: 2073 s for the spec check and 369 s
 for the faults.
 
 ===============  ====  ============  ============
 Bench            Runs  Longest run   Core-minutes
 ===============  ====  ============  ============
-offset_fast      15    251 s         54.9
-offset_lp        15    284 s         66.7
-function_tt      3     501 s         24.6
-wake_fast        9     156 s         21.3
-wake_lp          9     133 s         18.3
-model            3     243 s         11.6
-power_fast, _lp  2     290 s         9.2
-the rest         24    64 s          5.4
+offset_fast      18    427 s         67.1
+offset_lp        18    432 s         99.3
+function_tt      3     535 s         26.7
+wake_fast        9     147 s         19.5
+wake_lp          9     166 s         22.6
+model            3     181 s         8.9
+level_shifters   3     189 s         8.8
+power_fast, _lp  2     302 s         8.4
+the rest         24    52 s          4.7
 ===============  ====  ============  ============
 
-The spec check used 212 core-minutes, which cannot take less than 26.5 minutes on 8 cores. The
-three faults run side by side after it, and model_cb_tenth sets their time: it draws the layout
-again and runs the model bench at three corners, two at a time, and the transistor wake-up is
-most of each corner. So even with every core busy the whole time, CI needs about 35 minutes.
-Each clock edge costs about 500 time steps of 25 to 40 ps while the non-overlap generator and
-the switches move, and the PSP models' evaluation takes about 80% of the CPU time (ngspice's
-rusage), so a run's time follows the number of clock edges that it simulates.
+The spec check used 266 core-minutes, which cannot take less than 33 minutes on 8 cores. Against
+the CI run of commit 71efcc6 (212 core-minutes, 2342 s in all) the six nominal offset runs with
+1 kohm at INP, the level_shifters bench and function_tt's return to gear steps add about 45
+core-minutes, and the redrawn switch block's extracted netlist makes each offset run longer. The
+three faults run side by side after the spec check, and model_cb_tenth sets their time: it draws
+the layout again and runs the model bench at three corners, two at a time, and the transistor
+wake-up is most of each corner. So even with every core busy the whole time, CI needs about
+39 minutes. Each clock edge costs about 500 time steps of 25 to 40 ps while
+the non-overlap generator and the switches move, and the PSP models' evaluation takes about 80%
+of the CPU time (ngspice's rusage), so a run's time follows the number of clock edges that it
+simulates.
 
 What sets the floor, and stays:
 
@@ -44,7 +49,7 @@ What sets the floor, and stays:
   figure at about half the cost, but the 20 periods are the specification's.
 - Every row simulates the extracted netlist, about 2.4 times slower than the schematic.
 
-The scheduler starts runs in the order of the rows, the locked ones first. function_tt's two
+The scheduler starts runs in the order of the rows, the locked ones first. In the CI run of 71efcc6 function_tt's two
 mismatch samples belong to a row of the project's own, so they start last, at about 1340 s, and
 run with the cores otherwise idle for the last 280 s of the spec check.
 
@@ -62,11 +67,12 @@ Attempts
    6052b22). The spec check took 3060 s in the CI run of commit 087b08a, before both, and
    2034 s in that of 6052b22.
 3. Trapezoidal steps in function_tt, on Sparse 1.3, to shorten the tail that its last two runs
-   make. Its three figures moved by at most 0.02 uV (doc/numerical_check.rst). In the CI run of
+   make (since undone, doc/numerical_check.rst). Its three figures moved by at most 0.02 uV (doc/numerical_check.rst). In the CI run of
    commit 71efcc6 its longest run took 501 s against 632 s, the spec check 1850 s against
    2034 s, and CI 2342 s against 2517 s.
 
-CI time stays above the 30 minutes aimed at, at 39 minutes, and signoff/pending lists it. What is
+After those three attempts CI ran 39 minutes (commit 71efcc6). With the rows added since, it runs
+42 minutes (commit 5e5ea11), above the 30 minutes aimed at, and signoff/pending lists it. What is
 left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the
 specification's 20-period mean fix. Running the two configurations side by side would save
 nothing, because the checks of yerzo_core.toml add up to 34 s.

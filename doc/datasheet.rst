@@ -77,8 +77,8 @@ of a clean clone on 2026-12-25 (.ci/run, commit 71efcc6). Corners: tt is
 3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
 
 The curves are drawn by committed scripts, and no waveform is kept: datasheet_wake.png and
-datasheet_loop.png by design/datasheet_plots.py from the records that the final CI run's
-wake_fast (tt, sample 1) and loop_fast (tt) wrote, on the current core; datasheet_null_loop.png
+datasheet_loop.png by design/datasheet_plots.py from the records that the CI run of commit
+5e5ea11 wrote in wake_fast (tt, sample 1) and loop_fast (tt); datasheet_null_loop.png
 by the same script from ``make null-loop-gains``; mismatch_histogram.png by
 design/runs/mc_report.py; model_cmrr.png and model_ripple.png by model/records.py;
 ripple_record.png by design/runs/ripple_record.py; layout.png by layout/picture.py.
@@ -92,32 +92,42 @@ the runs named; the spread follows in brackets.
 Offset and wake-up
 ~~~~~~~~~~~~~~~~~~
 
-==================================  =============  ===============================  ===================================  =========
-Figure                              Limit          Value                            Runs                                 Source
-==================================  =============  ===============================  ===================================  =========
-Residual input offset, fast range   within 100 uV  -9.03 uV (-9.03 to +4.5)         offset_fast, 3 corners x 5 samples   extracted
-Residual input offset, low power    within 100 uV  +6.9 uV (-0.75 to +6.9)          offset_lp, 3 corners x 5 samples     extracted
-Offset stretch goal, both ranges    within 20 uV   met (worst -9.03 and +6.9 uV)    as above                             extracted
-Offset, sequencer as transistors    within 100 uV  -2.90 uV                         function_tt, tt                      extracted
-Same on mismatch samples (own)      within 100 uV  -5.15 uV (-5.15, -1.68)          function_tt, tt samples 1 and 2      extracted
-Settling after PD, fast range       20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples     extracted
-PD to READY, fast range             20 us          17.99 us                         wake_fast, every run                 extracted
-READY after settling, fast          at least 0     6.00 us                          wake_fast                            extracted
-READY after settling, low power     at least 0     30.0 us                          wake_lp, 3 corners x 3 samples       extracted
-PD to READY, low power (stretch)    80 us          69.99 us                         wake_lp, every run                   extracted
-==================================  =============  ===============================  ===================================  =========
+======================================  =============  ===============================  ========================================  =========
+Figure                                  Limit          Value                            Runs                                      Source
+======================================  =============  ===============================  ========================================  =========
+Residual input offset, fast range       within 100 uV  +6.5 uV (-2.36 to +6.5)          offset_fast, 3 corners x 5 samples        extracted
+Residual input offset, low power        within 100 uV  +9.6 uV (+1.6 to +9.6)           offset_lp, 3 corners x 5 samples          extracted
+Offset stretch goal, both ranges        within 20 uV   met (worst +6.5 and +9.6 uV)     as above                                  extracted
+Offset with 1 kohm at INP (own)         within 100 uV  +5.3 uV fast, +7.2 uV low power  offset decks, 3 corners, nominal models   extracted
+OUT peak to peak, offset window (own)   at most 1 mV   0.218 mV fast, 0.084 mV low      offset decks, 3 corners x 5 samples       extracted
+Offset, sequencer as transistors        within 100 uV  +0.5 uV                          function_tt, tt                           extracted
+Same on mismatch samples (own)          within 100 uV  +2.4 uV (+2.4, -1.51)            function_tt, tt samples 1 and 2           extracted
+Settling after PD, fast range           20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples          extracted
+PD to READY, fast range                 20 us          17.99 us                         wake_fast, every run                      extracted
+READY after settling, fast              at least 0     6.00 us                          wake_fast                                 extracted
+READY after settling, low power         at least 0     40.0 us                          wake_lp, 3 corners x 3 samples            extracted
+PD to READY, low power (stretch)        80 us          69.99 us                         wake_lp, every run                        extracted
+======================================  =============  ===============================  ========================================  =========
+
+The offset decks drive INP through 10 kohm, the sense network of a power-control loop, and INN
+sees the stage's 10 and 90 kohm. The input switches' edges leave about 0.8 fC on INP and on INN
+alike at each phase change, which A1 rejects as common mode; with 1 kohm at INP the two pins'
+time constants differ, so OUT spans more (0.48 to 0.57 mV fast, 0.13 to 0.17 mV low power, in
+the 1 kohm runs). INN spans 2.8 to 4.2 mV peak to peak in every run, from those same kicks.
 
 Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, on the mean of
 each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
 clock ripple at OUT is larger than that band, so a sample-by-sample test would never settle.
 
-The rows above come from the final CI run on the current core, after SA2's dummy change
-(doc/failures.rst). On 30 samples at tt the fast range's residual is -3.2 uV mean, 1.6 uV sigma,
--5.8 uV worst, from raw offsets of 870 uV sigma in A1 and 730 uV in A2, and the low-power
-range's is +1.9 uV mean, 1.0 uV sigma, +4.5 uV worst (doc/mismatch.rst). In doc/corner_runs.rst
-the residual moves by at most 3.7 uV between input common modes of 0.5 and 1.5 V and by at most
-4.1 uV between clock duty cycles of 40 and 60%, at ss_cold and ff_hot, and READY never comes
-before settling for PD falling at any of eight phases of the clock.
+The rows above come from the CI run of commit 5e5ea11 on the current core, with the redrawn
+switch block and the cascoded level shifters (doc/failures.rst). The runs outside CI that follow
+were made on the earlier core, with 1 kohm at INP, and have not been repeated on this one: on 30
+samples at tt the fast range's residual was -3.2 uV mean, 1.6 uV sigma, -5.8 uV worst, from raw
+offsets of 870 uV sigma in A1 and 730 uV in A2, and the low-power range's +1.9 uV mean, 1.0 uV
+sigma, +4.5 uV worst (doc/mismatch.rst). In doc/corner_runs.rst the residual moved by at most
+3.7 uV between input common modes of 0.5 and 1.5 V and by at most 4.1 uV between clock duty
+cycles of 40 and 60%, at ss_cold and ff_hot, and READY never came before settling for PD falling
+at any of eight phases of the clock.
 
 .. image:: mismatch_histogram.png
    :width: 300
@@ -131,13 +141,13 @@ Speed and stability
 ===========================================  ============  ===============================  ============  ==========
 Figure                                       Limit         Value                            Runs          Source
 ===========================================  ============  ===============================  ============  ==========
-Unity-gain frequency, fast range             at least 5    6.50 MHz (6.50 to 7.57)          loop_fast     extracted
+Unity-gain frequency, fast range             at least 5    6.49 MHz (6.49 to 7.56)          loop_fast     extracted
 Phase margin, fast range                     at least 55   70.8 deg (70.8 to 81.2)          loop_fast     extracted
 Phase margin, low-power range                at least 55   69.9 deg (69.9 to 72.1)          loop_lp       extracted
 A2's own loop through N2 and CA, margin      at least 55   85.4 deg fast, 86.7 deg low      azloop_*      extracted
-Null loop through N1 and CB, margin          at least 55   74.1 deg fast, 71.2 deg low      nullloop_*    extracted
-Loop signs at the lowest frequency (own)     at least 1    5.2e6, 5367, 1800                the above     extracted
-Capacitance on A2's output AOUT, reset       at most 20    14.71 fF (13.95 to 14.71)        aout_cap      extracted
+Null loop through N1 and CB, margin          at least 55   73.9 deg fast, 71.1 deg low      nullloop_*    extracted
+Loop signs at the lowest frequency (own)     at least 1    5.2e6, 5365, 1799                the above     extracted
+Capacitance on A2's output AOUT, reset       at most 20    14.57 fF (13.83 to 14.57)        aout_cap      extracted
 ===========================================  ============  ===============================  ============  ==========
 
 The main loop is measured in unity feedback with phase B frozen (A2 driving N1), into 10 pF
@@ -148,10 +158,10 @@ in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
 
 The null loop passes through the stage's closed-loop bandwidth, so its margin falls as the noise
 gain rises. ``make null-loop-gains`` sweeps the noise gain of the stage with ideal resistors
-beside its rppd network (extracted core, 3 corners, both ranges). 55 degrees hold up to a noise
-gain of 20 at every corner and in both ranges (worst 59.5 deg at 20.8, low-power range,
-ss_cold). At 30 the low-power range falls to 51.4 to 52.5 deg and the fast range to 54.9 deg at
-ss_cold, and at 100 both are near 33 deg.
+beside its rppd network (extracted core, 3 corners, both ranges; run on the core of commit
+5e5ea11). 55 degrees hold up to a noise gain of 20 at every corner and in both ranges (worst
+59.4 deg at 20.8, low-power range, ss_cold). At 30 the low-power range falls to 51.3 to 52.4 deg
+and the fast range to 54.7 deg at ss_cold, and at 100 they lie between 31.4 and 35.4 deg.
 
 .. image:: datasheet_null_loop.png
    :width: 480
@@ -162,9 +172,9 @@ Supply current
 ==========================================  =============  ==========  ============  ==========
 Figure                                      Limit          Value       Corner        Source
 ==========================================  =============  ==========  ============  ==========
-VDDA and IREF current, fast range           at most 0.5    0.312 mA    tt            extracted
-VDDA and IREF current, low-power range      at most 0.12   0.0936 mA   tt            extracted
-Power-down current, CLK running             at most 1      1.9 nA      ff_hot        extracted
+VDDA and IREF current, fast range           at most 0.5    0.311 mA    tt            extracted
+VDDA and IREF current, low-power range      at most 0.12   0.0933 mA   tt            extracted
+Power-down current, CLK running             at most 1      1.8 nA      ff_hot        extracted
 ==========================================  =============  ==========  ============  ==========
 
 Currents are the mean over 20 clock periods after READY, read from a transient.
@@ -172,7 +182,7 @@ Currents are the mean over 20 clock periods after READY, read from a transient.
 Noise
 ~~~~~
 
-The input noise density at 1 kHz is 86.4 nV/rtHz at tt (77.4 at ss_cold, 93.2 at ff_hot),
+The input noise density at 1 kHz is 87.5 nV/rtHz at tt (78.3 at ss_cold, 94.3 at ff_hot),
 from a .noise analysis with phase B frozen (noise_fast, extracted). It is an estimate only:
 ngspice has no periodic noise analysis, so the sampled noise of CA and CB and the noise that the
 clock folds down are not in it.
@@ -207,8 +217,8 @@ Figure                                              Limit         Value         
 Settling, model against transistors, fast range     within 15%    0.0% at tt, ss_cold and ff_hot     model
 ==================================================  ============  =================================  ======
 
-Both settle after PHR release (3.99 us after PD), at 11.99, 9.99 and 11.99 us at tt, ss_cold and
-ff_hot, in the same clock period as the transistors.
+Both settle after PHR release (3.99 us after PD), at 9.99, 9.99 and 11.99 us at tt, ss_cold and
+ff_hot in the CI run of commit 5e5ea11, in the same clock period as the transistors.
 
 Logic
 ~~~~~
@@ -218,8 +228,8 @@ Figure                                            Limit        Value            
 ================================================  ===========  ==========================  ============================
 Failed checks of the sequencer's testbench        0            0                           sequencer (Verilator, model)
 Outputs unknown or floating after PD              0            0                           sequencer (Icarus)
-Worst setup slack, slow and fast corners          at least 0   599.48 ns                   sequencer_flow
-Worst hold slack, slow and fast corners           at least 0   0.115 ns                    sequencer_flow
+Worst setup slack, slow and fast corners          at least 0   599.47 ns                   sequencer_flow
+Worst hold slack, slow and fast corners           at least 0   0.126 ns                    sequencer_flow
 Detailed-routing violations                       0            0                           sequencer_flow
 Antenna violations                                0            0                           sequencer_flow
 ================================================  ===========  ==========================  ============================
@@ -284,10 +294,13 @@ have (doc/model_records.rst).
 Open items
 ----------
 
-- CI on 8 cores takes 39 minutes, longer than the 30 minutes aimed at; doc/ci_time.rst gives the
-  time per bench, three attempts and the floor of about 35 minutes.
+- CI on 8 cores takes 42 minutes, longer than the 30 minutes aimed at; doc/ci_time.rst gives the
+  time per bench, the attempts and the floor.
 - The specification asks for LU.b and the wide-line spacings to be measured by a script of the
   project's own too; signoff's DRC checks them, and no own script is built.
-- function_tt_raw (own row) misses on mismatch sample 1, whose raw offset (0.17 mV) is under the
-  1 mV that would show the nulling; sample 2 (2.13 mV) shows it. The case stays as a listed miss.
+- function_tt_raw (own row) misses on mismatch sample 2, whose raw offset (0.067 mV) is under the
+  1 mV that would show the nulling; sample 1 (1.18 mV) shows it. The case stays as a listed miss.
+- The switch block's phase NOR gates see up to 3.92 V at ff_hot, above the VDDA + 0.1 V that the
+  level shifters are held to; signoff/pending lists it.
+- The review findings R14 to R17 and R19 (doc/design_review.rst) are not built yet.
 - The low-power range's time constants in the model are scaled from the fast range, not measured.

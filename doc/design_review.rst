@@ -204,8 +204,8 @@ with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have 
        nodes, narrower pull-ups and wider output buffers; IN_B runs between the node tracks and
        PD_HB's vertical moved 1.5 um away from PD_H (doc/failures.rst). The row
        shifter_over_vdda holds the peak at VDDA + 0.1 V and shifter_margin the margin at 2.
-     - level_shifters bench on the extracted core: 0.0564 V over VDDA at tt, 0.0323 V at ss_cold,
-       0.0856 V at ff_hot, margin 5.56, 3.41 and 7.55. ``make level-shifter-crossings``
+     - level_shifters bench on the extracted core in the CI run of commit 5e5ea11: 0.0563 V over
+       VDDA at tt, 0.0298 V at ss_cold, 0.0856 V at ff_hot, margin 5.56, 3.41 and 7.55. ``make level-shifter-crossings``
        (schematic): 32 crossings pass, least margin 2.37, worst delay 7.51 ns, at most 0.055 V
        over VDDA. ``make stress`` (schematic, ff_hot): shifter devices at most 3.664 V, 151 of
        224 devices above 3.3 V, the largest 3.918 V in the switch block.
@@ -230,5 +230,7 @@ with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have 
      - ``make coupling`` on the final layout: every logic line and floating piece at most 0.76 fF
        to INP and 0.70 fF to INN (12.21 fF before). A record of offset_fast's deck at tt with
        10 kohm at 2 ns steps over 22 to 42 us: schematic -1.04 uV, extracted +0.31 uV, OUT 0.15
-       and 0.13 mV peak to peak (before: -36.2 uV, +106.4 uV and 24 mV). The whole run's figures
-       at every corner are in README.md.
+       and 0.13 mV peak to peak (before: -36.2 uV, +106.4 uV and 24 mV). CI run of commit
+       5e5ea11, extracted, 10 kohm: offset_fast -2.36 to +6.5 uV and offset_lp +1.6 to +9.6 uV
+       over 3 corners x 5 samples, OUT at most 0.218 and 0.084 mV peak to peak; with 1 kohm on
+       the nominal models at most +5.3 and +7.2 uV. Met at the first attempt.
