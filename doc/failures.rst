@@ -256,7 +256,8 @@ Phase line beside INP in the drawn core
   VSS shield link stands beside the analog links. Only the analog nets take links. The logic is
   joined between the rows on Metal5 at the left end of its tracks, and each logic track stops at
   its last device. The input switches were moved to the end of the rows with room beside their
-  drains. Every logic line now couples at most 0.17 fF to INP or INN (doc/layout.rst).
+  drains. Every logic line then coupled at most 0.17 fF to INP or INN (layout of abe4b52); with
+  the input switches' dummies on INP and INN added later, the most is 0.76 fF (doc/layout.rst).
 - Run: offset_fast's deck at tt on the extracted core of b451316, as extracted and with the one
   capacitor deleted, each with 1 and 10 kohm of source. ``make coupling`` on the layouts of b451316
   and abe4b52. offset_fast at tt with the bench's 1 kohm source (``signoff sim signoff/yerzo.toml
@@ -361,3 +362,49 @@ Repeated times in the wake record
   refuses a time that does not increase.
 - Run: wake_fast at ff_hot on samples 1 and 2 through signoff sim: settling 9.99 us, READY
   17.99 us and READY after settling 8.00 us on both.
+
+Gate column shorted to the INP link
+-----------------------------------
+
+- Symptom: after the input switches' dummies on INP and INN were added, LVS of the core found INP
+  joined to another net.
+- Cause: the four gate columns of SA2 and SB2 start right of the rows' end, and the longer NMOS
+  row pushed the last of them onto INP's Metal4 link. The block's check only kept the rows clear
+  of the links.
+- Fix: the links start 3 um further right (LINK_X0 151 um), the NMOS row's device gap went from
+  1.5 to 1.3 um, and layout/switches.py now refuses a layout whose gate columns reach the links.
+- Run: ``signoff extract signoff/yerzo_core.toml`` before and after.
+
+Floating shield track and the input switches' drops
+----------------------------------------------------
+
+- Symptom: with the dummies on INP and INN added, offset_fast's deck at tt on the extracted core
+  read -21.9 uV with 10 kohm and OUT spanned 2.17 mV, against -1.75 uV and 0.10 mV on the
+  schematic. The record at 2 ns steps showed -2.8 fC into INP at the B phase's start against
+  -1.0 fC into INN.
+- Cause: two things. The NMOS channel's shield track met the shield link but the link met the
+  NMOS row's VSS bus only where that bus had already ended, so the shield floated and carried the
+  input switches' gate edges onto INP (13.6 fF to INP). And each switch's gate drop ran 0.45 um
+  beside its own source drop on AP, and a dummy's gate drop beside the drain drop of the switch
+  before it, so the gates coupled up to 2 fF onto AP and INP; AP carried the difference from one
+  input to the other at every period.
+- Fix: the shield link now meets the VSS bus under its last device. AP, N1 and N2 leave each row
+  by one drop between two shield lines, their sources joined on a Metal3 bus under the devices;
+  a dummy on a signal net joins its source to its drain under the device; the input switches are
+  0.6 um (NMOS) and 1.2 um (PMOS) with their dummies scaled alike; and the reset drivers, whose
+  lines are still in operation, stand beside the N2 group in place of SB1's drivers.
+- Run: records of offset_fast's deck at tt with 10 kohm (signoff sim, scratch deck) after each
+  step: -21.9, -6.2, +1.2, +9.6 (shield lines but floating shield), +54.0 (N1 and N2 bused beside
+  SB1's drivers), -6.7 and +0.31 uV, the last against -1.04 uV on the schematic; OUT 0.13 mV
+  peak to peak.
+
+Operating point of aout_cap with the input switches' dummies
+------------------------------------------------------------
+
+- Symptom: benches/aout_cap.sp failed its operating point at tt through every gmin and source
+  step, and its transient fallback stopped on a singular matrix at an rppd node.
+- Cause: not found beyond the deck's tolerance. ss_cold and ff_hot converged.
+- Fix: the deck takes gmin at 1e-14 S in place of 1e-12 S, with KLU as before. The figure at tt
+  is 14.15 fF as it was.
+- Run: copies of the tt deck with gmin lowered, itl1 raised, nodesets on the input latches, and
+  without KLU; lowering gmin alone converged.
