@@ -394,9 +394,11 @@ Floating shield track and the input switches' drops
   0.6 um (NMOS) and 1.2 um (PMOS) with their dummies scaled alike; and the reset drivers, whose
   lines are still in operation, stand beside the N2 group in place of SB1's drivers.
 - Run: records of offset_fast's deck at tt with 10 kohm (signoff sim, scratch deck) after each
-  step: -21.9, -6.2, +1.2, +9.6 (shield lines but floating shield), +54.0 (N1 and N2 bused beside
-  SB1's drivers), -6.7 and +0.31 uV, the last against -1.04 uV on the schematic; OUT 0.13 mV
-  peak to peak.
+  step: -21.9 uV as first drawn, -6.2 with AP bused, +1.2 with its drop further out, +9.6 with a
+  shield line beside it, +10.3 once the shield track was tied (OUT from 1.59 to 0.15 mV peak to
+  peak), +54.0 with N1 and N2 bused beside SB1's drivers, -6.7 with shield lines on both sides of
+  each drop, and +0.31 uV with the reset drivers beside the N2 group, against -1.04 uV on the
+  schematic; OUT then spanned 0.13 mV.
 
 Operating point of aout_cap with the input switches' dummies
 ------------------------------------------------------------
