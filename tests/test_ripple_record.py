@@ -36,7 +36,7 @@ def out_less_vref(time, mean=-30e-6):
             + 10e-6 * np.sin(2 * math.pi * 3 * CLOCK * time))
 
 
-def run_folder(folder, log="ripple_run.log", mean=-30e-6):
+def run_folder(folder, log="ripple_run_log.txt", mean=-30e-6):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / log, folder / "run.log")
     time = uneven_time()
@@ -106,7 +106,7 @@ def test_missing_or_bad_record_fails(tmp_path, record, message):
 
 def test_stopped_or_missing_run_fails(tmp_path):
     with pytest.raises(RecordError, match="transient stopped"):
-        ripple_record.transistor_row(run_folder(tmp_path / "stopped", log="ripple_run_stopped.log"), "fast")
+        ripple_record.transistor_row(run_folder(tmp_path / "stopped", log="ripple_run_stopped_log.txt"), "fast")
     with pytest.raises(RecordError, match="no run.log"):
         ripple_record.transistor_row(tmp_path / "absent", "fast")
 
