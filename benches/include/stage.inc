@@ -16,7 +16,8 @@ Viref_pin iref_src iref 0
 * SOURCE AND FEEDBACK
 * vref_level is the stage's reference and the input's common mode. The supplies of
 * supplies_dc.inc and supplies_ramp.inc hold VREF at 1.0 V, so only a deck that drives VREF from
-* {vref_level} moves it.
+* {vref_level} moves it. INP is driven through 10 kohm, a power-control loop's sense network;
+* rows of the project's own set rsource to 1 kohm.
 .param vref_level=1.0 rsource=10k
 Vin_signal inp_src vref {vin}
 Rsource inp_src inp {rsource}
