@@ -112,8 +112,10 @@ the level shifter's redesign (doc/failures.rst); its summary, for the datasheet:
   earlier core.
 
 No limit of the specification bounds these voltages. The level shifters are bounded by the
-project's row shifter_over_vdda (level_shifters bench, extracted core), and the switch block's
-peaks are stated in the datasheet as they stand.
+project's row shifter_over_vdda (level_shifters bench, extracted core). The switch block's
+peaks are stated in the datasheet as they stand and listed in signoff/pending. The run was made
+on the schematic with the earlier input switches (1 and 2 um, before they went to 0.6 and
+1.2 um) and has not been repeated since; the phase NOR gates were not changed.
 
 Block and level-shifter crossings
 ---------------------------------
