@@ -72,7 +72,9 @@ Attempts
    2034 s, and CI 2342 s against 2517 s.
 
 After those three attempts CI ran 39 minutes (commit 71efcc6). With the rows added since, it runs
-42 minutes (commit 5e5ea11), above the 30 minutes aimed at, and signoff/pending lists it. What is
+42 minutes (commit 5e5ea11), above the 30 minutes aimed at, and signoff/pending lists it. The CI
+run of commit 949e9e8, which changed only comments and documents, took 3230 s (spec check 2673 s,
+faults 503 s) with the same figures; the time varies between runs on this machine. What is
 left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the
 specification's 20-period mean fix. Running the two configurations side by side would save
 nothing, because the checks of yerzo_core.toml add up to 34 s.
