@@ -16,9 +16,25 @@ XMnr MIR VNR NTAIL NTAIL sg13_hv_pmos w=20u l=1u ng=2                    ; one i
 XMmir MIR MIR VSS VSS sg13_hv_nmos w=30u l=4u ng=2                       ; gm/ID 7.6, 120 um2 for offset
 XMout1 X1 MIR VSS VSS sg13_hv_nmos w=30u l=4u ng=2                       ; gm/ID 7.6, 120 um2 for offset
 
-* SECOND STAGE
-XMsrc OUT VBP VDDA VDDA sg13_hv_pmos w=170u l=2u ng=34                   ; 34 units, 170 uA
-XMgain OUT X1 VSS VSS sg13_hv_nmos w=77u l=1u ng=8                       ; gm/ID 8.7, same VGS as the load
+* CLASS-AB OUTPUT
+* X1 drives the NMOS gate directly and the PMOS gate GP through the floating pair, so both gates
+* move together. The two diode stacks copy the output devices at a tenth of their current, which
+* sets the quiescent current by the translinear loops VSG(out) + VSG(M7) = VSG(P3) + VSG(P4) and
+* VGS(out) + VGS(M8) = VGS(N5) + VGS(N6).
+XMpout OUT GP VDDA VDDA sg13_hv_pmos w=110u l=0.5u ng=10                 ; 10 units, 100 uA quiescent, sources 1 mA with GP near 1 V
+XMnout OUT X1 VSS VSS sg13_hv_nmos w=45u l=1u ng=10                      ; 10 units, 100 uA quiescent at the mirror's VGS
+XMab_p X1 VBAP GP VDDA sg13_hv_pmos w=20u l=1u ng=2                      ; floating pair, gm/ID 12 at half of Ib
+XMab_n GP VBAN X1 VSS sg13_hv_nmos w=6u l=1u ng=1                        ; floating pair, gm/ID 12 at half of Ib
+XMab_top GP VBP VDDA VDDA sg13_hv_pmos w=10u l=2u ng=2                   ; 2 units, Ib of 10 uA into the pair
+XMab_bottom X1 BN VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1                  ; copy of N6, takes Ib back out of X1
+
+* CLASS-AB BIAS
+XMp3 P3 P3 VDDA VDDA sg13_hv_pmos w=11u l=0.5u ng=1                      ; one output unit at Ib
+XMp4 VBAP VBAP P3 VDDA sg13_hv_pmos w=40u l=1u ng=4                      ; twice the floating PMOS
+XMp_sink VBAP BN VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1                   ; copy of N6, Ib
+XMn_source VBAN VBP VDDA VDDA sg13_hv_pmos w=10u l=2u ng=2               ; 2 units, Ib
+XMn5 VBAN VBAN BN VSS sg13_hv_nmos w=12u l=1u ng=2                       ; twice the floating NMOS
+XMn6 BN BN VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1                         ; one output unit at Ib
 
 * COMPENSATION
 XRz X1 ZC VSS rppd w=1u l=5.8u                                           ; 1.5 kohm, LHP zero near 30 MHz
@@ -26,8 +42,9 @@ XCc ZC OUT cap_cmim w=63u l=63u                                          ; 6 pF,
 
 * POWER-DOWN CLAMPS
 * VBP is also pulled up here, so OUT is high impedance in power-down without relying on the
-* bias block's own clamp.
+* bias block's own clamp. GP goes to VDDA with it, because the floating pair no longer holds it.
 XMclamp X1 PD_H VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1                    ; full-swing gate, rated length
 XMvbp_off VBP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-swing gate, rated length
+XMgp_off GP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1                ; full-swing gate, rated length
 
 .ends yerzo_main_amp
