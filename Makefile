@@ -59,9 +59,12 @@ layout-picture: build/layout/yerzo_core.gds
 
 # coupling: every logic line's capacitance to the analog nets in the extracted core; fails when
 # one couples more than 1 fF to INP or INN
+COUPLING_VICTIMS := INP INN X1=xmain_x1 GP=xmain_gp N1 N2 AP OUT
+
 coupling: build/layout/yerzo_core.gds
 	signoff extract signoff/yerzo_core.toml
-	$(PYTHON) measure/coupling.py build/extracted/yerzo_core.spice --limit INP=1 --limit INN=1
+	$(PYTHON) measure/coupling.py build/extracted/yerzo_core.spice --victims $(COUPLING_VICTIMS) \
+	  --limit INP=1 --limit INN=1
 
 # REAL-NUMBER MODEL
 # The model bench builds its own copy with each corner's parameters; this only checks the sources.
