@@ -40,10 +40,23 @@ Floorplan
   the bottom, the bottom sinks, the input pair as a two-row common centroid (A B over B A) in its
   own well with an n-tie ring, the null fingers interdigitated in a second well, and the VDDA row
   on top.
-- A1 (layout/main_amp.py) sits on the right: the mirror and second-stage NMOS in a p-tie ring,
+- A1 (layout/main_amp.py) sits on the right: the mirror and the output NMOS row in a p-tie ring,
   the input pair as a 2D common centroid with dummies at the row ends in its tail well, the null
-  pair interdigitated with end dummies in its own well, the VDDA row on top and the Miller
-  capacitor with its zero resistor to the right.
+  pair interdigitated with end dummies in its own well, the floating class-AB pair above it, and
+  the VDDA row on top. The Miller capacitor and its zero resistor are to the right.
+- A1's output devices are drawn as finger units (4.5/1 um NMOS, 11/0.5 um PMOS), and each bias
+  copy is one such unit in the middle of its row, between the two halves of the output device:
+  XMn6, XMab_bottom and XMp_sink in the NMOS row, XMp3 in the VDDA row. Both rows end in a dummy
+  on either side. The gates and drains of each half are joined by Metal3 bars along the row.
+- The floating pair is drawn as two rows that face each other across one channel: XMab_n
+  between the halves of XMn5 in a p-tie ring of its own, and above it XMab_p between the halves
+  of XMp4 in its own well, each with end dummies. XMab_top, XMn_source and XMgp_off stand in the
+  VDDA row beside the tail sources. X1 reaches the pair from the input pair's channel, and GP, P3
+  and VBAN rise to the VDDA row's tracks.
+- BN and VBAP from the NMOS row, GP and VBAN from the floating pair and OUT between the two output
+  rows run on Metal4 in one column between the null pair and the capacitor. None of GP, P3, VBAP,
+  VBAN and BN comes within 12 um of INP or INN. A1 is 116.1 by 99.3 um. It grew 5.5 um upward
+  with the output stage, still inside the core's height, so no other block moved.
 - The four level shifters (layout/level_shifter.py) stand in a column at the left edge.
 - At the top level, every vertical wire is on Metal4 and every horizontal one on Metal5, so the
   wires cross without vias. N1, N2, VNR, AP and the inputs rise through the gap between A2 and
@@ -57,13 +70,13 @@ Coupling to the analog nets
 A clocked line beside a high-impedance node injects charge at every edge, and at INP and INN the
 source resistance in front of the macro turns that charge into offset. ``make coupling`` extracts
 the core and prints, from the extracted netlist, the capacitance from every logic line to INP,
-INN, X1 (A1's first-stage output), N1, N2, AP and OUT, and each line's total to VSS
-(measure/coupling.py). The logic lines are the inner nets of the switch block and of the level
-shifters, whose names begin with xswitches\_ and xshift\_, and the shifters' own inputs and
-outputs. Each figure is the sum of the extracted capacitors between the two nets. The target
-fails when any line couples more than 1 fF to INP or INN. A floating piece of metal, which the
-extraction ties to ground through a resistor named Rfloat, is listed as a line as well, because it
-carries the edges of the lines beside it on to the analog nets.
+INN, X1 (A1's first-stage output), GP (the gate of A1's output PMOS), N1, N2, AP and OUT, and each
+line's total to VSS (measure/coupling.py). The logic lines are the inner nets of the switch block
+and of the level shifters, whose names begin with xswitches\_ and xshift\_, and the shifters' own
+inputs and outputs. Each figure is the sum of the extracted capacitors between the two nets. The
+target fails when any line couples more than 1 fF to INP or INN. A floating piece of metal, which
+the extraction ties to ground through a resistor named Rfloat, is listed as a line as well,
+because it carries the edges of the lines beside it on to the analog nets.
 
 The tables give the lines that couple most, in fF, from ``make coupling`` on the extracted core.
 Before the analog and logic tracks were separated (layout of b451316), ph_h ran beside INP along
@@ -87,26 +100,30 @@ pd_hb                   0.23    0.04    0.00    0.00    0.00    0.00    0.00
 every logic line       16.55    4.02   11.97    7.59    8.97    0.11    0.00
 ====================  ======  ======  ======  ======  ======  ======  ======
 
-As drawn now (layout of c07a3ce). The column order follows the table above; the floating piece
-of metal in A1 (net_209_8_219) is listed as a line and couples at most 0.11 fF to any of them.
+As drawn now, with A1's class-AB output stage (``make coupling`` on the layout of c7c802a). The
+columns follow the table above, with GP added. The floating piece of metal in A1 (net_209_8_219)
+is listed as a line and couples at most 0.07 fF to any of them.
 
-====================  ======  ======  ======  ======  ======  ======  ======
-Line                     INP     INN      AP      N1      N2      X1     OUT
-====================  ======  ======  ======  ======  ======  ======  ======
-ph_h                    0.00    0.00    0.00    0.00    0.00    0.00    0.00
-xswitches_sb1_t         0.76    0.50    0.39    0.21    0.17    0.00    0.00
-xswitches_sa1_t         0.32    0.70    0.34    0.13    0.15    0.00    0.00
-xswitches_sb1_b         0.41    0.00    0.15    0.04    0.05    0.00    0.00
-xswitches_sa1_b         0.31    0.38    0.11    0.04    0.05    0.00    0.00
-xswitches_sb1_d         0.35    0.22    0.25    0.08    0.12    0.00    0.00
-xswitches_sa1_d         0.23    0.32    0.21    0.09    0.11    0.00    0.00
-xswitches_r_t           0.00    0.00    0.00    0.32    0.49    0.00    0.00
-xswitches_b_t           0.00    0.00    0.00    0.37    0.11    0.00    0.00
-xswitches_a_t           0.00    0.00    0.00    0.05    0.67    0.00    0.00
-pd_h                    0.05    0.09    0.09    0.04    0.08    0.11    0.00
-pd_hb                   0.05    0.05    0.00    0.00    0.00    0.00    0.00
-every logic line        2.47    2.26    1.54    2.16    3.36    0.17    0.05
-====================  ======  ======  ======  ======  ======  ======  ======
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+Line                     INP     INN      AP      N1      N2      X1      GP     OUT
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+ph_h                    0.00    0.00    0.00    0.00    0.00    0.00    0.00    0.00
+xswitches_sb1_t         0.76    0.50    0.39    0.21    0.17    0.00    0.00    0.00
+xswitches_sa1_t         0.32    0.70    0.34    0.13    0.15    0.00    0.00    0.00
+xswitches_sb1_b         0.41    0.00    0.15    0.04    0.05    0.00    0.00    0.00
+xswitches_sa1_b         0.31    0.38    0.11    0.04    0.05    0.00    0.00    0.00
+xswitches_sb1_d         0.35    0.22    0.25    0.08    0.12    0.00    0.00    0.00
+xswitches_sa1_d         0.23    0.32    0.21    0.09    0.11    0.00    0.00    0.00
+xswitches_r_t           0.00    0.00    0.00    0.32    0.49    0.00    0.00    0.00
+xswitches_b_t           0.00    0.00    0.00    0.37    0.11    0.00    0.00    0.00
+xswitches_a_t           0.00    0.00    0.00    0.05    0.67    0.00    0.00    0.00
+pd_h                    0.05    0.09    0.09    0.04    0.08    0.10    0.00    0.00
+pd_hb                   0.05    0.05    0.00    0.00    0.00    0.00    0.76    0.00
+every logic line        2.47    2.26    1.54    2.16    3.36    0.17    0.76    0.02
+====================  ======  ======  ======  ======  ======  ======  ======  ======
+
+No logic line couples to GP except pd_hb, which meets GP only in A1's VDDA row around XMgp_off.
+PD_HB moves only at power-down, when XMgp_off takes GP to VDDA anyway.
 
 What is left on INP and INN is the input switches' own gates and their dummies on the input
 side, each below 1 fF. They balance at every phase edge: at the start of phase A the lines that
