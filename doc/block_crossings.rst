@@ -30,9 +30,11 @@ without a limit are reported for comparison with the CI corners.
 Misses
 ------
 
-No figure misses its limit at any crossing.
+- switches_tb at crossing 1 (ff_hot_3v0_opposed): dq_ca_uv = -36.8, limit abs <= 30
+- switches_tb at crossing 2 (ff_hot_3v0_with): dq_ca_uv = -44.9, limit abs <= 30
+- switches_tb at crossing 5 (sf_hot_3v0): dq_ca_uv = -40.8, limit abs <= 30
 
-The lowest fast-range GBW of A1 is 5.60 MHz (main_amp_ac at crossing 1,
+The lowest fast-range GBW of A1 is 5.91 MHz (main_amp_ac at crossing 1,
 ff_hot_3v0_opposed), against the 5 MHz limit.
 
 Main amplifier A1, fast range (main_amp_ac)
@@ -41,13 +43,13 @@ Main amplifier A1, fast range (main_amp_ac)
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 Figure       1      2      3      4      5      6      Limit  Result
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
-gbw_mhz      5.60   6.62   9.02   7.75   5.98   5.91   >= 5   met
-pm_deg       81.1   73.2   74.4   83.9   76.7   77.3   >= 55  met
-dc_gain_db   71.7   71.7   75.1   75.1   71.8   71.8   none   reported
+gbw_mhz      5.91   7.00   9.63   8.29   6.31   6.23   >= 5   met
+pm_deg       84.3   76.1   77.3   86.8   79.6   80.3   >= 55  met
+dc_gain_db   66.6   66.6   69.9   69.8   66.7   66.6   none   reported
 alpha1       0.101  0.101  0.101  0.101  0.101  0.100  none   reported
 alpha1_40mv  0.099  0.099  0.098  0.098  0.099  0.099  none   reported
-vos_sys_uv   38.3   38.3   1.8    2.1    36.5   37.7   none   reported
-idd_ua       209.4  209.4  209.5  209.2  209.3  209.3  none   reported
+vos_sys_uv   304.6  304.6  163.4  43.4   245.4  243.7  none   reported
+idd_ua       181.0  181.0  182.1  172.5  178.3  178.0  none   reported
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 
 Main amplifier A1, low-power range (main_amp_ac_lp)
@@ -56,13 +58,13 @@ Main amplifier A1, low-power range (main_amp_ac_lp)
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 Figure       1      2      3      4      5      6      Limit  Result
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
-pm_deg       75.8   71.9   69.2   74.2   73.8   74.2   >= 55  met
-gbw_mhz      1.61   1.94   2.87   2.38   1.74   1.73   none   reported
-dc_gain_db   64.5   64.5   68.1   68.1   64.7   64.5   none   reported
+pm_deg       78.2   74.2   72.1   76.9   76.0   76.4   >= 55  met
+gbw_mhz      1.69   2.05   3.03   2.50   1.83   1.81   none   reported
+dc_gain_db   59.2   59.2   62.9   62.7   59.3   59.2   none   reported
 alpha1       0.100  0.100  0.100  0.100  0.100  0.100  none   reported
 alpha1_40mv  0.097  0.097  0.093  0.093  0.097  0.097  none   reported
-vos_sys_uv   90.9   90.9   41.5   41.6   88.7   90.4   none   reported
-idd_ua       52.4   52.4   52.5   52.4   52.4   52.4   none   reported
+vos_sys_uv   399.1  399.1  234.1  136.7  352.4  349.8  none   reported
+idd_ua       48.7   48.7   49.5   45.7   47.7   47.6   none   reported
 ===========  =====  =====  =====  =====  =====  =====  =====  ========
 
 Nulling amplifier A2 (null_amp_ac)
@@ -92,20 +94,20 @@ ipd_na_lp          0.078  0.078  0.000  0.000  0.029  0.020  none   reported
 Switch network (switches_tb)
 ----------------------------
 
-==============  =====  =====  =====  =====  =====  =====  ==========  ========
+==============  =====  =====  =====  =====  =====  =====  ==========  =================
 Figure          1      2      3      4      5      6      Limit       Result
-==============  =====  =====  =====  =====  =====  =====  ==========  ========
+==============  =====  =====  =====  =====  =====  =====  ==========  =================
 gap_ab_ns       0.6    0.6    0.5    0.6    0.6    0.7    > 0         met
 gap_ba_ns       0.6    0.6    0.5    0.6    0.6    0.7    > 0         met
 gap_ra_ns       1.1    1.1    0.9    1.0    1.2    1.2    > 0         met
 gap_br_ns       0.5    0.5    0.4    0.4    0.5    0.5    > 0         met
-dq_cb_uv        14.4   16.9   4.9    13.3   14.7   10.2   abs <= 100  met
-dq_cb_reset_uv  -5.7   -6.9   -9.5   -5.6   -5.6   -5.5   abs <= 100  met
-dq_ca_uv        14.3   16.7   4.9    13.2   14.5   10.0   abs <= 30   met
+dq_cb_uv        -36.6  -44.7  -21.6  -20.6  -40.6  -26.1  abs <= 100  met
+dq_cb_reset_uv  -5.2   -6.3   -9.3   -5.5   -5.2   -5.1   abs <= 100  met
+dq_ca_uv        -36.8  -44.9  -21.7  -20.7  -40.8  -26.3  abs <= 30   missed at 1, 2, 5
 t_reset_us      0.173  0.141  0.070  0.121  0.185  0.168  < 1         met
 c_aout_ff       2.22   2.22   2.27   2.33   2.28   2.30   none        reported
 idd_ua          0.85   0.85   0.98   0.75   0.81   0.80   none        reported
-==============  =====  =====  =====  =====  =====  =====  ==========  ========
+==============  =====  =====  =====  =====  =====  =====  ==========  =================
 
 Bias block (bias_tb)
 --------------------

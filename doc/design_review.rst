@@ -161,7 +161,7 @@ Findings of the review of the built macro
 
 These seven came from reading the landed macro as a whole and from offset_fast's deck at tt on the
 extracted core, on the extracted core less one coupling capacitor, and on the schematic, each
-with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have no run yet.
+with 1 and 10 kohm of source. R14, R16, R17 and R19 belong to later steps and have no run yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +182,20 @@ with 1 and 10 kohm of source. R14 to R17 and R19 belong to later steps and have 
      - The class-A output stage lifts OUT only about 0.39 V above VREF into the rated load in the
        low-power range, and no bench loads it.
      - high
-     - A class-AB output stage, with swing and margin rows at both ends of the swing.
-     - Not run yet; open.
+     - A1's output is now the floating class-AB stage of "Design of a Low Noise Preamplifier"
+       (section 2.3): X1 drives the NMOS output directly and the PMOS output through a floating
+       pair, and two diode stacks, each a copy of an output unit and of a floating device, set
+       the quiescent current at a tenth of their ratio (100 uA fast, 25 uA low power, from VBP).
+       The PMOS output sources about 190 uA at VREF + 1.5 V in the low-power range, where the
+       class-A source stopped at 43 uA. The rows swing_high/low and pm_swing_high/low hold the
+       gain-of-10 stage within 0.1% at VREF + 1.5 V and VREF - 0.5 V and the unity-feedback
+       margin at both ends, in both ranges at every corner (benches/swing_fast.sp, swing_lp.sp,
+       phases frozen after a phase A point that nulls A2).
+     - A1 alone (design/blockrun.py, schematic, 10 kohm and 10 pF): 111 uA quiescent and 81.5
+       deg at tt; at ss_cold in the low-power range OUT reaches 2.499 V with 186 uA from the
+       PMOS output. swing_lp at ss_cold on the extracted core (signoff sim): +0.0034% and
+       -0.0113%, 88.0 and 71.8 deg. offset_fast at tt with 1 kohm: -0.79 uV on the schematic,
+       +1.9 uV extracted. Met at the first attempt.
    * - R16
      - A RANGE change on a live loop kicks OUT by 68.8 mV and re-arms READY before any run shows
        that OUT has settled.

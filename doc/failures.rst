@@ -410,3 +410,47 @@ Operating point of aout_cap with the input switches' dummies
   is 14.15 fF as it was.
 - Run: copies of the tt deck with gmin lowered, itl1 raised, nodesets on the input latches, and
   without KLU; lowering gmin alone converged.
+
+A longer bottom sink in the class-AB stage
+------------------------------------------
+
+- Symptom: with XMab_bottom drawn at 9/2 um in place of 4.5/1 um, to raise A1's open-loop gain,
+  A1 alone in unity feedback read a systematic offset of 3.97 mV at tt, against 0.23 mV.
+- Cause: the sink is a copy of the bias diode XMn6 at 4.5/1 um. At twice the length its current
+  no longer equals the floating pair's Ib, and the difference flows into X1, A1's high-impedance
+  node, where it reads as input offset through the input pair's gm.
+- Fix: the sink stays an exact copy of XMn6. The price is about 5 dB of A1's DC gain (68.3 dB
+  against 73.4 dB with the class-A stage, main amplifier alone, tt), which the null loop restores
+  in the macro (the swing rows read within 0.012% of ten times the input).
+- Run: design/blockrun.py on a scratch deck of A1 alone in unity feedback into 10 kohm and 10 pF
+  at tt, with each sink.
+
+Operating points of the swing bench
+-----------------------------------
+
+- Symptom: the first swing deck read gain errors of -5.0% at VREF - 0.5 V and +0.37% at VREF +
+  1.5 V in the fast range at tt, and INN sat 0.56 mV above INP at both ends. Later the phase A
+  operating point failed at once (every node NaN) until a shunt was put on every node, and at
+  ss_cold in the low-power range a phase A point that followed a phase B point failed again.
+- Cause: the 1 Mohm hold on N2 loaded A2's output in phase A, so A2's gain fell to about 15 and
+  its null left a residual, which the phase B point then carried as offset. The NaN came from a
+  node that floats in phase A. The last failure came from starting a phase A point from the
+  previous phase B solution.
+- Fix: each hold is 1 Mohm while its node floats and 1 Gohm while A2 drives it, the deck takes
+  .option rshunt=1e12, and both phase A points are solved before either phase B point.
+- Run: design/blockrun.py --system benches/swing_fast.sp at tt and benches/swing_lp.sp at
+  ss_cold after each step. The errors fell to +0.0005% and -0.0024% at tt.
+
+CA step at the hot crossings
+----------------------------
+
+- Symptom: ``make block-crossings``, run after the class-AB change, reads switches_tb's charge
+  step on CA at -36.8, -44.9 and -40.8 uV input-referred at ff_hot_3v0_opposed, ff_hot_3v0_with
+  and sf_hot_3v0, against the 30 uV budget of the block record. The previous record, made
+  before the SA2 and SB2 dummies were resized in the R20 step, read +4.9 to +16.7 uV.
+- Cause: the dummies were sized on switches_a2_tb, where A2 drives AOUT as in the macro, and
+  switches_tb drives AOUT from its own source, so the two benches weigh SA2's charge differently.
+  The switch block did not change in the class-AB step.
+- Fix: none yet. The offset rows on the extracted core stay met, and signoff/pending lists the
+  budget as switch_step_crossings.
+- Run: ``make block-crossings`` on the schematic (30 runs, 3 misses).
