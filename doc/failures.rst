@@ -449,7 +449,8 @@ CA step at the hot crossings
   and sf_hot_3v0, against the 30 uV budget of the block record. The previous record, made
   before the SA2 and SB2 dummies were resized in the R20 step, read +4.9 to +16.7 uV.
 - Cause: the dummies were sized on switches_a2_tb, where A2 drives AOUT as in the macro, and
-  switches_tb drives AOUT from its own source, so the two benches weigh SA2's charge differently.
+  switches_tb stands in for A2 with 1.21 V behind 5 kohm, so the two benches weigh SA2's charge
+  differently.
   The switch block did not change in the class-AB step.
 - Fix: none yet. The offset rows on the extracted core stay met, and signoff/pending lists the
   budget as switch_step_crossings.
