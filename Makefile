@@ -9,9 +9,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all sequencer flow layout layout-picture summary check test signoff gmid level-shifter-crossings \
         range-step block-crossings reltol-check skew input-range duty pd-phase stress mc null-loop-gains \
-        model-lint model-records ripple-record coupling clean
+        model-lint model-records ripple-record coupling python-packages clean
 
-all: sequencer layout summary
+all: python-packages sequencer layout summary
+
+# PYTHON PACKAGES
+# klayout is left out of the list, because the machine carries it (.ci/run checks for it).
+python-packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # SEQUENCER
 sequencer: $(SEQ)/yerzo_sequencer $(SEQ)/yerzo_sequencer.spice
@@ -49,7 +54,7 @@ layout: build/layout/yerzo_core.gds
 # The kit's PCell library writes its preprocessed sources to the temporary folder under fixed
 # names and removes them after import, so builds running side by side (planted faults in copies)
 # each get a folder of their own.
-build/layout/yerzo_core.gds: $(wildcard layout/*.py)
+build/layout/yerzo_core.gds: $(wildcard layout/*.py) | python-packages
 	mkdir -p build/layout/tmp
 	cd layout && TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) yerzo_core.py ../$@
 
@@ -72,8 +77,7 @@ model-lint:
 # that the model bench measured at tt; the bench runs first when its file is missing
 MODEL_PARAMETERS ?= build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt
 
-model-records: $(MODEL_PARAMETERS)
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+model-records: python-packages $(MODEL_PARAMETERS)
 	$(PYTHON) model/records.py $(MODEL_PARAMETERS) --out build/model_records --plots doc
 
 build/signoff/yerzo.sim.model/spec/model/tt/parameters.txt: | $(SEQ)/yerzo_sequencer build/layout/yerzo_core.gds
@@ -83,14 +87,14 @@ build/model_records/records.rst: $(MODEL_PARAMETERS)
 	$(MAKE) model-records
 
 # WHOLE CIRCUIT AT TT
-summary: sequencer
+summary: python-packages sequencer layout
 	$(PYTHON) design/summary.py
 
 # CHECKS
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
-check: sequencer layout test
+check: python-packages sequencer layout test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # RUNS OUTSIDE CI
@@ -162,16 +166,14 @@ null-loop-gains:
 
 # ripple-record: OUT less VREF over the offset window of ripple_fast and ripple_lp at tt on the
 # extracted core, its clock lines beside the model's, and doc/ripple_record.png
-ripple-record: sequencer layout build/model_records/records.rst
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+ripple-record: python-packages sequencer layout build/model_records/records.rst
 	signoff sim $(CROSSINGS) ripple_fast ripple_lp --corner tt --samples 0 -j 2 --out build/ripple_record/runs
 	$(PYTHON) design/runs/ripple_record.py build/ripple_record/runs --model build/model_records \
 	  --parameters $(MODEL_PARAMETERS) --table build/ripple_record/ripple.rst --plot doc/ripple_record.png
 
 # mc: raw and residual offsets on signoff's mismatch samples at tt, with statistics and a histogram
 # The sim's exit status is ignored so that a failed run reaches the report, which fails on it.
-mc: sequencer
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+mc: python-packages sequencer
 	-signoff sim $(CROSSINGS) offset_nulls_fast offset_nulls_lp --corner tt --samples $(MC_SAMPLES) \
 	  -j $(RUN_JOBS) --out build/mc/runs
 	$(PYTHON) design/runs/mc_report.py build/mc --samples $(MC_SAMPLES)

@@ -88,12 +88,15 @@ counts and the 20-period offset mean leave on 8 cores.
 ## Commands
 
 ```
-make          # builds the sequencer (Icarus and a Yosys netlist on the kit's cells) and runs the
-              # whole circuit at tt, printing its offset, wake times and currents
+make          # builds the sequencer (Icarus and a Yosys netlist on the kit's cells), draws the core
+              # and runs the whole circuit at tt, printing its offset, wake times and currents with
+              # the corner and netlists that signoff reports for them
 make check    # the Python tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what the checks use and runs `make check`, then prints signoff/pending.
+Both commands first install the Python packages in requirements.txt with pip. The EDA tools, the
+kit and KLayout's Python module must already be on the machine. `.ci/run` checks for them,
+installs the same requirements.txt and runs `make check`, then prints signoff/pending.
 
 The project needs the `signoff` tool. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. While rows or parts are pending it ends SIGNOFF OPEN.
