@@ -96,26 +96,28 @@ Voltages across the devices (make stress)
 stress_wake_fast (wake_fast with every inner node saved) at ff_hot on the schematic, whose
 device names the listing needs; measure/stress.py lists every sg13_hv device whose gate-source,
 gate-drain or drain-source voltage passes 3.3 V at any simulator time point, with its size.
-The full listing is build/stress/device_stress.rst. The run below was made on 2026-12-25 after
-the level shifter's redesign (doc/failures.rst); its summary, for the datasheet:
+The full listing is build/stress/device_stress.rst. The run below was made on 2026-12-25 on the
+schematic of the class-AB A1 (doc/design_review.rst, R15), with the redesigned level shifters and
+the input switches at 0.6 and 1.2 um; its summary, for the datasheet:
 
-- 151 of the 224 sg13_hv devices see more than 3.3 V between two terminals at 3.6 V: 96 in the
-  switch block, 32 in the level shifters, 11 in A2, 9 in the bias block and 3 in A1. Every one
+- 155 of the 239 sg13_hv devices see more than 3.3 V between two terminals at 3.6 V: 96 in the
+  switch block, 32 in the level shifters, 11 in A2, 9 in the bias block and 7 in A1. Every one
   with its gate on the full VDDA swing is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the
   lengths to which the kit's 3.3 V rating applies.
+- A1's new devices in the listing are the floating pair (XMab_p, XMab_n, 3.62 V drain to source
+  in power-down, with GP clamped to VDDA and X1 to VSS), the GP clamp and one bias sink. The
+  output devices do not appear.
 - The level shifters' devices see at most 3.664 V, which is VDDA + 0.064 V. Their internal nodes
   no longer leave the rails by more than a few tens of millivolts, and the 0.45 um pull-downs sit
   under their cascodes, so none of them appears in the listing. The earlier shifter reached
   4.10 V, from a 0.5 V undershoot of NODE_SET below VSS.
-- The largest peaks are now in the switch block: 3.918 V drain to source on the NMOS of the
-  phase NOR gates (xmwb_n2, xmwa_n2) and 3.886 V gate to source on xmina_n3, the same as on the
-  earlier core.
+- The largest peaks are in the switch block: 3.917 V drain to source on the NMOS of the phase
+  NOR gates (xmwa_n2, xmwb_n2) and 3.885 V gate to source, as in the earlier runs. A2's largest
+  is 3.827 V gate to drain on its cascode sink in power-down.
 
 No limit of the specification bounds these voltages. The level shifters are bounded by the
 project's row shifter_over_vdda (level_shifters bench, extracted core). The switch block's
-peaks are stated in the datasheet as they stand and listed in signoff/pending. The run was made
-on the schematic with the earlier input switches (1 and 2 um, before they went to 0.6 and
-1.2 um) and has not been repeated since; the phase NOR gates were not changed.
+peaks are stated in the datasheet as they stand and listed in signoff/pending.
 
 Block and level-shifter crossings
 ---------------------------------

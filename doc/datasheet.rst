@@ -158,10 +158,10 @@ in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
 
 The null loop passes through the stage's closed-loop bandwidth, so its margin falls as the noise
 gain rises. ``make null-loop-gains`` sweeps the noise gain of the stage with ideal resistors
-beside its rppd network (extracted core, 3 corners, both ranges; run on the core of commit
-5e5ea11). 55 degrees hold up to a noise gain of 20 at every corner and in both ranges (worst
-59.4 deg at 20.8, low-power range, ss_cold). At 30 the low-power range falls to 51.3 to 52.4 deg
-and the fast range to 54.7 deg at ss_cold, and at 100 they lie between 31.4 and 35.4 deg.
+beside its rppd network (extracted core, 3 corners, both ranges; run of 2026-12-25 on the
+class-AB A1). 55 degrees hold up to a noise gain of 20 at every corner and in both ranges (worst
+60.3 deg at 20.8, low-power range, ss_cold). At 30 the low-power range falls to 52.4 to 53.8 deg
+and the fast range to 55.2 deg at ss_cold, and at 100 they lie between 33.0 and 36.4 deg.
 
 .. image:: datasheet_null_loop.png
    :width: 480
@@ -190,9 +190,10 @@ clock folds down are not in it.
 Voltage across the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 3.6 V and 85 C through a wake-up (``make stress``, schematic), 151 of the 224 sg13_hv
-devices see more than 3.3 V between two terminals at some time. Every device whose gate swings
-the full VDDA has at least the kit's rated length for 3.3 V (0.6 um NMOS, 0.5 um PMOS).
+At 3.6 V and 85 C through a wake-up (``make stress``, schematic, run of 2026-12-25 on the
+class-AB A1), 155 of the 239 sg13_hv devices see more than 3.3 V between two terminals at some
+time. Every device whose gate swings the full VDDA has at least the kit's rated length for 3.3 V
+(0.6 um NMOS, 0.5 um PMOS).
 
 - The level shifters' devices see at most VDDA + 0.064 V in that run, and at most VDDA + 0.086 V
   in the level_shifters bench on the extracted core at ff_hot, against the project's bound of
