@@ -441,6 +441,24 @@ Operating points of the swing bench
 - Run: design/blockrun.py --system benches/swing_fast.sp at tt and benches/swing_lp.sp at
   ss_cold after each step. The errors fell to +0.0005% and -0.0024% at tt.
 
+Swing bench on the extracted core
+---------------------------------
+
+- Symptom: in the first CI run with the swing rows (clean clone of commit ebef74d), swing_fast
+  and swing_lp on the extracted core converged only at ss_cold. At tt and ff_hot every operating
+  point failed Newton, dynamic and true gmin stepping and source stepping, and ngspice's
+  transient fallback gave OUT 0.16 V above VREF for 1.5 V asked (-89%); the ff_hot runs then
+  ran for over 20 minutes and were stopped with the CI run. The single runs before it, on the
+  schematic at tt and ff_hot and extracted at ss_cold, had converged.
+- Cause: the deck took ``.option klu``. With the same netlist and options, the default sparse
+  solver converges the phase A point by dynamic gmin stepping at tt; the kit's own spiceinit
+  notes that KLU does not yet work for every simulation. The transient fallback cannot stand in
+  here, since the 1e9 H feedback inductor does not close the loop within its ramp.
+- Fix: the swing deck uses the default solver, with the shunt kept.
+- Run: the CI run's swing_fast and swing_lp decks at tt, ss_cold and ff_hot, rerun by ngspice
+  with the one option changed: all twelve operating points converged without the fallback,
+  gain errors within 0.012% and margins from 64.1 to 95.5 deg.
+
 CA step at the hot crossings
 ----------------------------
 

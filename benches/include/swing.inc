@@ -10,8 +10,10 @@
 .include $ROOT/benches/include/supplies_dc.inc
 * SOLVER
 * In phase A the operating point fails at once without a shunt on every node (1 Tohm, which moves
-* no held node by more than a microvolt).
-.option klu rshunt=1e12
+* no held node by more than a microvolt). The default sparse solver, not KLU: with KLU every
+* operating point on the extracted core at tt and ff_hot failed Newton, gmin and source stepping
+* alike, and ngspice's transient fallback left OUT 0.16 V above VREF (doc/failures.rst).
+.option rshunt=1e12
 
 * SWITCH LOGIC LEVELS IN THE HELD PHASE
 .nodeset v(xcore.xswitches.ph_b)={(1-ph_level)*vdd} v(xcore.xswitches.phr_b)={vdd} v(xcore.xswitches.hold_b)={vdd}
