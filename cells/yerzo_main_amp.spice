@@ -43,8 +43,15 @@ XCc ZC OUT cap_cmim w=63u l=63u                                          ; 6 pF,
 * POWER-DOWN CLAMPS
 * VBP is also pulled up here, so OUT is high impedance in power-down without relying on the
 * bias block's own clamp. GP goes to VDDA with it, because the floating pair no longer holds it.
+* The floating pair's gates go to the rails too. Left to their diode stacks they float about 0.4 V
+* inside the rails, and the pair then conducts from GP, held at VDDA, into X1, held at VSS (0.70 uA
+* at ff_hot, extracted). power_down at ff_hot reads 3.6 nA on the schematic with both switches,
+* 4.6 nA with XMban_off alone and 107 nA with XMbap_off alone; on the extracted core XMban_off
+* alone left VBAP 0.39 V below VDDA and 192 nA.
 XMclamp X1 PD_H VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1                    ; full-swing gate, rated length
 XMvbp_off VBP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1              ; full-swing gate, rated length
 XMgp_off GP PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1                ; full-swing gate, rated length
+XMban_off VBAN PD_H VSS VSS sg13_hv_nmos w=6u l=1u ng=1                  ; the floating NMOS row's right end unit, same size as its dummy
+XMbap_off VBAP PD_HB VDDA VDDA sg13_hv_pmos w=10u l=1u ng=1              ; the floating PMOS row's right end unit, same size as its dummy
 
 .ends yerzo_main_amp

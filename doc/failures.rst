@@ -473,3 +473,20 @@ CA step at the hot crossings
 - Fix: none yet. The offset rows on the extracted core stay met, and signoff/pending lists the
   budget as switch_step_crossings.
 - Run: ``make block-crossings`` on the schematic (30 runs, 3 misses).
+
+Power-down current of the class-AB stage
+----------------------------------------
+
+- Symptom: in the CI run of commit 6b0ab25 (clean clone, extracted core) idd_pd read 0.70 uA at
+  ff_hot, inside the 1 uA limit but against 1.8 nA with the class-A output stage.
+- Cause: the power-down clamps held X1 at VSS and GP at VDDA, but left the floating pair's gates
+  VBAP and VBAN to their diode stacks, which floated about 0.4 V inside the rails (3.18 and
+  0.44 V, read from the power_down deck at ff_hot with the node voltages saved). The floating
+  pair then conducted from GP into X1, through the two clamps.
+- Fix: the floating pair's rows end in units that were dummies; they now switch VBAN to VSS
+  (XMban_off, gate PD_H) and VBAP to VDDA (XMbap_off, gate PD_HB) in power-down, drawn as the
+  same units with PD_H brought up from the clamp on Metal5.
+- Run: power_down at ff_hot (signoff sim): 3.6 nA on the schematic with both switches, 4.6 nA
+  with XMban_off alone, 107 nA with XMbap_off alone; extracted, 192 nA with XMban_off alone (VBAP
+  still 0.39 V below VDDA) and 2.9 nA with both. wake_fast at tt, nominal models, extracted:
+  settling 9.99 us and READY 17.99 us as before.

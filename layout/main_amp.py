@@ -56,6 +56,7 @@ def main_amp():
     clamp = Placed(cell, clamp_unit, 38.0, y_mirror)
     gx, gy = clamp.gate_pad(cell)
     pd_h = (gx, gy)
+    via(cell, gx, gy, 3, 5)
     drop(cell, clamp.strip_x(1), clamp.drain_y, track["X1"])
     # dummy, five XMnout units, XMn6, XMab_bottom, XMp_sink, five units, dummy
     out_row = [Placed(cell, nout_unit, 41.5 + i * 2.2, y_mirror) for i in range(15)]
@@ -168,23 +169,30 @@ def main_amp():
 
     # FLOATING PAIR, NMOS HALF, IN ITS OWN P-TIE RING
     y_fn = 53.0
-    # dummy, XMn5 half, XMab_n, XMn5 half, dummy
+    # dummy, XMn5 half, XMab_n, XMn5 half, XMban_off
     # The group's x is set by XMab_n's source, which drops to X1 between two drain drops of the null pair.
     floating_n = [Placed(cell, float_n, 35.0 + i * 2.2, y_fn) for i in range(5)]
     mid = {"BN": y_fn - 1.7, "GP": y_fn + 8.2, "VBAN": y_fn + 8.9, "X1": y_fn + 9.6, "VBAP": y_fn + 10.3}
     ring_bottom = y_fn - 2.81
-    for dummy in (floating_n[0], floating_n[4]):
-        gx, gy = dummy.gate_pad(cell)
-        drop(cell, gx, gy, dummy.source_y)
-        drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
-        hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
-        via(cell, gx, ring_bottom, 1, 3)
-        drop(cell, gx, ring_bottom, dummy.source_y)
+    dummy = floating_n[0]
+    gx, gy = dummy.gate_pad(cell)
+    drop(cell, gx, gy, dummy.source_y)
+    drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
+    hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
+    # The right end unit is XMban_off, drawn as the dummy it stands for: source on the ring, drain
+    # up to VBAN, and its gate on PD_H, which comes up from the clamp on Metal5 at x_pd_h.
+    ban_off = floating_n[4]
+    x_pd_h = 47.0
+    for device in (dummy, ban_off):
+        via(cell, device.strip_x(0), ring_bottom, 1, 3)
+        drop(cell, device.strip_x(0), ring_bottom, device.source_y)
+    gate_pd_h = ban_off.gate_pad(cell, top=5, x=x_pd_h)
     for device in (floating_n[1], floating_n[3]):
         gx, gy = device.gate_pad(cell)
         drop(cell, gx, gy, mid["VBAN"])
         drop(cell, device.strip_x(1), device.drain_y, mid["VBAN"])
         rect(cell, METAL3, gx - 0.15, mid["BN"], gx + 0.15, device.source_y)
+    drop(cell, ban_off.strip_x(1), ban_off.drain_y, mid["VBAN"])
     ab_n = floating_n[2]
     gx, gy = ab_n.gate_pad(cell)
     drop(cell, gx, gy, mid["VBAN"])
@@ -196,20 +204,27 @@ def main_amp():
 
     # FLOATING PAIR, PMOS HALF, FLIPPED, IN ITS OWN WELL
     y_fp = 75.55
-    # dummy, XMp4 half, XMab_p, XMp4 half, dummy
+    # dummy, XMp4 half, XMab_p, XMp4 half, XMbap_off
     floating_p = [Placed(cell, float_p_dummy, 31.0, y_fp, flip=True),
                   Placed(cell, float_p, 33.6, y_fp, flip=True),
                   Placed(cell, float_p, 37.6, y_fp, flip=True),
                   Placed(cell, float_p, 41.6, y_fp, flip=True),
                   Placed(cell, float_p_dummy, 45.6, y_fp, flip=True)]
     tie_y = y_fp + 2.1
-    for dummy in (floating_p[0], floating_p[4]):
-        gx, gy = dummy.gate_pad(cell)
-        drop(cell, gx, gy, dummy.source_y)
-        drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
-        hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
-        via(cell, gx, tie_y, 1, 3)
-        drop(cell, gx, tie_y, dummy.source_y, bottom=3, top=3)
+    dummy = floating_p[0]
+    gx, gy = dummy.gate_pad(cell)
+    drop(cell, gx, gy, dummy.source_y)
+    drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
+    hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
+    # The right end unit is XMbap_off, drawn as the dummy it stands for: source on the well tie,
+    # drain down to VBAP, and its gate on PD_HB, which comes down from the VDDA row at x_pd_hb.
+    bap_off = floating_p[4]
+    x_pd_hb = 45.3
+    for device in (dummy, bap_off):
+        via(cell, device.strip_x(0), tie_y, 1, 3)
+        drop(cell, device.strip_x(0), tie_y, device.source_y, bottom=3, top=3)
+    gate_pd_hb = bap_off.gate_pad(cell, x=x_pd_hb)
+    drop(cell, bap_off.strip_x(1), bap_off.drain_y, mid["VBAP"])
     for device in floating_p[1:4]:
         gx, gy = device.gate_pad(cell)
         drop(cell, gx, gy, mid["VBAP"])
@@ -220,6 +235,11 @@ def main_amp():
     tap(cell, "n", 29.3, y_fp + 1.6, 47.3, y_fp + 2.6, lift=1)
     rect(cell, NWELL, 28.7, y_fp - 11.0, 48.3, y_fp + 3.2)
     rect(cell, PSD, 31.0 - 0.18, y_fp - 10.4, 45.6 + 1.86, y_fp + 0.4)
+
+    # PD_H ON METAL5 FROM THE CLAMP'S GATE TO XMban_off'S, right of the null pair's gate tracks and
+    # left of the zero resistor's pad
+    hbar(cell, METAL5, pd_h[1], pd_h[0], x_pd_h)
+    rect(cell, METAL5, x_pd_h - 0.15, pd_h[1] - 0.15, x_pd_h + 0.15, gate_pd_h[1] + 0.15)
 
     # TRACKS BETWEEN THE TWO HALVES
     x_riser = 32.0
@@ -255,7 +275,8 @@ def main_amp():
     gx, gy = gp_off.gate_pad(cell)
     drop(cell, pd_hb[0], pd_hb[1], pd_hb_track)
     drop(cell, gx, gy, pd_hb_track)
-    hbar(cell, METAL3, pd_hb_track, pd_hb[0], gx)
+    hbar(cell, METAL3, pd_hb_track, pd_hb[0], x_pd_hb)
+    drop(cell, x_pd_hb, gate_pd_hb[1], pd_hb_track)
     drop(cell, gp_off.strip_x(1), gp_off.drain_y, high["GP"])
     drop(cell, ab_top.strip_x(1), ab_top.drain_y, high["GP"])
     drop(cell, n_source.strip_x(1), n_source.drain_y, high["VBAN"])
