@@ -23,6 +23,12 @@ Vinject n2_amp n2_sw DC 0 AC 1
 * singular, and a nodeset or an initial condition can't hold it.
 Rhold_n1 xcore.n1 vnr 1meg
 
+* SOLVER
+* A 1 Tohm shunt on every node, as in the swing bench: without it the operating point at tt on the
+* extracted core with the class-AB stage failed every stepping method, and ngspice's transient
+* fallback left N1 0.43 V below VNR (doc/failures.rst). It moves no held node by a microvolt.
+.option rshunt=1e12
+
 .control
 op
 let n1_op = v(xcore.n1)

@@ -13,7 +13,9 @@ CORE = "yerzo_core"
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_(nmos|pmos)", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|undefined parameter|"
+# "Transient op started": the operating point failed every stepping method and ngspice took a short
+# transient's end as the operating point, where a node held through 1 Mohm has not settled.
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|undefined parameter|transient op started|"
                      r"unable to open|no such vector|is not available|could not find|too (few|many) parameters|"
                      r"IC on non-existent node", re.I)
 

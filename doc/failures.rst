@@ -490,3 +490,26 @@ Power-down current of the class-AB stage
   with XMban_off alone, 107 nA with XMbap_off alone; extracted, 192 nA with XMban_off alone (VBAP
   still 0.39 V below VDDA) and 2.9 nA with both. wake_fast at tt, nominal models, extracted:
   settling 9.99 us and READY 17.99 us as before.
+
+Operating points taken from ngspice's transient fallback
+--------------------------------------------------------
+
+- Symptom: in the CI runs of commits 6b0ab25 and c487933 the model bench at tt gave A1 a null ratio
+  alpha1 of 6.4e-5 (0.1 by design) and a raw offset of -11.66 mV on mismatch sample 28, and the
+  model settled to 158.9 mV where the transistors settled to 200.0 mV; model_wake still read 0.0%,
+  because both crossed the band in the same clock period. azloop_fast at tt read N1 at 0.757 V
+  with VNR at 1.19 V.
+- Cause: in phase A N1 is held at VNR through 1 Mohm only. On the extracted core with the class-AB
+  stage the operating point of phase_a (KLU) and of azloop_fast (default solver) failed gmin and
+  source stepping at tt, and ngspice's transient op, a short transient whose end it takes as the
+  operating point, left N1 0.44 V below VNR with CB still charging (0.22 uA through each half of
+  CB, read with a 0 V source in series). The null pair was then driven to one side, and every AC
+  figure of the deck was taken about that point. The runs' logs said so, and nothing read them.
+- Fix: phase_a and the azloop decks take a 1 Tohm shunt on every node and the default solver, as
+  the swing deck does; both converge by dynamic gmin stepping. The scripts that run decks
+  (benches/core_netlist.py, benches/model.py) now fail a run whose log says that the transient op
+  started.
+- Run: the CI run's phase_a deck at tt, rerun by ngspice with the shunt: N1 at VNR, out_from_n1
+  1.006 V/V, OUT 4.85 mV from VREF. signoff sim on the new decks at tt: azloop_fast N1 1.208 V and
+  VNR 1.208 V, 85.8 deg; model alpha1 0.101, A1's raw offset +0.49 mV, the model settling to
+  200.0 mV against the transistors' 199.98 mV, model_wake 0.0%.

@@ -235,6 +235,7 @@ def test_command_writes_the_deck_and_prints_the_figures(bench, monkeypatch, caps
     ("pm_deg = 61.5\nloop_re_lf = 1.2e+04", 1),
     ("Error: singular matrix\npm_deg = 61.5\nloop_re_lf = 1.2e+04", 0),
     ("doAnalyses: TRAN: Timestep too small\npm_deg = 61.5\nloop_re_lf = 1.2e+04", 0),
+    ("Note: Transient op started\nNote: Transient op finished successfully\npm_deg = 61.5\nloop_re_lf = 1.2e+04", 0),
     ("loop_re_lf = 1.2e+04\nerror: the loop gain never falls through 0 dB", 0),
     ("loop_re_lf = 1.2e+04", 0),
 ])

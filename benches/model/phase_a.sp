@@ -28,8 +28,11 @@ Vinject_n2 n2_amp n2_sw DC 0 AC 0
 Vinject_ap ap_amp ap_sw DC 0 AC 0
 
 * SOLVER
-* KLU finds the operating point of the whole macro at once, as for the loop benches.
-.option klu
+* The default sparse solver with a 1 Tohm shunt on every node, as in the swing bench. With KLU and
+* no shunt the operating point on the extracted core with the class-AB stage failed every stepping
+* method at tt, and ngspice's transient fallback left N1 0.44 V below VNR, which saturated A1's null
+* pair (doc/failures.rst). The shunt moves no node held through 1 Mohm by more than a microvolt.
+.option rshunt=1e12
 .nodeset v(out)=1.0 v(inn)=1.0 v(inp)=1.0 v(xmacro.xcore.aout)=1.2
 .nodeset v(n1_sw)=1.2 v(n1_amp)=1.2 v(n2_sw)=1.2 v(n2_amp)=1.2 v(ap_sw)=1.0 v(ap_amp)=1.0
 
