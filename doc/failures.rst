@@ -505,11 +505,17 @@ Operating points taken from ngspice's transient fallback
   operating point, left N1 0.44 V below VNR with CB still charging (0.22 uA through each half of
   CB, read with a 0 V source in series). The null pair was then driven to one side, and every AC
   figure of the deck was taken about that point. The runs' logs said so, and nothing read them.
-- Fix: phase_a and the azloop decks take a 1 Tohm shunt on every node and the default solver, as
-  the swing deck does; both converge by dynamic gmin stepping. The scripts that run decks
-  (benches/core_netlist.py, benches/model.py) now fail a run whose log says that the transient op
-  started.
-- Run: the CI run's phase_a deck at tt, rerun by ngspice with the shunt: N1 at VNR, out_from_n1
-  1.006 V/V, OUT 4.85 mV from VREF. signoff sim on the new decks at tt: azloop_fast N1 1.208 V and
-  VNR 1.208 V, 85.8 deg; model alpha1 0.101, A1's raw offset +0.49 mV, the model settling to
-  200.0 mV against the transistors' 199.98 mV, model_wake 0.0%.
+- Fix: the azloop decks take a 1 Tohm shunt on every node, as the swing deck does. The scripts
+  that run decks (benches/core_netlist.py, benches/model.py) now fail a run whose log says that
+  the transient op started. With the shunt and the default solver, phase_a converged at tt but
+  fell back at ss_cold and ff_hot, and the CI run of commit 020d8db failed model_wake there on that
+  new check (and model_cb_tenth with it, which then had nothing to catch). phase_a now takes the
+  shunt on KLU and holds each level shifter's two nodes at their levels through 10 kohm, as
+  nodeset_shifters.inc does for the frozen-phase benches.
+- Run: the CI run's phase_a deck rerun by ngspice in each variant. At tt with the shunt (default
+  solver): N1 at VNR, out_from_n1 1.006 V/V, OUT 4.85 mV from VREF. With the shunt on KLU and the
+  holds: no fallback at tt, ss_cold or ff_hot, out_from_n1 1.006, 1.009 and 1.004 V/V. signoff sim
+  on the new decks: azloop_fast at tt N1 1.208 V and VNR 1.208 V, 85.8 deg; model at tt alpha1
+  0.101, A1's raw offset +0.49 mV, the model settling to 200.0 mV against the transistors'
+  199.98 mV (default solver with the shunt), and at ss_cold alpha1 0.101 and 199.98 against
+  199.96 mV (KLU, shunt and holds); model_wake 0.0% at both.

@@ -28,11 +28,24 @@ Vinject_n2 n2_amp n2_sw DC 0 AC 0
 Vinject_ap ap_amp ap_sw DC 0 AC 0
 
 * SOLVER
-* The default sparse solver with a 1 Tohm shunt on every node, as in the swing bench. With KLU and
-* no shunt the operating point on the extracted core with the class-AB stage failed every stepping
-* method at tt, and ngspice's transient fallback left N1 0.44 V below VNR, which saturated A1's null
-* pair (doc/failures.rst). The shunt moves no node held through 1 Mohm by more than a microvolt.
-.option rshunt=1e12
+* KLU with a 1 Tohm shunt on every node, and each level shifter's two nodes held at their levels
+* through 10 kohm, as nodeset_shifters.inc does for the frozen-phase benches: the cross-coupled
+* keepers make each shifter a latch that the stepping may flip. On the extracted core with the
+* class-AB stage, KLU alone failed every stepping method at tt, the default solver with the shunt
+* failed at ss_cold and ff_hot, and ngspice's transient fallback left N1 0.44 V below VNR, which
+* saturated A1's null pair (doc/failures.rst). The shunt moves no node held through 1 Mohm by more
+* than a microvolt, and a hold carries no current once its node sits at its level.
+.option rshunt=1e12 klu
+Rhold_ph_set xmacro.xcore.xshift_ph.node_set 0 10k
+Rhold_ph_reset xmacro.xcore.xshift_ph.node_reset vdda 10k
+Rhold_phr_set xmacro.xcore.xshift_phr.node_set vdda 10k
+Rhold_phr_reset xmacro.xcore.xshift_phr.node_reset 0 10k
+Rhold_pd_set xmacro.xcore.xshift_pd.node_set vdda 10k
+Rhold_pd_reset xmacro.xcore.xshift_pd.node_reset 0 10k
+Ehold_range_high hold_range_high 0 vdda 0 {1-range_level}
+Ehold_range_low hold_range_low 0 vdda 0 {range_level}
+Rhold_range_set xmacro.xcore.xshift_range.node_set hold_range_high 10k
+Rhold_range_reset xmacro.xcore.xshift_range.node_reset hold_range_low 10k
 .nodeset v(out)=1.0 v(inn)=1.0 v(inp)=1.0 v(xmacro.xcore.aout)=1.2
 .nodeset v(n1_sw)=1.2 v(n1_amp)=1.2 v(n2_sw)=1.2 v(n2_amp)=1.2 v(ap_sw)=1.0 v(ap_amp)=1.0
 
