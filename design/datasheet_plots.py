@@ -116,6 +116,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff/yerzo", help="a signoff run's folder")
     parser.add_argument("--null-loop-gains", default="build/null_loop_gains/runs")
+    parser.add_argument("--keep-null-loop", action="store_true",
+                        help="leave datasheet_null_loop.png as it is, when make null-loop-gains was not rerun")
     parser.add_argument("--gains", default="1,2,5,10,20,30,50,100")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
@@ -125,7 +127,10 @@ def main():
         print("wake_fast tt sample 1: " + ", ".join(f"{name} {value:.4g}" for name, value in settled.items()))
         f_unity, margin = loop_plot(spec / "loop_fast" / "tt" / "loop.txt", out / "datasheet_loop.png")
         print(f"loop_fast tt: unity gain {f_unity / 1e6:.4g} MHz, margin {margin:.4g} deg")
-        null_loop_plot(ROOT / args.null_loop_gains, args.gains.split(","), out / "datasheet_null_loop.png")
+        if args.keep_null_loop:
+            print("datasheet_null_loop.png left as it is")
+        else:
+            null_loop_plot(ROOT / args.null_loop_gains, args.gains.split(","), out / "datasheet_null_loop.png")
     except (PlotError, wake.RecordError, runs.RunError, OSError, ValueError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1

@@ -9,33 +9,33 @@ together (the checks of yerzo_core.toml add up to 34 s in the CI run of 71efcc6)
 Where the time goes
 -------------------
 
-The table is from the CI run of commit 5e5ea11 (.ci/run, clean clone, empty HOME, 2026-12-25),
-read from the start and end times of each run's files in build/signoff/yerzo/spec. Times are
-with eight runs side by side. That run took 2490 s in all: 2073 s for the spec check and 369 s
-for the faults.
+The table is from the CI run of commit 9696fec (.ci/run, clean clone, empty HOME, 2026-12-25),
+read by design/run_times.py from the times at which signoff wrote each run's deck (or, for the
+project's own commands, its header) and the last file under its folder. Times are with eight runs
+side by side. That run took 2468 s in all: 2072 s for the spec check and 351 s for the faults.
 
-===============  ====  ============  ============
-Bench            Runs  Longest run   Core-minutes
-===============  ====  ============  ============
-offset_fast      18    427 s         67.1
-offset_lp        18    432 s         99.3
-function_tt      3     535 s         26.7
-wake_fast        9     147 s         19.5
-wake_lp          9     166 s         22.6
-model            3     181 s         8.9
-level_shifters   3     189 s         8.8
-power_fast, _lp  2     302 s         8.4
-the rest         24    52 s          4.7
-===============  ====  ============  ============
+=====================  ====  ============  ============
+Bench                  Runs  Longest run   Core-minutes
+=====================  ====  ============  ============
+offset_fast            18    357 s         69.6
+offset_lp              18    639 s         99.5
+function_tt            3     531 s         25.3
+wake_fast              9     129 s         17.7
+wake_lp                9     179 s         21.2
+model                  3     177 s         8.3
+level_shifters         3     154 s         7.6
+power_fast, _lp        2     281 s         8.0
+swing_fast, swing_lp   6     32 s          2.9
+the rest               24    50 s          4.1
+=====================  ====  ============  ============
 
-The spec check used 266 core-minutes, which cannot take less than 33 minutes on 8 cores. Against
-the CI run of commit 71efcc6 (212 core-minutes, 2342 s in all) the six nominal offset runs with
-1 kohm at INP, the level_shifters bench and function_tt's return to gear steps add about 45
-core-minutes, and the redrawn switch block's extracted netlist makes each offset run longer. The
+The spec check used 264 core-minutes, which cannot take less than 33 minutes on 8 cores. The swing
+rows of the class-AB output stage add six short operating-point and AC runs, 2.9 core-minutes.
+The CI runs of commits c487933 and 6b0ab25, with the same benches, took 2786 and 2683 s (spec check
+2314 and 2250 s), so the time varies by about 300 s between runs on this machine. The
 three faults run side by side after the spec check, and model_cb_tenth sets their time: it draws
 the layout again and runs the model bench at three corners, two at a time, and the transistor
-wake-up is most of each corner. So even with every core busy the whole time, CI needs about
-39 minutes. Each clock edge costs about 500 time steps of 25 to 40 ps while
+wake-up is most of each corner. Each clock edge costs about 500 time steps of 25 to 40 ps while
 the non-overlap generator and the switches move, and the PSP models' evaluation takes about 80%
 of the CPU time (ngspice's rusage), so a run's time follows the number of clock edges that it
 simulates.
@@ -71,8 +71,9 @@ Attempts
    commit 71efcc6 its longest run took 501 s against 632 s, the spec check 1850 s against
    2034 s, and CI 2342 s against 2517 s.
 
-After those three attempts CI ran 39 minutes (commit 71efcc6). With the rows added since, it runs
-42 minutes (commit 5e5ea11), above the 30 minutes aimed at, and signoff/pending lists it. The CI
+After those three attempts CI ran 39 minutes (commit 71efcc6). With the rows added since, it ran
+42 minutes (commit 5e5ea11), and with the class-AB output stage and its swing rows 41 minutes
+(commit 9696fec), above the 30 minutes aimed at, and signoff/pending lists it. The CI
 run of commit 949e9e8, which changed only comments and documents, took 3230 s (spec check 2673 s,
 faults 503 s) with the same figures; the time varies between runs on this machine. What is
 left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the

@@ -8,13 +8,13 @@ against a reference, and the amplifier's offset is the loop's error. Yerzo holds
 within 100 uV untrimmed at every corner, and wakes from power-down to a settled output in under
 20 us, with a READY output that the chip's logic can wait on.
 
-It uses the ICL7650 nulling-amplifier scheme. A main amplifier A1 (two-stage Miller) amplifies
-the input at all times. A nulling amplifier A2 (folded cascode) alternates between two phases:
-in phase A it shorts its inputs and stores its own offset on CA through its null input N2; in
-phase B it amplifies A1's input error and drives A1's null input N1, which CB holds through the
-next phase A. A 1.2 V sequencer in sg13g2_stdcell makes the phases from the clock, holds the
-null nodes in reset after power-down, and raises READY a programmed number of clock periods
-after the reset is released.
+It uses the ICL7650 nulling-amplifier scheme. A main amplifier A1 (two-stage Miller, with a
+floating class-AB output stage) amplifies the input at all times. A nulling amplifier A2 (folded
+cascode) alternates between two phases: in phase A it shorts its inputs and stores its own
+offset on CA through its null input N2; in phase B it amplifies A1's input error and drives A1's
+null input N1, which CB holds through the next phase A. A 1.2 V sequencer in sg13g2_stdcell
+makes the phases from the clock, holds the null nodes in reset after power-down, and raises READY
+a programmed number of clock periods after the reset is released.
 
 .. image:: layout.png
    :width: 360
@@ -28,7 +28,7 @@ Pin        Domain           Function
 VDDA, VSS  3.0 to 3.6 V     analog supply and the common ground
 VDDD       1.08 to 1.32 V   sequencer and pin-logic supply
 INP, INN   0.5 to 1.5 V     non-inverting and inverting inputs
-OUT        VDDA             output, rated for 10 pF in parallel with 10 kohm, high impedance in power-down
+OUT        VDDA             output, 0.5 to 2.5 V into 10 pF and 10 kohm; high impedance in power-down
 IREF       VDDA             reference current, 10 uA into the pin from a current source on VDDA
 CLK        VDDD             500 kHz in the fast range, 100 kHz in the low-power range, 40 to 60% duty cycle
 PD         VDDD             1 powers the macro down
@@ -48,6 +48,8 @@ VDDD                           1.08 to 1.32 V
 Junction temperature           -40 to 85 C
 Input common mode              0.5 to 1.5 V
 Load                           10 pF in parallel with 10 kohm, returned to VREF
+VREF, the stage's reference    1.0 V in every bench
+Output swing                   0.5 to 2.5 V (VREF - 0.5 V to VREF + 1.5 V) into that load
 Closed-loop noise gain         1 to 20 (see the null-loop margin below)
 CLK, fast range                500 kHz, WAKE = 7
 CLK, low-power range           100 kHz, WAKE = 5
@@ -72,13 +74,13 @@ Every figure names its source:
   with its parameters simulated on the extracted core at the same corner.
 
 Unless a row says otherwise, CI figures come from the whole ``signoff run signoff/yerzo.toml``
-of a clean clone on 2026-12-25 (.ci/run, commit 71efcc6). Corners: tt is
+of a clean clone on 2026-12-25 (.ci/run, commit 9696fec). Corners: tt is
 3.3 V, 27 C, VDDD 1.2 V; ss_cold is ss, 3.0 V, -40 C, VDDD 1.08 V, passives wcs; ff_hot is ff,
 3.6 V, 85 C, VDDD 1.32 V, passives bcs. Mismatch samples are signoff's fixed seeds.
 
 The curves are drawn by committed scripts, and no waveform is kept: datasheet_wake.png and
 datasheet_loop.png by design/datasheet_plots.py from the records that the CI run of commit
-5e5ea11 wrote in wake_fast (tt, sample 1) and loop_fast (tt); datasheet_null_loop.png
+9696fec wrote in wake_fast (tt, sample 1) and loop_fast (tt); datasheet_null_loop.png
 by the same script from ``make null-loop-gains``; mismatch_histogram.png by
 design/runs/mc_report.py; model_cmrr.png and model_ripple.png by model/records.py;
 ripple_record.png by design/runs/ripple_record.py; layout.png by layout/picture.py.
@@ -95,17 +97,17 @@ Offset and wake-up
 ======================================  =============  ===============================  ========================================  =========
 Figure                                  Limit          Value                            Runs                                      Source
 ======================================  =============  ===============================  ========================================  =========
-Residual input offset, fast range       within 100 uV  +6.5 uV (-2.36 to +6.5)          offset_fast, 3 corners x 5 samples        extracted
-Residual input offset, low power        within 100 uV  +9.6 uV (+1.6 to +9.6)           offset_lp, 3 corners x 5 samples          extracted
-Offset stretch goal, both ranges        within 20 uV   met (worst +6.5 and +9.6 uV)     as above                                  extracted
-Offset with 1 kohm at INP (own)         within 100 uV  +5.3 uV fast, +7.2 uV low power  offset decks, 3 corners, nominal models   extracted
-OUT peak to peak, offset window (own)   at most 1 mV   0.218 mV fast, 0.084 mV low      offset decks, 3 corners x 5 samples       extracted
-Offset, sequencer as transistors        within 100 uV  +0.5 uV                          function_tt, tt                           extracted
-Same on mismatch samples (own)          within 100 uV  +2.4 uV (+2.4, -1.51)            function_tt, tt samples 1 and 2           extracted
-Settling after PD, fast range           20 us          11.99 us (9.99 to 11.99)         wake_fast, 3 corners x 3 samples          extracted
+Residual input offset, fast range       within 100 uV  +10.3 uV (-0.41 to +10.3)        offset_fast, 3 corners x 5 samples        extracted
+Residual input offset, low power        within 100 uV  +10.0 uV (+2.5 to +10.0)         offset_lp, 3 corners x 5 samples          extracted
+Offset stretch goal, both ranges        within 20 uV   met (worst +10.3 and +10.0 uV)   as above                                  extracted
+Offset with 1 kohm at INP (own)         within 100 uV  +6.0 uV fast, +7.5 uV low power  offset decks, 3 corners, nominal models   extracted
+OUT peak to peak, offset window (own)   at most 1 mV   0.199 mV fast, 0.071 mV low      offset decks, 3 corners x 5 samples       extracted
+Offset, sequencer as transistors        within 100 uV  +0.9 uV                          function_tt, tt                           extracted
+Same on mismatch samples (own)          within 100 uV  +5.2 uV (+5.2, +1.6)             function_tt, tt samples 1 and 2           extracted
+Settling after PD, fast range           20 us          11.99 us (5.99 to 11.99)         wake_fast, 3 corners x 3 samples          extracted
 PD to READY, fast range                 20 us          17.99 us                         wake_fast, every run                      extracted
 READY after settling, fast              at least 0     6.00 us                          wake_fast                                 extracted
-READY after settling, low power         at least 0     40.0 us                          wake_lp, 3 corners x 3 samples            extracted
+READY after settling, low power         at least 0     30.0 us                          wake_lp, 3 corners x 3 samples            extracted
 PD to READY, low power (stretch)        80 us          69.99 us                         wake_lp, every run                        extracted
 ======================================  =============  ===============================  ========================================  =========
 
@@ -113,15 +115,16 @@ The offset decks drive INP through 10 kohm, the sense network of a power-control
 sees the stage's 10 and 90 kohm. The input switches' edges leave about 0.8 fC on INP and on INN
 alike at each phase change, which A1 rejects as common mode; with 1 kohm at INP the two pins'
 time constants differ, so OUT spans more (0.48 to 0.57 mV fast, 0.13 to 0.17 mV low power, in
-the 1 kohm runs). INN spans 2.8 to 4.2 mV peak to peak in every run, from those same kicks.
+the 1 kohm runs of the CI run of commit 5e5ea11, before the class-AB stage). In that run INN
+spanned 2.8 to 4.2 mV peak to peak in every run, from those same kicks.
 
 Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, on the mean of
 each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
 clock ripple at OUT is larger than that band, so a sample-by-sample test would never settle.
 
-The rows above come from the CI run of commit 5e5ea11 on the current core, with the redrawn
-switch block and the cascoded level shifters (doc/failures.rst). The runs outside CI that follow
-were made on the earlier core, with 1 kohm at INP, and have not been repeated on this one: on 30
+The rows above come from the CI run of commit 9696fec on the current core, with the redrawn
+switch block, the cascoded level shifters and the class-AB output stage (doc/failures.rst). The
+runs outside CI that follow were made on the earlier core, with 1 kohm at INP, and have not been repeated on this one: on 30
 samples at tt the fast range's residual was -3.2 uV mean, 1.6 uV sigma, -5.8 uV worst, from raw
 offsets of 870 uV sigma in A1 and 730 uV in A2, and the low-power range's +1.9 uV mean, 1.0 uV
 sigma, +4.5 uV worst (doc/mismatch.rst). In doc/corner_runs.rst the residual moved by at most
@@ -141,12 +144,12 @@ Speed and stability
 ===========================================  ============  ===============================  ============  ==========
 Figure                                       Limit         Value                            Runs          Source
 ===========================================  ============  ===============================  ============  ==========
-Unity-gain frequency, fast range             at least 5    6.49 MHz (6.49 to 7.56)          loop_fast     extracted
-Phase margin, fast range                     at least 55   70.8 deg (70.8 to 81.2)          loop_fast     extracted
-Phase margin, low-power range                at least 55   69.9 deg (69.9 to 72.1)          loop_lp       extracted
+Unity-gain frequency, fast range             at least 5    6.86 MHz (6.86 to 8.06)          loop_fast     extracted
+Phase margin, fast range                     at least 55   74.1 deg (74.1 to 84.3)          loop_fast     extracted
+Phase margin, low-power range                at least 55   72.6 deg (72.6 to 75.0)          loop_lp       extracted
 A2's own loop through N2 and CA, margin      at least 55   85.4 deg fast, 86.7 deg low      azloop_*      extracted
-Null loop through N1 and CB, margin          at least 55   73.9 deg fast, 71.1 deg low      nullloop_*    extracted
-Loop signs at the lowest frequency (own)     at least 1    5.2e6, 5365, 1799                the above     extracted
+Null loop through N1 and CB, margin          at least 55   74.2 deg fast, 71.9 deg low      nullloop_*    extracted
+Loop signs at the lowest frequency (own)     at least 1    3.0e6, 5362, 1781                the above     extracted
 Capacitance on A2's output AOUT, reset       at most 20    14.57 fF (13.83 to 14.57)        aout_cap      extracted
 ===========================================  ============  ===============================  ============  ==========
 
@@ -166,18 +169,53 @@ and the fast range to 55.2 deg at ss_cold, and at 100 they lie between 33.0 and 
 .. image:: datasheet_null_loop.png
    :width: 480
 
+Output swing
+~~~~~~~~~~~~
+
+A1's output stage is a floating class-AB stage ("Design of a Low Noise Preamplifier", section
+2.3): X1 drives the NMOS output directly and the PMOS output through a floating pair, whose gates
+two diode stacks set so that each output device carries 100 uA at rest in the fast range and
+25 uA in the low-power range. In A1's block run (design/blockrun.py, schematic, ss_cold,
+low-power range) OUT reaches 2.499 V into the rated load with 186 uA from the PMOS output; the
+class-A source that it replaced, on VBP, carried about 43 uA in the low-power range.
+
+====================================================  =============  ======================================  ==========  =========
+Figure (own rows)                                     Limit          Value                                   Runs        Source
+====================================================  =============  ======================================  ==========  =========
+Gain-of-10 error, OUT at VREF + 1.5 V, fast range     within 0.1%    +0.0026% (-0.00004 to +0.0026)          swing_fast  extracted
+Gain-of-10 error, OUT at VREF - 0.5 V, fast range     within 0.1%    -0.0078% (-0.0078 to -0.0019)           swing_fast  extracted
+Gain-of-10 error, OUT at VREF + 1.5 V, low power      within 0.1%    +0.0039% (+0.0008 to +0.0039)           swing_lp    extracted
+Gain-of-10 error, OUT at VREF - 0.5 V, low power      within 0.1%    -0.0117% (-0.0117 to +0.0022)           swing_lp    extracted
+Phase margin, OUT at VREF + 1.5 V, fast range         at least 55    83.2 deg (83.2 to 95.5)                 swing_fast  extracted
+Phase margin, OUT at VREF - 0.5 V, fast range         at least 55    64.1 deg (64.1 to 72.6)                 swing_fast  extracted
+Phase margin, OUT at VREF + 1.5 V, low power          at least 55    84.0 deg (84.0 to 88.0)                 swing_lp    extracted
+Phase margin, OUT at VREF - 0.5 V, low power          at least 55    70.6 deg (70.6 to 71.8)                 swing_lp    extracted
+====================================================  =============  ======================================  ==========  =========
+
+Each figure is the worst of tt, ss_cold and ff_hot in the CI run of commit 9696fec. The bench
+holds the gain-of-10 stage into the rated load (10 kohm in parallel with 10 pF, returned to VREF)
+with the input at +150 mV and at -50 mV, so that OUT sits at VREF + 1.5 V and VREF - 0.5 V, and
+reads OUT less VREF against ten times the input. The phases are frozen after a phase A point that
+nulls A2, with N2 then held in phase B as CA holds it. The same deck measures the unity-feedback
+loop at each end, with the gain-of-10 network closing the loop at DC only, by voltage injection
+at INN as in loop_fast.
+
 Supply current
 ~~~~~~~~~~~~~~
 
 ==========================================  =============  ==========  ============  ==========
 Figure                                      Limit          Value       Corner        Source
 ==========================================  =============  ==========  ============  ==========
-VDDA and IREF current, fast range           at most 0.5    0.311 mA    tt            extracted
-VDDA and IREF current, low-power range      at most 0.12   0.0933 mA   tt            extracted
-Power-down current, CLK running             at most 1      1.8 nA      ff_hot        extracted
+VDDA and IREF current, fast range           at most 0.5    0.295 mA    tt            extracted
+VDDA and IREF current, low-power range      at most 0.12   0.1039 mA   tt            extracted
+Power-down current, CLK running             at most 1      2.9 nA      ff_hot        extracted
 ==========================================  =============  ==========  ============  ==========
 
-Currents are the mean over 20 clock periods after READY, read from a transient.
+Currents are the mean over 20 clock periods after READY, read from a transient. The class-AB
+output stage's quiescent current, designed at 100 uA fast and 25 uA low power, is in both figures; in the
+CI run of commit 5e5ea11, with the class-A output stage, they read 0.311 and 0.0933 mA. In
+power-down the floating pair's gates are switched to the rails as well (doc/failures.rst): the
+first CI run with the class-AB stage, of commit 6b0ab25, read 0.70 uA there.
 
 Noise
 ~~~~~
@@ -191,7 +229,8 @@ Voltage across the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 3.6 V and 85 C through a wake-up (``make stress``, schematic, run of 2026-12-25 on the
-class-AB A1), 155 of the 239 sg13_hv devices see more than 3.3 V between two terminals at some
+class-AB A1 before its two power-down switches on the floating pair were added), 155 of the 239
+sg13_hv devices see more than 3.3 V between two terminals at some
 time. Every device whose gate swings the full VDDA has at least the kit's rated length for 3.3 V
 (0.6 um NMOS, 0.5 um PMOS).
 
@@ -208,7 +247,7 @@ Model agreement
 ~~~~~~~~~~~~~~~
 
 The bench ``model`` measures the model's parameters on the extracted core at each corner
-(mismatch sample 28, where A1 starts at -1.74 mV and A2 at -1.32 mV at tt), builds the model with
+(mismatch sample 28, where A1 starts at +0.49 mV and A2 at +0.55 mV at tt), builds the model with
 them, and compares its wake-up with the transistors' (wake_fast's circuit, same corner and
 sample). model/README.md gives the equations and the parameters' sources.
 
@@ -218,8 +257,12 @@ Figure                                              Limit         Value         
 Settling, model against transistors, fast range     within 15%    0.0% at tt, ss_cold and ff_hot     model
 ==================================================  ============  =================================  ======
 
-Both settle after PHR release (3.99 us after PD), at 9.99, 9.99 and 11.99 us at tt, ss_cold and
-ff_hot in the CI run of commit 5e5ea11, in the same clock period as the transistors.
+Both settle after PHR release (3.99 us after PD), at 9.99 us at tt, ss_cold and ff_hot in the CI
+run of commit 9696fec, in the same clock period as the transistors, and the model's final OUT is
+within 0.03 mV of theirs. In the CI runs of commits 6b0ab25 and c487933 the model bench took its
+phase A operating point from ngspice's transient fallback, which left A1's null pair saturated and
+the model settling to 158.9 mV; the row still read 0.0%, since it judges the crossing of each
+record's own band (doc/failures.rst).
 
 Logic
 ~~~~~
@@ -295,7 +338,7 @@ have (doc/model_records.rst).
 Open items
 ----------
 
-- CI on 8 cores takes 42 minutes, longer than the 30 minutes aimed at; doc/ci_time.rst gives the
+- CI on 8 cores takes 41 minutes, longer than the 30 minutes aimed at; doc/ci_time.rst gives the
   time per bench, the attempts and the floor.
 - The specification asks for LU.b and the wide-line spacings to be measured by a script of the
   project's own too; signoff's DRC checks them, and no own script is built.
@@ -303,5 +346,14 @@ Open items
   1 mV that would show the nulling; sample 1 (1.18 mV) shows it. The case stays as a listed miss.
 - The switch block's phase NOR gates see up to 3.92 V at ff_hot, above the VDDA + 0.1 V that the
   level shifters are held to; signoff/pending lists it.
-- The review findings R14 to R17 and R19 (doc/design_review.rst) are not built yet.
+- The review findings R14, R16, R17 and R19 (doc/design_review.rst) are not built yet: the wake
+  measurement still dates settling at whole clock periods, no bench changes RANGE on a live loop
+  or drives the stage into saturation, the input bias current is not printed, and the model's
+  CMRR comes from one common mode.
+- Electromigration on A1's output lines (the OUT and supply buses, drawn at twice the usual width
+  for the 1 mA that the output stage can carry) has not been checked against the kit's current
+  rules.
+- The switch block's CA step at three hot crossings is outside the project's 30 uV block budget
+  (``make block-crossings``, schematic; signoff/pending, switch_step_crossings), while the offset
+  rows on the extracted core are met.
 - The low-power range's time constants in the model are scaled from the fast range, not measured.

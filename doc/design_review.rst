@@ -195,7 +195,11 @@ with 1 and 10 kohm of source. R14, R16, R17 and R19 belong to later steps and ha
        deg at tt; at ss_cold in the low-power range OUT reaches 2.499 V with 186 uA from the
        PMOS output. swing_lp at ss_cold on the extracted core (signoff sim): +0.0034% and
        -0.0113%, 88.0 and 71.8 deg. offset_fast at tt with 1 kohm: -0.79 uV on the schematic,
-       +1.9 uV extracted. Met at the first attempt.
+       +1.9 uV extracted. CI run of commit 9696fec (extracted, tt, ss_cold and ff_hot): the gain
+       errors lie within -0.0117% and +0.0039% in both ranges, the margins at the two ends between
+       64.1 and 95.5 deg; idd_fast 0.295 mA and idd_lp 0.1039 mA at tt; idd_pd 2.9 nA at ff_hot,
+       after the floating pair's gates were switched to the rails in power-down (0.70 uA before,
+       doc/failures.rst). Met at the first attempt; the power-down leak was a second fix.
    * - R16
      - A RANGE change on a live loop kicks OUT by 68.8 mV and re-arms READY before any run shows
        that OUT has settled.

@@ -32,7 +32,7 @@ clock, releases the null reset after power-down and raises READY once the output
 ## Results
 
 doc/datasheet.rst is the datasheet; this table follows it. The figures come from the whole
-`signoff run signoff/yerzo.toml` of .ci/run in a clean clone of commit 5e5ea11 on 2026-12-25,
+`signoff run signoff/yerzo.toml` of .ci/run in a clean clone of commit 9696fec on 2026-12-25,
 unless a row names another run. In that run the drawn core (A1, A2, the switch block with CA and
 CB, the four level shifters) is simulated from its extracted netlist; the bias block, the kit's
 buffers and the sequencer's kit cells come from their SPICE netlists, so signoff marks the decks
@@ -41,46 +41,52 @@ The offset decks drive INP through 10 kohm, the sense network of a power-control
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| offset_fast | within 100 uV | +6.5 uV (-2.36 to +6.5) | offset_fast, 3 corners x 5 samples | extracted |
-| offset_lp | within 100 uV | +9.6 uV (+1.6 to +9.6) | offset_lp, 3 corners x 5 samples | extracted |
-| offset stretch, both ranges | within 20 uV | met (+6.5 and +9.6 uV) | as above | extracted |
-| offset_fast_1k, offset_lp_1k (own) | within 100 uV | +5.3 uV, +7.2 uV | offset decks with 1 kohm at INP, 3 corners, nominal models | extracted |
-| out_ripple_fast, _lp (own) | at most 1 mV | 0.218 mV, 0.084 mV | OUT peak to peak over the offset window, 3 corners x 5 samples | extracted |
-| function_tt | within 100 uV | +0.5 uV | function_tt, tt, sequencer as transistors | extracted |
-| function_tt_seeded (own) | within 100 uV | +2.4 uV (+2.4 and -1.51) | function_tt, tt samples 1 and 2 | extracted |
-| function_tt_raw (own) | at least 1 mV | 1.177 mV on sample 1; 0.067 mV on sample 2, a listed miss | function_tt | extracted |
-| wake_fast_settle | at most 20 us | 11.99 us (9.99 to 11.99) | wake_fast, 3 corners x 3 samples | extracted |
+| offset_fast | within 100 uV | +10.3 uV (-0.41 to +10.3) | offset_fast, 3 corners x 5 samples | extracted |
+| offset_lp | within 100 uV | +10.0 uV (+2.5 to +10.0) | offset_lp, 3 corners x 5 samples | extracted |
+| offset stretch, both ranges | within 20 uV | met (+10.3 and +10.0 uV) | as above | extracted |
+| offset_fast_1k, offset_lp_1k (own) | within 100 uV | +6.0 uV, +7.5 uV | offset decks with 1 kohm at INP, 3 corners, nominal models | extracted |
+| out_ripple_fast, _lp (own) | at most 1 mV | 0.199 mV, 0.071 mV | OUT peak to peak over the offset window, 3 corners x 5 samples | extracted |
+| function_tt | within 100 uV | +0.9 uV | function_tt, tt, sequencer as transistors | extracted |
+| function_tt_seeded (own) | within 100 uV | +5.2 uV (+5.2 and +1.6) | function_tt, tt samples 1 and 2 | extracted |
+| function_tt_raw (own) | at least 1 mV | 3.91 mV on sample 1; 0.581 mV on sample 2, a listed miss | function_tt | extracted |
+| wake_fast_settle | at most 20 us | 11.99 us (5.99 to 11.99) | wake_fast, 3 corners x 3 samples | extracted |
 | wake_fast_ready | at most 20 us | 17.99 us | wake_fast | extracted |
-| ready_after_settle_fast, _lp | at least 0 us | 6.00 us, 40.0 us | wake_fast, wake_lp | extracted |
+| ready_after_settle_fast, _lp | at least 0 us | 6.00 us, 30.0 us | wake_fast, wake_lp | extracted |
 | wake_lp_ready (stretch) | at most 80 us | 69.99 us | wake_lp | extracted |
-| gbw_fast | at least 5 MHz | 6.49 MHz (6.49 to 7.56) | loop_fast | extracted |
-| pm_fast, pm_lp | at least 55 deg | 70.8 deg, 69.9 deg | loop_fast, loop_lp | extracted |
+| gbw_fast | at least 5 MHz | 6.86 MHz (6.86 to 8.06) | loop_fast | extracted |
+| pm_fast, pm_lp | at least 55 deg | 74.1 deg, 72.6 deg | loop_fast, loop_lp | extracted |
 | null_amp_pm_fast, _lp | at least 55 deg | 85.4 deg, 86.7 deg | azloop_fast, azloop_lp | extracted core alone |
-| null_loop_pm_fast, _lp | at least 55 deg | 73.9 deg, 71.1 deg | nullloop_fast, nullloop_lp | extracted core alone |
-| loop, null-amplifier and null-loop signs (own) | at least 1 | 5.2e6, 5365, 1799 (worst of each kind) | the loop benches | as their loops |
-| idd_fast, idd_lp | 0.5 mA, 0.12 mA | 0.311 mA, 0.0933 mA | power_fast, power_lp, tt | extracted |
-| idd_pd | at most 1 uA | 1.8 nA | power_down, ff_hot | extracted |
+| null_loop_pm_fast, _lp | at least 55 deg | 74.2 deg, 71.9 deg | nullloop_fast, nullloop_lp | extracted core alone |
+| loop, null-amplifier and null-loop signs (own) | at least 1 | 3.0e6, 5362, 1781 (worst of each kind) | the loop benches | as their loops |
+| swing_high_fast, swing_low_fast (own) | within 0.1% | +0.0026%, -0.0078% | swing_fast: gain of 10 into 10 kohm and 10 pF, OUT at VREF + 1.5 V and VREF - 0.5 V | extracted |
+| swing_high_lp, swing_low_lp (own) | within 0.1% | +0.0039%, -0.0117% | swing_lp | extracted |
+| pm_swing_high_fast, pm_swing_low_fast (own) | at least 55 deg | 83.2 deg, 64.1 deg | swing_fast, unity feedback at each end | extracted |
+| pm_swing_high_lp, pm_swing_low_lp (own) | at least 55 deg | 84.0 deg, 70.6 deg | swing_lp | extracted |
+| idd_fast, idd_lp | 0.5 mA, 0.12 mA | 0.295 mA, 0.1039 mA | power_fast, power_lp, tt | extracted |
+| idd_pd | at most 1 uA | 2.9 nA | power_down, ff_hot | extracted |
 | noise_fast (.noise estimate) | reported | 87.5 nV/rtHz at 1 kHz (78.3 to 94.3) | noise_fast | extracted |
 | model_wake | within 15% | 0.0% at every corner | model, sample 28 | model against extracted |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | sequencer (Verilator, Icarus) | RTL and model |
 | flow_setup, flow_hold | at least 0 | 599.47 ns, 0.126 ns | sequencer_flow | routed sequencer |
 | flow_route, flow_antenna | 0 | 0, 0 | sequencer_flow | routed sequencer |
-| shifter_over_vdda (own) | at most 0.1 V | 0.0856 V (0.0298 to 0.0856) | level_shifters, 3 corners | extracted |
+| shifter_over_vdda (own) | at most 0.1 V | 0.0825 V (0.0298 to 0.0825) | level_shifters, 3 corners | extracted |
 | shifter_margin (own) | at least 2 | 3.41 (3.41 to 7.55) | level_shifters | extracted |
 | aout_cap (yerzo_core.toml) | at most 20 fF | 14.57 fF (13.83 to 14.57) | aout_cap, 3 corners, signoff/yerzo_core.toml in the same CI run | extracted core alone |
 
-The schematic and the extracted core agree on offset_fast's deck at tt with 10 kohm: -1.04 and
-+0.31 uV in a record over 22 to 42 us (signoff sim, nominal models; the schematic run still had
+A1's output stage is a floating class-AB stage, so OUT holds the gain-of-10 stage from VREF - 0.5 V
+to VREF + 1.5 V into the rated load in both ranges (the swing rows). The schematic and the
+extracted core agree on offset_fast's deck at tt with 10 kohm: -1.04 and +0.31 uV in a record
+over 22 to 42 us (signoff sim, nominal models, on the class-A core; the schematic run still had
 the earlier level shifters), where they read -36.18 and +106.4 uV before the switch block was
 redrawn (doc/design_review.rst, R20). `make coupling` shows no logic line above 0.76 fF to INP or
 INN (12.21 fF from ph_h before; doc/layout.rst).
 
-The planted faults were caught in that run: miller_cap_tenth by pm_fast (1.88 deg), model_cb_tenth
+The planted faults were caught in that run: miller_cap_tenth by pm_fast (-4.57 deg), model_cb_tenth
 by model_wake (-20.0%) and ready_from_pd by sequencer_bench (156 failures). signoff/yerzo.toml ends
 SIGNOFF OPEN on function_tt_raw, a listed miss. signoff/yerzo_core.toml ends SIGNOFF PASS and catches
 its layout fault, cb_top_via_missing, by LVS.
 
-CI took 2490 s (42 minutes) on 8 cores, of which 2073 s for the spec check and 369 s for the
+CI took 2468 s (41 minutes) on 8 cores, of which 2072 s for the spec check and 351 s for the
 faults, against the 30 minutes aimed at; signoff/pending lists it. doc/ci_time.rst gives the time
 of each bench, the attempts that took CI down from 3710 s, and the floor that the locked sample
 counts and the 20-period offset mean leave on 8 cores.

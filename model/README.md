@@ -50,24 +50,27 @@ circuit as transistors. The defaults in the sources are its figures at tt.
 
 ## Mismatch sample
 
-The comparison runs on mismatch sample 28, where the extracted core starts at tt with -1.74 mV of
-raw offset on A1 and -1.32 mV on A2, so OUT settles only after PHR release on both sides. ngspice
+The comparison runs on mismatch sample 28, where the extracted core starts at tt with +0.49 mV of
+raw offset on A1 and +0.55 mV on A2 (the model bench in the CI run of commit 9696fec; -1.74 and
+-1.32 mV on the class-A core), so OUT settles only after PHR release on both sides. ngspice
 draws each device's mismatch in the order of the instances, so every bench deck puts the stage
 first and the macro after it, as wake_fast does. A deck with the bias first, as the frozen-phase
-loop benches have it, gives the same seed a different core (+0.59 mV on A1 instead of -1.73 mV).
+loop benches have it, gave the same seed a different class-A core (+0.59 mV on A1 instead of
+-1.73 mV).
 
 ## Results
 
 Settling of OUT less VREF to 0.2 mV, judged on the mean of each clock period, from PD falling at
-2.01 us, with PHR released 3.99 us after it.
+2.01 us, with PHR released 3.99 us after it, in the model bench of the CI run of commit 9696fec
+(extracted core, sample 28). The model settles to 200.00, 199.98 and 200.05 mV at tt, ss_cold
+and ff_hot, the transistors to 199.98, 199.96 and 200.02 mV.
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| tt | 11.99 us | 11.99 us | 0.0% |
+| tt | 9.99 us | 9.99 us | 0.0% |
 | ss_cold | 9.99 us | 9.99 us | 0.0% |
-| ff_hot | 11.99 us | 11.99 us | 0.0% |
+| ff_hot | 9.99 us | 9.99 us | 0.0% |
 
 tests/faults/model_cb_tenth.patch draws CB at a tenth of its size. The model follows the faster
 null loop and the larger steps on CB, but settles one clock period earlier than the transistors at
-tt (7.99 against 9.99 us, -20.0%) and at ff_hot (9.99 against 11.99 us, -16.7%), so model_wake
-fails there. At ss_cold both settle at 7.99 us.
+every corner (7.99 against 9.99 us, -20.0%, in the same CI run), so model_wake fails there.
