@@ -7,6 +7,19 @@ from parts import (PSD, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATE
                    VIA4, Mos, Placed, drop, hbar, label, pcell, rect, ring, tap, via)
 
 
+def end_units(cell, dummy, switch, tie_y, tie_top):
+    """A floating-pair row's two end units: the left one a dummy with every terminal on its source,
+    the right one a power-down switch; both sources go to the tie at tie_y (Metal3 pad, then a drop
+    on Metal(tie_top)). The switch's gate and drain are the caller's."""
+    gx, gy = dummy.gate_pad(cell)
+    drop(cell, gx, gy, dummy.source_y)
+    drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
+    hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
+    for device in (dummy, switch):
+        via(cell, device.strip_x(0), tie_y, 1, 3)
+        drop(cell, device.strip_x(0), tie_y, device.source_y, bottom=3, top=tie_top)
+
+
 def main_amp():
     cell = gdstk.Cell("yerzo_main_amp")
 
@@ -174,18 +187,11 @@ def main_amp():
     floating_n = [Placed(cell, float_n, 35.0 + i * 2.2, y_fn) for i in range(5)]
     mid = {"BN": y_fn - 1.7, "GP": y_fn + 8.2, "VBAN": y_fn + 8.9, "X1": y_fn + 9.6, "VBAP": y_fn + 10.3}
     ring_bottom = y_fn - 2.81
-    dummy = floating_n[0]
-    gx, gy = dummy.gate_pad(cell)
-    drop(cell, gx, gy, dummy.source_y)
-    drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
-    hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
     # The right end unit is XMban_off, drawn as the dummy it stands for: source on the ring, drain
     # up to VBAN, and its gate on PD_H, which comes up from the clamp on Metal5 at x_pd_h.
     ban_off = floating_n[4]
     x_pd_h = 47.0
-    for device in (dummy, ban_off):
-        via(cell, device.strip_x(0), ring_bottom, 1, 3)
-        drop(cell, device.strip_x(0), ring_bottom, device.source_y)
+    end_units(cell, floating_n[0], ban_off, ring_bottom, tie_top=4)
     gate_pd_h = ban_off.gate_pad(cell, top=5, x=x_pd_h)
     for device in (floating_n[1], floating_n[3]):
         gx, gy = device.gate_pad(cell)
@@ -211,18 +217,11 @@ def main_amp():
                   Placed(cell, float_p, 41.6, y_fp, flip=True),
                   Placed(cell, float_p_dummy, 45.6, y_fp, flip=True)]
     tie_y = y_fp + 2.1
-    dummy = floating_p[0]
-    gx, gy = dummy.gate_pad(cell)
-    drop(cell, gx, gy, dummy.source_y)
-    drop(cell, dummy.strip_x(1), dummy.drain_y, dummy.source_y)
-    hbar(cell, METAL3, dummy.source_y, gx, dummy.strip_x(1))
     # The right end unit is XMbap_off, drawn as the dummy it stands for: source on the well tie,
     # drain down to VBAP, and its gate on PD_HB, which comes down from the VDDA row at x_pd_hb.
     bap_off = floating_p[4]
     x_pd_hb = 45.3
-    for device in (dummy, bap_off):
-        via(cell, device.strip_x(0), tie_y, 1, 3)
-        drop(cell, device.strip_x(0), tie_y, device.source_y, bottom=3, top=3)
+    end_units(cell, floating_p[0], bap_off, tie_y, tie_top=3)
     gate_pd_hb = bap_off.gate_pad(cell, x=x_pd_hb)
     drop(cell, bap_off.strip_x(1), bap_off.drain_y, mid["VBAP"])
     for device in floating_p[1:4]:
