@@ -100,7 +100,9 @@ pd_hb                   0.23    0.04    0.00    0.00    0.00    0.00    0.00
 every logic line       16.55    4.02   11.97    7.59    8.97    0.11    0.00
 ====================  ======  ======  ======  ======  ======  ======  ======
 
-As drawn now, with A1's class-AB output stage (``make coupling`` on the layout of c7c802a). The
+As drawn now, with A1's class-AB output stage and its power-down switches on the floating pair
+(``make coupling`` on the layout of commit c487933, which commit 7d91418 draws polygon for
+polygon). The
 columns follow the table above, with GP added. The floating piece of metal in A1 (net_209_8_219)
 is listed as a line and couples at most 0.07 fF to any of them.
 
@@ -117,13 +119,15 @@ xswitches_sa1_d         0.23    0.32    0.21    0.09    0.11    0.00    0.00    
 xswitches_r_t           0.00    0.00    0.00    0.32    0.49    0.00    0.00    0.00
 xswitches_b_t           0.00    0.00    0.00    0.37    0.11    0.00    0.00    0.00
 xswitches_a_t           0.00    0.00    0.00    0.05    0.67    0.00    0.00    0.00
-pd_h                    0.05    0.09    0.09    0.04    0.08    0.10    0.00    0.00
-pd_hb                   0.05    0.05    0.00    0.00    0.00    0.00    0.76    0.00
-every logic line        2.47    2.26    1.54    2.16    3.36    0.17    0.76    0.02
+pd_h                    0.05    0.09    0.09    0.10    0.08    0.44    0.04    0.56
+pd_hb                   0.05    0.05    0.00    0.00    0.00    0.01    1.75    0.02
+every logic line        2.47    2.26    1.54    2.21    3.36    0.52    1.79    0.60
 ====================  ======  ======  ======  ======  ======  ======  ======  ======
 
-No logic line couples to GP except pd_hb, which meets GP only in A1's VDDA row around XMgp_off.
-PD_HB moves only at power-down, when XMgp_off takes GP to VDDA anyway.
+No logic line couples to GP except pd_hb, which meets GP in A1's VDDA row around XMgp_off and
+along its Metal4 drop to XMbap_off's gate, and pd_h couples to X1 and OUT along its Metal5 line
+from the clamp up to XMban_off's gate. PD_H and PD_HB move only at power-down, when the clamps
+take X1 to VSS and GP to VDDA anyway.
 
 What is left on INP and INN is the input switches' own gates and their dummies on the input
 side, each below 1 fF. They balance at every phase edge: at the start of phase A the lines that
