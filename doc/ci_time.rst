@@ -32,7 +32,9 @@ the rest               24    50 s          4.1
 The spec check used 264 core-minutes, which cannot take less than 33 minutes on 8 cores. The swing
 rows of the class-AB output stage add six short operating-point and AC runs, 2.9 core-minutes.
 The CI runs of commits c487933 and 6b0ab25, with the same benches, took 2786 and 2683 s (spec check
-2314 and 2250 s), so the time varies by about 300 s between runs on this machine. The
+2314 and 2250 s), and that of commit 7d91418, which draws the same layout by a refactored script,
+took 2271 s (spec check 1910 s, faults 318 s) with the same figures, so the time varies by about
+500 s between runs on this machine. The
 three faults run side by side after the spec check, and model_cb_tenth sets their time: it draws
 the layout again and runs the model bench at three corners, two at a time, and the transistor
 wake-up is most of each corner. Each clock edge costs about 500 time steps of 25 to 40 ps while
