@@ -177,7 +177,8 @@ A1's output stage is a floating class-AB stage ("Design of a Low Noise Preamplif
 two diode stacks set so that each output device carries 100 uA at rest in the fast range and
 25 uA in the low-power range. In A1's block run (design/blockrun.py, schematic, ss_cold,
 low-power range) OUT reaches 2.499 V into the rated load with 186 uA from the PMOS output; the
-class-A source that it replaced, on VBP, carried about 43 uA in the low-power range.
+class-A source that it replaced, on VBP, carried about 43 uA in the low-power range and stopped
+OUT 0.395 V above VREF (offset_lp's deck at tt on the extracted class-A core, 150 mV in).
 
 ====================================================  =============  ======================================  ==========  =========
 Figure (own rows)                                     Limit          Value                                   Runs        Source
