@@ -22,20 +22,23 @@ a programmed number of clock periods after the reset is released.
 Pins
 ----
 
-=========  ===============  ===========================================================================
+=========  ===============  ================================================================================
 Pin        Domain           Function
-=========  ===============  ===========================================================================
+=========  ===============  ================================================================================
 VDDA, VSS  3.0 to 3.6 V     analog supply and the common ground
 VDDD       1.08 to 1.32 V   sequencer and pin-logic supply
 INP, INN   0.5 to 1.5 V     non-inverting and inverting inputs
 OUT        VDDA             output, 0.5 to 2.5 V into 10 pF and 10 kohm; high impedance in power-down
 IREF       VDDA             reference current, 10 uA into the pin from a current source on VDDA
 CLK        VDDD             500 kHz in the fast range, 100 kHz in the low-power range, 40 to 60% duty cycle
-PD         VDDD             1 powers the macro down
+PD         VDDD             1 powers the macro down. PD is the sequencer's only reset, so it must be held
+                            at 1 until VDDA and VDDD are up.
 RANGE      VDDD             1 selects the fast range, 0 the low-power range
 WAKE[3:0]  VDDD             clock periods from the release of the null reset to READY
-READY      VDDD             1 when the output has settled
-=========  ===============  ===========================================================================
+READY      VDDD             1 once WAKE clock periods have passed since the null reset's release or a
+                            RANGE change. It is counted, not taken from OUT, so it does not fall when
+                            the output is driven into overload.
+=========  ===============  ================================================================================
 
 Operating conditions
 --------------------
@@ -111,12 +114,14 @@ READY after settling, low power         at least 0     30.0 us                  
 PD to READY, low power (stretch)        80 us          69.99 us                         wake_lp, every run                        extracted
 ======================================  =============  ===============================  ========================================  =========
 
-The offset decks drive INP through 10 kohm, the sense network of a power-control loop, and INN
-sees the stage's 10 and 90 kohm. The input switches' edges leave about 0.8 fC on INP and on INN
-alike at each phase change, which A1 rejects as common mode; with 1 kohm at INP the two pins'
-time constants differ, so OUT spans more (0.48 to 0.57 mV fast, 0.13 to 0.17 mV low power, in
-the 1 kohm runs of the CI run of commit 5e5ea11, before the class-AB stage). In that run INN
-spanned 2.8 to 4.2 mV peak to peak in every run, from those same kicks.
+The offset decks drive INP through 10 kohm, the sense network of a power-control loop, INN sees
+the stage's 10 and 90 kohm, and each input pin carries 1 pF to ground for its routing. OUT's
+peak-to-peak figures hold with that 1 pF. The input switches' edges leave about 0.8 fC on INP and
+on INN alike at each phase change, which A1 rejects as common mode, and the pin capacitance
+filters these kicks before they reach OUT, so OUT's spikes grow when the pins carry less. With 1
+kohm at INP the two pins' time constants differ, so OUT spans more (0.48 to 0.57 mV fast, 0.13 to
+0.17 mV low power, in the 1 kohm runs of the CI run of commit 5e5ea11, before the class-AB stage).
+In that run INN spanned 2.8 to 4.2 mV peak to peak in every run, from those same kicks.
 
 Settling is judged on OUT less VREF, the 200 mV output signal of a 20 mV input, on the mean of
 each clock period, against 0.1% of its final value (0.2 mV at OUT, 20 uV at the input). The
@@ -154,7 +159,13 @@ Capacitance on A2's output AOUT, reset       at most 20    14.57 fF (13.83 to 14
 ===========================================  ============  ===============================  ============  ==========
 
 The main loop is measured in unity feedback with phase B frozen (A2 driving N1), into 10 pF
-in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot.
+in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot. loop_fast and
+loop_lp drive INP through 1 kohm, with no capacitance on the pin. The margin falls as the source
+resistance at INP rises, because the input pair's gate capacitance behind that resistance adds
+lag at crossover. For a loop closed through a 10 kohm sense network, the margins of the swing
+rows (Output swing, below) apply: they are taken with 10 kohm and 1 pF at INP, and read 64.1 to
+95.5 deg in the fast range and 70.6 to 88.0 deg in the low-power range at the two ends of the
+output swing.
 
 .. image:: datasheet_loop.png
    :width: 480
@@ -258,6 +269,11 @@ Figure                                              Limit         Value         
 Settling, model against transistors, fast range     within 15%    0.0% at tt, ss_cold and ff_hot     model
 ==================================================  ============  =================================  ======
 
+Both settling times are dated at whole clock periods (measure/wake.py takes the CLK edge that ends
+the last period outside the band), so 0.0% means that both settle in the same 2 us period. One
+period is 17 to 20% of the settling time, coarser than the 15% limit, so the row shows agreement
+to within one period only. A continuous settling figure is still open (R14).
+
 Both settle after PHR release (3.99 us after PD), at 9.99 us at tt, ss_cold and ff_hot in the CI
 run of commit 9696fec, in the same clock period as the transistors, and the model's final OUT is
 within 0.03 mV of theirs. In the CI runs of commits 6b0ab25 and c487933 the model bench took its
@@ -347,10 +363,13 @@ Open items
   1 mV that would show the nulling; sample 1 (1.18 mV) shows it. The case stays as a listed miss.
 - The switch block's phase NOR gates see up to 3.92 V at ff_hot, above the VDDA + 0.1 V that the
   level shifters are held to; signoff/pending lists it.
-- The review findings R14, R16, R17 and R19 (doc/design_review.rst) are not built yet: the wake
-  measurement still dates settling at whole clock periods, no bench changes RANGE on a live loop
-  or drives the stage into saturation, the input bias current is not printed, and the model's
-  CMRR comes from one common mode.
+- The review findings R14, R16 and R19 (doc/design_review.rst) are not built yet. The wake
+  measurement still dates settling at whole clock periods (R14). The sequencer does not hold the
+  null through a RANGE change, and ``make range-step`` keeps CLK at 500 kHz and does not judge
+  settling before READY (R16). The model's CMRR comes from one common mode (R19).
+- R17 rests on the pin table, which asks for PD at 1 until VDDA and VDDD are up. No bench
+  brings the supplies up with PD low, and the sequencer's reset test starts with PD high.
+- No bench drives the stage into overload, and the input bias current is not printed.
 - Electromigration on A1's output lines (the OUT and supply buses, drawn at twice the usual width
   for the 1 mA that the output stage can carry) has not been checked against the kit's current
   rules.

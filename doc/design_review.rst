@@ -208,10 +208,10 @@ with 1 and 10 kohm of source. R14, R16, R17 and R19 belong to later steps and ha
        from the re-null.
      - Not run yet; open.
    * - R17
-     - PD is the sequencer's only reset, so READY can power up high if PD is low at power-up.
+     - PD is the sequencer's only reset, so READY can power up high with PD low.
      - medium
-     - The pin table is to state that PD must be held high until VDDA, VDDD and CLK are up.
-     - Not run yet; open. The reset test already starts with PD high.
+     - The datasheet's pin table asks for PD at 1 until VDDA and VDDD are up.
+     - No bench. The reset test starts with PD high.
    * - R18
      - The level shifters kick their internal nodes 0.5 V below VSS at every edge, so gates see
        up to 4.10 V.
