@@ -163,9 +163,7 @@ in parallel with 10 kohm. Each loop is the worst of tt, ss_cold and ff_hot. loop
 loop_lp drive INP through 1 kohm, with no capacitance on the pin. The margin falls as the source
 resistance at INP rises, because the input pair's gate capacitance behind that resistance adds
 lag at crossover. For a loop closed through a 10 kohm sense network, the margins of the swing
-rows (Output swing, below) apply: they are taken with 10 kohm and 1 pF at INP, and read 64.1 to
-95.5 deg in the fast range and 70.6 to 88.0 deg in the low-power range at the two ends of the
-output swing.
+rows (Output swing, below) apply, since they are taken with 10 kohm and 1 pF at INP.
 
 .. image:: datasheet_loop.png
    :width: 480
@@ -367,8 +365,8 @@ Open items
   measurement still dates settling at whole clock periods (R14). The sequencer does not hold the
   null through a RANGE change, and ``make range-step`` keeps CLK at 500 kHz and does not judge
   settling before READY (R16). The model's CMRR comes from one common mode (R19).
-- R17 rests on the pin table, which asks for PD at 1 until VDDA and VDDD are up. No bench
-  brings the supplies up with PD low, and the sequencer's reset test starts with PD high.
+- R17 rests on PD's row in the pin table. No bench brings the supplies up with PD low, and the
+  sequencer's reset test starts with PD high.
 - No bench drives the stage into overload, and the input bias current is not printed.
 - Electromigration on A1's output lines (the OUT and supply buses, drawn at twice the usual width
   for the 1 mA that the output stage can carry) has not been checked against the kit's current

@@ -6,7 +6,7 @@ ICL7650 nulling-amplifier scheme: a main amplifier A1 amplifies the input at all
 nulling amplifier A2 takes turns between nulling its own offset onto CA (phase A) and driving A1's
 null input, held by CB (phase B). A 1.2 V sequencer in sg13g2_stdcell makes the phases from the
 clock, releases the null reset after power-down and raises READY a programmed number of clock
-periods later. PD is the sequencer's only reset, so it must be held high until VDDA and VDDD are up.
+periods later.
 
 ```
             +------------------------------- yerzo_analog -------------------------------+
@@ -39,9 +39,9 @@ CB, the four level shifters) is simulated from its extracted netlist; the bias b
 buffers and the sequencer's kit cells come from their SPICE netlists, so signoff marks the decks
 that hold them "on the schematic". Worst values over tt, ss_cold and ff_hot and the seeds given.
 The offset and swing decks drive INP through 10 kohm, the sense network of a power-control loop,
-with 1 pF on each input pin. loop_fast and loop_lp drive INP through 1 kohm with no pin
-capacitance, and the margin falls as the source resistance rises, so for a 10 kohm source the
-swing rows' margins apply.
+with 1 pF on each input pin (OUT's spikes grow with less). loop_fast and loop_lp drive INP
+through 1 kohm with no pin capacitance, and the margin falls as the source resistance rises, so
+for a 10 kohm source the swing rows' margins apply.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ swing rows' margins apply.
 | offset_lp | within 100 uV | +10.0 uV (+2.5 to +10.0) | offset_lp, 3 corners x 5 samples | extracted |
 | offset stretch, both ranges | within 20 uV | met (+10.3 and +10.0 uV) | as above | extracted |
 | offset_fast_1k, offset_lp_1k (own) | within 100 uV | +6.0 uV, +7.5 uV | offset decks with 1 kohm at INP, 3 corners, nominal models | extracted |
-| out_ripple_fast, _lp (own) | at most 1 mV | 0.199 mV, 0.071 mV | OUT peak to peak over the offset window, 1 pF on each input pin (less pin capacitance, larger spikes), 3 corners x 5 samples | extracted |
+| out_ripple_fast, _lp (own) | at most 1 mV | 0.199 mV, 0.071 mV | OUT peak to peak over the offset window, 3 corners x 5 samples | extracted |
 | function_tt | within 100 uV | +0.9 uV | function_tt, tt, sequencer as transistors | extracted |
 | function_tt_seeded (own) | within 100 uV | +5.2 uV (+5.2 and +1.6) | function_tt, tt samples 1 and 2 | extracted |
 | function_tt_raw (own) | at least 1 mV | 3.91 mV on sample 1; 0.581 mV on sample 2, a listed miss | function_tt | extracted |
@@ -57,8 +57,8 @@ swing rows' margins apply.
 | wake_fast_ready | at most 20 us | 17.99 us | wake_fast | extracted |
 | ready_after_settle_fast, _lp | at least 0 us | 6.00 us, 30.0 us | wake_fast, wake_lp | extracted |
 | wake_lp_ready (stretch) | at most 80 us | 69.99 us | wake_lp | extracted |
-| gbw_fast | at least 5 MHz | 6.86 MHz (6.86 to 8.06) | loop_fast, 1 kohm at INP | extracted |
-| pm_fast, pm_lp | at least 55 deg | 74.1 deg, 72.6 deg | loop_fast, loop_lp, 1 kohm at INP (less with more source resistance; the swing rows take 10 kohm) | extracted |
+| gbw_fast | at least 5 MHz | 6.86 MHz (6.86 to 8.06) | loop_fast | extracted |
+| pm_fast, pm_lp | at least 55 deg | 74.1 deg, 72.6 deg | loop_fast, loop_lp | extracted |
 | null_amp_pm_fast, _lp | at least 55 deg | 85.4 deg, 86.7 deg | azloop_fast, azloop_lp | extracted core alone |
 | null_loop_pm_fast, _lp | at least 55 deg | 74.2 deg, 71.9 deg | nullloop_fast, nullloop_lp | extracted core alone |
 | loop, null-amplifier and null-loop signs (own) | at least 1 | 3.0e6, 5362, 1781 (worst of each kind) | the loop benches | as their loops |
@@ -69,7 +69,7 @@ swing rows' margins apply.
 | idd_fast, idd_lp | 0.5 mA, 0.12 mA | 0.295 mA, 0.1039 mA | power_fast, power_lp, tt | extracted |
 | idd_pd | at most 1 uA | 2.9 nA | power_down, ff_hot | extracted |
 | noise_fast (.noise estimate) | reported | 87.5 nV/rtHz at 1 kHz (78.3 to 94.3) | noise_fast | extracted |
-| model_wake | within 15% | 0.0% at every corner: both settle in the same 2 us clock period, the row's resolution (17 to 20% of the settling time; R14 open) | model, sample 28 | model against extracted |
+| model_wake | within 15% | 0.0% at every corner, the same 2 us clock period (one period is 17 to 20% of the settling time; R14 open) | model, sample 28 | model against extracted |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | sequencer (Verilator, Icarus) | RTL and model |
 | flow_setup, flow_hold | at least 0 | 599.47 ns, 0.126 ns | sequencer_flow | routed sequencer |
 | flow_route, flow_antenna | 0 | 0, 0 | sequencer_flow | routed sequencer |
