@@ -77,7 +77,9 @@ After those three attempts CI ran 39 minutes (commit 71efcc6). With the rows add
 42 minutes (commit 5e5ea11), and with the class-AB output stage and its swing rows 41 minutes
 (commit 9696fec), above the 30 minutes aimed at, and signoff/pending lists it. The CI
 run of commit 949e9e8, which changed only comments and documents, took 3230 s (spec check 2673 s,
-faults 503 s) with the same figures; the time varies between runs on this machine. What is
+faults 503 s) with the same figures, and that of commit 32772a2, documents only again, took about
+3690 s (spec check 3078 s, faults 536 s) with the same figures; the time varies between runs on
+this machine. What is
 left to gain lies in the floor above: fewer or shorter offset runs, which the locked rows and the
 specification's 20-period mean fix. Running the two configurations side by side would save
 nothing, because the checks of yerzo_core.toml add up to 34 s.
